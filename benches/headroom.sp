@@ -35,10 +35,13 @@ let hr_xqa = (@n.xdut.xloop.xota.xfc.xqa.nsg13_hv_pmos[vds] - @n.xdut.xloop.xota
 let hr_xqb = (@n.xdut.xloop.xota.xfc.xqb.nsg13_hv_pmos[vds] - @n.xdut.xloop.xota.xfc.xqb.nsg13_hv_pmos[vdss]) * 1000
 let hr_xfa1 = (@n.xdut.xloop.xota.xfc.xfa1.nsg13_hv_nmos[vds] - @n.xdut.xloop.xota.xfc.xfa1.nsg13_hv_nmos[vdss]) * 1000
 let hr_xfb1 = (@n.xdut.xloop.xota.xfc.xfb1.nsg13_hv_nmos[vds] - @n.xdut.xloop.xota.xfc.xfb1.nsg13_hv_nmos[vdss]) * 1000
+let hr_xsa = (@n.xdut.xloop.xota.xfc.xsa.nsg13_hv_nmos[vds] - @n.xdut.xloop.xota.xfc.xsa.nsg13_hv_nmos[vdss]) * 1000
+let hr_xsb = (@n.xdut.xloop.xota.xfc.xsb.nsg13_hv_nmos[vds] - @n.xdut.xloop.xota.xfc.xsb.nsg13_hv_nmos[vdss]) * 1000
 let hr_xca = (@n.xdut.xloop.xota.xfc.xca.nsg13_hv_nmos[vds] - @n.xdut.xloop.xota.xfc.xca.nsg13_hv_nmos[vdss]) * 1000
 let hr_xcb = (@n.xdut.xloop.xota.xfc.xcb.nsg13_hv_nmos[vds] - @n.xdut.xloop.xota.xfc.xcb.nsg13_hv_nmos[vdss]) * 1000
 let hr_xna = (@n.xdut.xloop.xota.xfc.xna.nsg13_hv_nmos[vds] - @n.xdut.xloop.xota.xfc.xna.nsg13_hv_nmos[vdss]) * 1000
 let hr_xnb = (@n.xdut.xloop.xota.xfc.xnb.nsg13_hv_nmos[vds] - @n.xdut.xloop.xota.xfc.xnb.nsg13_hv_nmos[vdss]) * 1000
-print hr_xt1 hr_xt2 hr_xpa1 hr_xpb1 hr_xla hr_xlb hr_xqa hr_xqb hr_xfa1 hr_xfb1 hr_xca hr_xcb hr_xna hr_xnb
+let gm1_ms = 1000 * (@n.xdut.xloop.xota.xfc.xpa1.nsg13_hv_pmos[gm] + @n.xdut.xloop.xota.xfc.xpa2.nsg13_hv_pmos[gm] + @n.xdut.xloop.xota.xfc.xpa3.nsg13_hv_pmos[gm] + @n.xdut.xloop.xota.xfc.xpa4.nsg13_hv_pmos[gm])
+print gm1_ms hr_xt1 hr_xt2 hr_xpa1 hr_xpb1 hr_xla hr_xlb hr_xqa hr_xqb hr_xfa1 hr_xfb1 hr_xsa hr_xsb hr_xca hr_xcb hr_xna hr_xnb
 .endc
 .end

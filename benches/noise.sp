@@ -22,11 +22,6 @@ cln outn vss 5p
 xdut inp inn outp outn vocm vdd vss jackdiffamp
 
 .control
-* INPUT PAIR TRANSCONDUCTANCE
-op
-let gm1_ms = 1000 * (@n.xdut.xloop.xota.xfc.xpa1.nsg13_hv_pmos[gm] + @n.xdut.xloop.xota.xfc.xpa2.nsg13_hv_pmos[gm] + @n.xdut.xloop.xota.xfc.xpa3.nsg13_hv_pmos[gm] + @n.xdut.xloop.xota.xfc.xpa4.nsg13_hv_pmos[gm])
-print gm1_ms
-
 * OUTPUT NOISE
 * Noise runs before the save list is set, because a save list without
 * the noise vectors leaves the noise analysis nothing to write.

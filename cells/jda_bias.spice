@@ -1,4 +1,4 @@
-.subckt jda_bias vbp vbpc vbn vbnc vdd vss
+.subckt jda_bias vbf vbp vbpc vbn vbnc vdd vss
 
 * CORE
 * Beta multiplier run near the input pair's density and at its length, so the pair's gm
@@ -18,6 +18,15 @@ xcore_mirror core_gate vbn vss vss sg13_hv_nmos w=8u l=4u
 xvbp_sink vbp vbn vss vss sg13_hv_nmos w=8u l=4u
 * vbp reference unit
 xvbp_diode vbp vbp vdd vdd sg13_hv_pmos w=8u l=2u
+
+* VBF
+* Four current units into a diode at the folding sources' length and density. Its mismatch
+* reaches both folding nodes alike, so the CM loop must absorb it, and four units halve it.
+xvbf_source1 vbf vbp vdd vdd sg13_hv_pmos w=8u l=2u
+xvbf_source2 vbf vbp vdd vdd sg13_hv_pmos w=8u l=2u
+xvbf_source3 vbf vbp vdd vdd sg13_hv_pmos w=8u l=2u
+xvbf_source4 vbf vbp vdd vdd sg13_hv_pmos w=8u l=2u
+xvbf_diode vbf vbf vss vss sg13_hv_nmos w=64u l=8u ng=4
 
 * VBNC
 * A cascode replica sits on fold_replica, which a weak-inversion follower holds at a PMOS

@@ -18,16 +18,20 @@ xdfs vcmc vcmc vss vss sg13_hv_nmos w=12u l=3u ng=1
 xdfr dfr dfr vss vss sg13_hv_nmos w=12u l=3u ng=1
 
 * SLOW PATH
-* The same comparison drives the folding sources from the sense side's diode, 18 times its
-* size, through a 25 kHz low-pass. At DC the CM gain is six times the fast path's, so current-ratio errors and
-* mismatch at the folding nodes leave only a few mV on the output common mode. The pole sits
-* far enough below the crossover to cost about 2 degrees.
+* The same comparison trims the folding current through a low-pass, for the DC accuracy of
+* the output common mode. Its authority is kept small on purpose: the trim devices carry only
+* about 4 uA at rest and can add at most 36 uA, so an overdrive that clips the outputs and
+* pushes the sensed common mode high can take away no more than those 4 uA.
 xts ts vbp vdd vdd sg13_hv_pmos w=16u l=2u ng=1
 xpss dss cm ts ts sg13_hv_pmos w=24u l=1u ng=2
 xpsr dsr vocm ts ts sg13_hv_pmos w=24u l=1u ng=2
-* L of 8 um, as the folding sources
+* L of 8 um, as the trim devices
 xdss dss dss vss vss sg13_hv_nmos w=16u l=8u ng=1
 xdsr dsr dsr vss vss sg13_hv_nmos w=16u l=8u ng=1
-* 416 k into the folding sources' 15 pF of gate
-xrslow dss vcms vss rppd w=0.5u l=40u b=19
+* Takes 0.8 of the reference side's current from the sense side's diode, which then idles
+* at 2 uA and moves 1.8 times as far as the pair's output.
+xst dss dsr vss vss sg13_hv_nmos w=12.8u l=8u ng=1
+* 208 k into the trim devices' gates, about 500 kHz. A slower pole left the common mode
+* 10 mV low for over a microsecond after an overdrive, while vcms climbed back from 0 V.
+xrslow dss vcms vss rppd w=0.5u l=40u b=9
 .ends jda_cmfb

@@ -1,4 +1,4 @@
-.subckt jda_fc ip in g2p g2n vcmc vcms vbp vbpc vbnc vdd vss
+.subckt jda_fc ip in g2p g2n vcmc vcms vbf vbp vbpc vbnc vdd vss
 
 * TAIL
 * 22 current-source units of 10 uA
@@ -19,17 +19,22 @@ xpb3 fb in s s sg13_hv_pmos w=250u l=1u ng=20
 xpb4 fb in s s sg13_hv_pmos w=250u l=1u ng=20
 
 * FOLDING SOURCES
-* 180 uA a side as four instances, gated by the CM amplifier's slow output. L of 8 um keeps
-* their flicker low at 10 kHz, matches the slow diode, and gives vcms the capacitance of its
-* low-pass filter.
-xfa1 fa vcms vss vss sg13_hv_nmos w=72u l=8u ng=4
-xfa2 fa vcms vss vss sg13_hv_nmos w=72u l=8u ng=4
-xfa3 fa vcms vss vss sg13_hv_nmos w=72u l=8u ng=4
-xfa4 fa vcms vss vss sg13_hv_nmos w=72u l=8u ng=4
-xfb1 fb vcms vss vss sg13_hv_nmos w=72u l=8u ng=4
-xfb2 fb vcms vss vss sg13_hv_nmos w=72u l=8u ng=4
-xfb3 fb vcms vss vss sg13_hv_nmos w=72u l=8u ng=4
-xfb4 fb vcms vss vss sg13_hv_nmos w=72u l=8u ng=4
+* 176 uA a side as four instances on the fixed folding bias. L of 8 um keeps their flicker
+* low at 10 kHz and matches the bias diode.
+xfa1 fa vbf vss vss sg13_hv_nmos w=70.4u l=8u ng=4
+xfa2 fa vbf vss vss sg13_hv_nmos w=70.4u l=8u ng=4
+xfa3 fa vbf vss vss sg13_hv_nmos w=70.4u l=8u ng=4
+xfa4 fa vbf vss vss sg13_hv_nmos w=70.4u l=8u ng=4
+xfb1 fb vbf vss vss sg13_hv_nmos w=70.4u l=8u ng=4
+xfb2 fb vbf vss vss sg13_hv_nmos w=70.4u l=8u ng=4
+xfb3 fb vbf vss vss sg13_hv_nmos w=70.4u l=8u ng=4
+xfb4 fb vbf vss vss sg13_hv_nmos w=70.4u l=8u ng=4
+
+* CM TRIM
+* Twice the CM amplifier's slow diode, 4 uA a side at rest. All the folding current on the
+* slow path let an overdrive wind it up past the fast path's reach.
+xsa fa vcms vss vss sg13_hv_nmos w=32u l=8u ng=4
+xsb fb vcms vss vss sg13_hv_nmos w=32u l=8u ng=4
 
 * CM CONTROL
 * Twice the CM amplifier's fast diode, 40 uA a side. L of 3 um keeps the vcmc pole near 40 MHz.
@@ -51,11 +56,4 @@ xlb lb vbp vdd vdd sg13_hv_pmos w=88u l=2u ng=4
 xqa g2p vbpc la vdd sg13_hv_pmos w=40u l=0.5u ng=4
 xqb g2n vbpc lb vdd sg13_hv_pmos w=40u l=0.5u ng=4
 
-* WIRE LOADS
-* Estimates until the block is drawn
-cws s vss 40f
-cwfa fa vss 30f
-cwfb fb vss 30f
-cwga g2p vss 20f
-cwgb g2n vss 20f
 .ends jda_fc

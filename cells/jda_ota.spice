@@ -1,7 +1,7 @@
 .include jda_fc.spice
 .include jda_out.spice
 
-.subckt jda_ota ip in drvp drvn vcmc vcms vbp vbpc vbnc vdd vss
-xfc ip in g2p g2n vcmc vcms vbp vbpc vbnc vdd vss jda_fc
+.subckt jda_ota ip in drvp drvn vcmc vcms vbf vbp vbpc vbnc vdd vss
+xfc ip in g2p g2n vcmc vcms vbf vbp vbpc vbnc vdd vss jda_fc
 xout g2p g2n drvp drvn vbp vdd vss jda_out
 .ends jda_ota

@@ -19,8 +19,4 @@ xrzn g2n zn vss rppd w=2u l=3.7u
 xccp zp drvp cap_cmim w=60.5u l=60.5u
 xccn zn drvn cap_cmim w=60.5u l=60.5u
 
-* WIRE LOADS
-* Estimates until the block is drawn
-cwdp drvp vss 50f
-cwdn drvn vss 50f
 .ends jda_out

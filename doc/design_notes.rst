@@ -101,6 +101,58 @@ wire resonating with the loads, a passive path that holds none of the amplifier'
 sweeping further did not reach -40 dB.
 
 Fix: the loads return to the die's vss, where the ADC's sampling capacitors on the same chip
-return, and the loop-gain code ends the band at the first point 40 dB down, which its tests
-cover with a 5 GHz resonance added to a two-pole loop. The inductor-and-capacitor break is
-judged over the same band as the two-injection CM loop.
+return. The loop-gain code first ended the band at the first point 40 dB down. It now judges
+every 0 dB and phase crossing over the whole sweep and asks only that the sweep reach 40 dB
+down somewhere, since a band that ends early hides a resonant path that climbs back above
+0 dB. Its tests hold such a loop. The inductor-and-capacitor break is judged on the same
+frequencies as the two-injection CM loop.
+
+Slow CM path wound up by an overdrive
+-------------------------------------
+
+An overdrive of 0.75 V differential at the pins for 20 us clips both outputs, and the sensed
+common mode then sits 185 mV high (tt), because the output that rises has more room than the
+one that falls. The slow path held all of the folding current, so it cut that current by more
+than the fast path's 40 uA can restore, and after the overdrive the output common mode fell to
+0.47 V and took 4.0 to 4.8 us to come back within 5 mV. The project's overdrive bench
+(``signoff sim signoff/jackdiffamp.toml overdrive --corner C``, schematic) records three
+attempts, each at the five corners:
+
+- Attempt 1. Most of each folding source moved to a fixed bias (vbf, a current unit into a
+  diode at the folding sources' length), and a trim device of 30 uA a side on vcms, so the slow
+  path could move the folding current by 30 uA at most. The recovery was 1.8 to 2.2 us. The
+  slow path still wound fully, and the fast path needed about 75 mV of CM error to make up
+  30 uA while vcms recovered with a time constant near 0.8 us.
+- Attempt 2. The downward authority made small. A steering device takes 0.8 of the reference
+  side's current from the sense side's diode, so the diode idles at 2 uA and the trim devices
+  (twice the diode) at 4 uA, while the comparison's gain rises 1.8 times. An overdrive can take
+  away only those 4 uA, and the upward reach is 36 uA. The recovery was 0.80 to 1.27 us, set by
+  vcms climbing back from 0 V through the 416 k filter resistor.
+- Attempt 3. The filter resistor cut to 208 k, a pole near 500 kHz. The recovery is 0.29 to
+  0.45 us (worst at slow_cold) and the differential output recovers in 0.20 to 0.28 us. The CM
+  margin dropped by about 2 degrees, to 67.7 degrees at fast_hot.
+
+The overdrive recovery is now a row of the project's own, overdrive_recovery, at most 1000 ns
+at every corner.
+
+Output common mode under mismatch
+---------------------------------
+
+With the slow path's gain limited by its small authority, the CM loop's DC transconductance
+fell from about 2.7 mS to 0.9 mS, and the output CM offset under mismatch rose from a sigma of
+1.07 mV to 4.9 mV (function bench, 40 samples at tt, schematic, figure ocm_err_mv). The largest
+error was the fixed folding bias, a single current unit whose mismatch reaches both folding
+nodes alike. Four units into a diode four times as wide brought the sigma to 2.8 mV, for 30 uA
+more supply current. The nominal offset is 0.2 to 4.3 mV over the corners (largest at
+fast_hot), against 1.7 mV before. The start-up row counts this error and has 5.7 mV of room at
+its worst corner.
+
+Gain spread of the feedback network
+-----------------------------------
+
+The gain at tt under mismatch had a sigma of 0.37% with rppd units of 2 x 7.47 um, so 4 of 20
+samples fell outside the typical gain limits of 3.98 to 4.02. The units are now 5 x 19.01 um
+(95 um2, six times the area), still one unit for Rin and four in series for Rf. Over 40 samples
+at tt the gain spans 3.9871 to 4.0064 with a sigma of 0.11%, and 3 sigma about the mean lies
+within 3.9861 to 4.0114 (function bench, schematic). The differential margin moved by 0.1
+degree. The row gain_mismatch holds this at tt.

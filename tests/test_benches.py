@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cmstep  # noqa: E402
+import overdrive  # noqa: E402
 import settle  # noqa: E402
 import waveform  # noqa: E402
 
@@ -305,6 +306,111 @@ def test_cmstep_missing_column(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "vsrc" in result.stderr
+
+
+# OVERDRIVE RECOVERY
+
+OD_EDGES = (2 * US, 22 * US)
+OD_STOP = 30 * US
+OD_BASE = 0.25 * 1.05  # source difference for 0.25 V at the pins
+OD_OVER = 0.75 * 1.05
+
+
+def overdrive_waveform(tau_dm, tau_cm, held=2.7, dip=0.05):
+    """Outputs clipped during the overdrive, then exponential returns from its end."""
+    time = grid(OD_STOP, 2 * NS)
+    vsrc = stepped(time, OD_BASE, (OD_OVER, OD_BASE), OD_EDGES)
+    vod, voc = [], []
+    for moment in time:
+        if moment < OD_EDGES[0]:
+            vod.append(1.0)
+            voc.append(1.2)
+        elif moment < OD_EDGES[1]:
+            vod.append(held)
+            voc.append(1.2 + dip)
+        else:
+            vod.append(1.0 + (held - 1.0) * math.exp(-(moment - OD_EDGES[1]) / tau_dm))
+            voc.append(1.2 - dip * math.exp(-(moment - OD_EDGES[1]) / tau_cm))
+    return time, vod, voc, vsrc
+
+
+def test_overdrive_known_recovery():
+    dm, cm = overdrive.recovery(*overdrive_waveform(30 * NS, 150 * NS))
+    # within 1 mV after tau ln(1.7 V / 1 mV), within 5 mV after tau ln(50 mV / 5 mV)
+    assert dm == pytest.approx(30 * NS * math.log(1.7 / 1e-3), abs=0.3 * NS)
+    assert cm == pytest.approx(150 * NS * math.log(0.05 / 5e-3), abs=0.3 * NS)
+
+
+@pytest.mark.parametrize("taus", [(30 * NS, 150 * NS), (150 * NS, 30 * NS)])
+def test_overdrive_figures_worst_of_either(tmp_path, taus):
+    time, vod, voc, vsrc = overdrive_waveform(*taus)
+    write_wrdata(tmp_path, "overdrive.dat", {"time": time, "vod": vod, "voc": voc, "vsrc": vsrc})
+    result = run_post("overdrive.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    dm = taus[0] * math.log(1.7 / 1e-3) / NS
+    cm = taus[1] * math.log(0.05 / 5e-3) / NS
+    assert figures(result.stdout) == {
+        "dm_recover_ns": pytest.approx(dm, abs=0.3),
+        "cm_recover_ns": pytest.approx(cm, abs=0.3),
+        "recover_ns": pytest.approx(max(dm, cm), abs=0.3),
+    }
+
+
+def test_overdrive_must_clip(tmp_path):
+    time, vod, voc, vsrc = overdrive_waveform(30 * NS, 150 * NS, held=3.0)
+    write_wrdata(tmp_path, "overdrive.dat", {"time": time, "vod": vod, "voc": voc, "vsrc": vsrc})
+    result = run_post("overdrive.py", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "do not clip" in result.stderr
+
+
+def test_overdrive_never_recovers(tmp_path):
+    time, vod, voc, vsrc = overdrive_waveform(30 * NS, 150 * NS)
+    # still drifting by 40 mV over the final window
+    voc = [value + max(0.0, 40e-3 * (moment - 29.8 * US) / (200 * NS)) for moment, value in zip(time, voc)]
+    write_wrdata(tmp_path, "overdrive.dat", {"time": time, "vod": vod, "voc": voc, "vsrc": vsrc})
+    result = run_post("overdrive.py", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "never returns" in result.stderr
+
+
+def test_overdrive_not_a_pulse(tmp_path):
+    time, vod, voc, _ = overdrive_waveform(30 * NS, 150 * NS)
+    vsrc = stepped(time, OD_BASE, (OD_OVER,), OD_EDGES[:1])
+    write_wrdata(tmp_path, "overdrive.dat", {"time": time, "vod": vod, "voc": voc, "vsrc": vsrc})
+    result = run_post("overdrive.py", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_overdrive_missing_file(tmp_path):
+    result = run_post("overdrive.py", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cannot read" in result.stderr
+
+
+def test_overdrive_missing_column(tmp_path):
+    time, vod, _, vsrc = overdrive_waveform(30 * NS, 150 * NS)
+    write_wrdata(tmp_path, "overdrive.dat", {"time": time, "vod": vod, "vsrc": vsrc})
+    result = run_post("overdrive.py", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "voc" in result.stderr
+
+
+def test_overdrive_garbled_file(tmp_path):
+    time, vod, voc, vsrc = overdrive_waveform(30 * NS, 150 * NS)
+    write_wrdata(tmp_path, "overdrive.dat", {"time": time, "vod": vod, "voc": voc, "vsrc": vsrc})
+    lines = (tmp_path / "overdrive.dat").read_text().splitlines()
+    lines[7] = lines[7].replace("e", "x", 1)
+    (tmp_path / "overdrive.dat").write_text("\n".join(lines) + "\n")
+    result = run_post("overdrive.py", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "line 8" in result.stderr
 
 
 # FILE AND FIGURE CHECKS

@@ -20,7 +20,7 @@ PROBE_COLUMNS = ("vout", "iprobe")
 LC_COLUMNS = ("vdrive", "vout")
 
 MIN_LOW_GAIN_DB = 20.0
-MIN_END_DEPTH_DB = 40.0
+MIN_DEPTH_DB = 40.0
 MAX_LOW_PHASE_DEG = 90.0
 
 
@@ -34,7 +34,7 @@ class Margins:
     fc_hz: float
     gm_db: float
     gm_bound: bool
-    end_hz: float
+    grm_db: float | None  # None without a phase crossing above 0 dB
 
 
 # READING
@@ -113,11 +113,12 @@ def _interpolate(x, y, k, target):
     return fraction, x[k] + fraction * (x[k + 1] - x[k])
 
 
-def margins(frequency, gain, end_hz=None):
-    """Phase margin, crossover and gain margin of a loop gain over a sweep.
+def margins(frequency, gain, need_depth=True):
+    """Phase margin, crossover, gain margin and gain-reduction margin of a loop
+    gain, each judged over the whole sweep.
 
-    The band ends at the first point 40 dB down, or at end_hz where it is given
-    (a second measurement of a loop already judged over that band).
+    need_depth=False leaves out the check that the sweep reaches 40 dB down, for
+    a second measurement on the frequencies of a loop that has passed it.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -127,7 +128,7 @@ def margins(frequency, gain, end_hz=None):
     phase_deg = np.degrees(np.unwrap(np.angle(gain)))
     log_frequency = np.log10(frequency)
 
-    # sanity at both ends of the sweep
+    # sanity of the sweep
     low_phase = math.degrees(np.angle(gain[0]))
     if abs(low_phase) > MAX_LOW_PHASE_DEG:
         raise LoopGainError(f"phase {low_phase:.1f} deg at {frequency[0]:.3g} Hz is "
@@ -135,22 +136,13 @@ def margins(frequency, gain, end_hz=None):
     if magnitude_db[0] < MIN_LOW_GAIN_DB:
         raise LoopGainError(f"loop gain {magnitude_db[0]:.1f} dB at {frequency[0]:.3g} Hz "
                             f"is under {MIN_LOW_GAIN_DB:.0f} dB; is the probe backwards?")
-    # The band ends at the first point 40 dB down. Above it the return is the
-    # bond wires' and loads' passive resonance, which can climb back near 0 dB
-    # but holds no gain of the amplifier's.
-    if end_hz is None:
-        deep = np.nonzero(magnitude_db <= -MIN_END_DEPTH_DB)[0]
-        if len(deep) == 0:
-            raise LoopGainError(f"sweep ends at {frequency[-1]:.3g} Hz with loop gain "
-                                f"{magnitude_db[-1]:.1f} dB; it must reach "
-                                f"-{MIN_END_DEPTH_DB:.0f} dB")
-        end = deep[0] + 1
-    else:
-        end = int(np.searchsorted(frequency, end_hz * (1 + 1e-9), side="right"))
-        if end < 2:
-            raise LoopGainError(f"band end {end_hz:.3g} Hz is below the sweep")
-    frequency, magnitude_db = frequency[:end], magnitude_db[:end]
-    phase_deg, log_frequency = phase_deg[:end], log_frequency[:end]
+    # A resonant path can lift the loop back over 0 dB above a deep dip, so no
+    # part of the sweep is left out. Reaching 40 dB down somewhere shows that the
+    # sweep has passed the amplifier's own crossover.
+    if need_depth and magnitude_db.min() > -MIN_DEPTH_DB:
+        raise LoopGainError(f"loop gain is never below {magnitude_db.min():.1f} dB up to "
+                            f"{frequency[-1]:.3g} Hz; the sweep must reach "
+                            f"-{MIN_DEPTH_DB:.0f} dB")
 
     # unity-gain crossings, worst phase margin
     crossings = []
@@ -162,18 +154,27 @@ def margins(frequency, gain, end_hz=None):
         raise LoopGainError("loop gain never crosses 0 dB")
     pm_deg, fc_hz = min(crossings)
 
-    # phase crossings at odd multiples of 180 degrees, smallest gain margin
-    # A loop whose phase stays above -180 degrees within the band gets the depth
-    # at the band's end, which is a lower bound on its gain margin.
+    # phase crossings at odd multiples of 180 degrees
+    # A crossing below 0 dB gives a gain margin. One above 0 dB, as in a
+    # conditionally stable loop, gives a gain-reduction margin instead: the fall
+    # in gain that would bring that crossing to 0 dB.
     turns = np.floor((phase_deg + 180.0) / 360.0)
-    gm_values = []
+    gm_values, grm_values = [], []
     for k in np.nonzero(np.diff(turns) != 0)[0]:
         target = 360.0 * max(turns[k], turns[k + 1]) - 180.0
         fraction, _ = _interpolate(log_frequency, phase_deg, k, target)
-        gm_values.append(-(magnitude_db[k] + fraction * (magnitude_db[k + 1] - magnitude_db[k])))
+        level_db = magnitude_db[k] + fraction * (magnitude_db[k + 1] - magnitude_db[k])
+        if level_db > 0:
+            grm_values.append(level_db)
+        else:
+            gm_values.append(-level_db)
+    grm_db = min(grm_values) if grm_values else None
+
+    # Without a phase crossing below 0 dB the depth at the sweep's end is given
+    # as a lower bound on the gain margin.
     if gm_values:
-        return Margins(pm_deg, fc_hz, min(gm_values), False, frequency[-1])
-    return Margins(pm_deg, fc_hz, -magnitude_db[-1], True, frequency[-1])
+        return Margins(pm_deg, fc_hz, min(gm_values), False, grm_db)
+    return Margins(pm_deg, fc_hz, -magnitude_db[-1], True, grm_db)
 
 
 # CORNERS
@@ -213,19 +214,27 @@ def loop_figures(folder):
         except LoopGainError as error:
             raise LoopGainError(f"{loop} loop: {error}") from None
         if loop == "cm":
-            cm_end_hz = result.end_hz
+            cm_frequency = frequency
         figures += [
             (f"{loop}_pm_deg", f"{result.pm_deg:.4g}"),
             (f"{loop}_gm_db", f"{result.gm_db:.4g}"),
             (f"{loop}_fc_hz", f"{result.fc_hz:.4g}"),
             (f"{loop}_gm_bound", "1" if result.gm_bound else "0"),
         ]
+        # A loop without a phase crossing above 0 dB has no gain-reduction
+        # margin to give, and no _grm_db line is printed for it.
+        if result.grm_db is not None:
+            figures.append((f"{loop}_grm_db", f"{result.grm_db:.4g}"))
 
-    # The usual break is judged over the band of the two-injection CM loop, so
-    # both figures speak of the same frequencies.
+    # The usual break must be judged on exactly the frequencies of the
+    # two-injection CM loop, so both figures speak of the same sweep. That sweep
+    # has already been checked for depth.
     frequency, lc = read_run(Path(folder) / LC_FILE, LC_COLUMNS)
+    if frequency.shape != cm_frequency.shape \
+            or not np.allclose(frequency, cm_frequency, rtol=1e-9):
+        raise LoopGainError(f"{LC_FILE} and the cm loop have different sweeps")
     try:
-        result = margins(frequency, -lc["vdrive"] / lc["vout"], end_hz=cm_end_hz)
+        result = margins(frequency, -lc["vdrive"] / lc["vout"], need_depth=False)
     except LoopGainError as error:
         raise LoopGainError(f"cm loop, inductor and capacitor break: {error}") from None
     figures.append(("cm_pm_lc_deg", f"{result.pm_deg:.4g}"))

@@ -62,11 +62,18 @@ Clcn lc_inj lc_outn 1
 
 * STARTING POINT
 * The bias has a zero-current state and the CM loop a high DC gain, so the DC solution is
-* started near the working point of both boards.
+* started near the working point of both boards. The extracted core needs its bias and
+* first-stage outputs set as well.
 .nodeset v(xmain.xdut.vbp)={vdd-1.1} v(xlc.xdut.vbp)={vdd-1.1}
 .nodeset v(xmain.xdut.vbn)=0.9 v(xlc.xdut.vbn)=0.9
 .nodeset v(xmain.xdut.vcmc)=0.9 v(xlc.xdut.vcmc)=0.9
 .nodeset v(xmain.xdut.vcms)=0.9 v(xlc.xdut.vcms)=0.9
+.nodeset v(xmain.xdut.vbpc)={vdd-1.6} v(xlc.xdut.vbpc)={vdd-1.6}
+.nodeset v(xmain.xdut.vbnc)=1.26 v(xlc.xdut.vbnc)=1.26
+.nodeset v(xmain.xdut.vbf)=0.91 v(xlc.xdut.vbf)=0.91
+.nodeset v(xmain.xdut.xota.g2p)=0.95 v(xmain.xdut.xota.g2n)=0.95
+.nodeset v(xlc.xdut.xota.g2p)=0.95 v(xlc.xdut.xota.g2n)=0.95
+.nodeset v(drvp)={vocm} v(drvn)={vocm} v(lc_drvp)={vocm} v(lc_drvn)={vocm}
 .nodeset v(outp)={vocm} v(outn)={vocm} v(lc_outp)={vocm} v(lc_outn)={vocm}
 
 * RUNS

@@ -1,0 +1,44 @@
+* jda_ota core in the closed loop, differential gain at 100 kHz
+.include cells/jda_bias.spice
+.include cells/jda_cmfb.spice
+.include cells/jda_fbnet.spice
+.include cells/jackdiffamp.spice
+
+* SUPPLIES
+vsup vsup 0 {vdd}
+lvdd vsup vdd_l 1n
+rvdd vdd_l vdd 0.1
+lvss 0 vss_l 1n
+rvss vss_l vss 0.1
+
+* INPUTS AND LOAD
+vinp srcp 0 dc {vicm} ac 0.5
+vinn srcn 0 dc {vicm} ac 0.5 180
+vcm srcm 0 {vocm}
+rsp srcp inp 50 noisy=0
+rsn srcn inn 50 noisy=0
+rsm srcm vocm 50 noisy=0
+clp outp vss 5p
+cln outn vss 5p
+
+xdut inp inn outp outn vocm vdd vss jackdiffamp
+
+* OPERATING POINT
+* Guesses near the typical operating point. Without them the extracted core converges only
+* through ngspice's transient fallback.
+.nodeset v(xdut.xloop.vbp) = {vdd - 1.07} v(xdut.xloop.vbpc) = {vdd - 1.6} v(xdut.xloop.vbn)=0.91
++ v(xdut.xloop.vbf)=0.91 v(xdut.xloop.vbnc)=1.26 v(xdut.xloop.vcmc)=0.91 v(xdut.xloop.vcms)=0.7
++ v(xdut.xloop.xota.g2p)=0.95 v(xdut.xloop.xota.g2n)=0.95
++ v(xdut.xloop.drvp)=1.2 v(xdut.xloop.drvn)=1.2 v(outp)=1.2 v(outn)=1.2
+
+.control
+save v(inp) v(inn) v(outp) v(outn)
+ac lin 1 100k 100k
+
+* Gain is referred to the pins, and is negative if the output is out of phase.
+let ratio = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let in_phase = real(ratio) / abs(real(ratio))
+let gain = in_phase * mag(ratio)
+print gain
+.endc
+.end

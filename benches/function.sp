@@ -25,6 +25,7 @@ clp outp vss 5p
 cln outn vss 5p
 
 xdut inp inn outp outn vocm vdd vss jackdiffamp
+.include benches/operating_point.inc
 
 .control
 save v(inp) v(inn) v(outp) v(outn) i(vsup) v(xdut.xloop.vcms)

@@ -20,6 +20,7 @@ clp outp vss 5p
 cln outn vss 5p
 
 xdut inp inn outp outn vocm vdd vss jackdiffamp
+.include benches/operating_point.inc
 
 .control
 save v(outp) v(outn) v(xdut.xloop.vcms)

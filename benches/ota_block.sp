@@ -23,13 +23,7 @@ cln outn vss 5p
 
 xdut inp inn outp outn vocm vdd vss jackdiffamp
 
-* OPERATING POINT
-* Guesses near the typical operating point. Without them the extracted core converges only
-* through ngspice's transient fallback.
-.nodeset v(xdut.xloop.vbp) = {vdd - 1.07} v(xdut.xloop.vbpc) = {vdd - 1.6} v(xdut.xloop.vbn)=0.91
-+ v(xdut.xloop.vbf)=0.91 v(xdut.xloop.vbnc)=1.26 v(xdut.xloop.vcmc)=0.91 v(xdut.xloop.vcms)=0.7
-+ v(xdut.xloop.xota.g2p)=0.95 v(xdut.xloop.xota.g2n)=0.95
-+ v(xdut.xloop.drvp)=1.2 v(xdut.xloop.drvn)=1.2 v(outp)=1.2 v(outn)=1.2
+.include benches/operating_point.inc
 
 .control
 save v(inp) v(inn) v(outp) v(outn)

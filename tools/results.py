@@ -8,6 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "jackdiffamp.limits.toml"
+CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
 LOOP_FIGURES = ("dm_pm_deg", "dm_fc_hz", "dm_gm_db", "cm_pm_deg", "cm_fc_hz", "cm_gm_db", "cm_pm_lc_deg")
 START, END = "<!-- results: made by tools/results.py -->", "<!-- end of results -->"
 
@@ -96,7 +97,8 @@ def main(argv=None):
 
     folder = Path(args.run)
     limits = tomllib.loads(LIMITS.read_text())
-    rows = limits["spec"]
+    # the locked rows, then the project's own
+    rows = limits["spec"] + tomllib.loads(CONFIG.read_text()).get("spec", [])
     values = read_values(folder)
     loops = read_loops(folder, [corner["name"] for corner in limits["corner"]])
     netlists = sorted({netlist for found in values.values() for _, _, netlist in found})
@@ -108,7 +110,7 @@ def main(argv=None):
             "limit over all corners and, for start-up, both supply ramps.", ""]
     text += rows_table(rows, values)
     text += ["", "Both loops, from the stability bench of the same run (two injections at the output-stage "
-             "drains, schematic):", ""]
+             f"drains, {' and '.join(netlists)} netlists):", ""]
     text += loops_table(loops)
     lc_excess = [found["cm_pm_lc_deg"] - found["cm_pm_deg"] for found in loops.values()]
     text += ["", f"The inductor-and-capacitor break reads the CM margin {min(lc_excess):.1f} to "

@@ -8,9 +8,11 @@ two 4 k feedback resistors, holds input-referred noise to 15 nV/rtHz at 100 kHz,
 The amplifier is a two-stage Miller OTA: a PMOS-input folded cascode drives two NMOS common-source
 output stages. A continuous-time common-mode feedback (CMFB) amplifier senses the outputs through
 resistors and steers the first stage's folding nodes on two paths: a fast, low-gain one that
-sets the CM crossover, and a slow one, filtered at 25 kHz, that drives the folding sources and
-holds the output common mode to within 2 mV of vocm. A constant-gm bias, whose PMOS core runs at
-the input pair's inversion level, keeps gm1 proportional to one rppd resistor.
+sets the CM crossover, and a slow one, filtered near 500 kHz, that trims the folding current by a
+few uA for the DC accuracy of the output common mode. Most of the folding current comes from a
+fixed bias, so an overdrive that clips the outputs cannot wind the slow path up. A constant-gm
+bias, whose PMOS core runs at the input pair's inversion level, keeps gm1 proportional to one
+rppd resistor.
 
 The common-mode loop is designed and measured as carefully as the differential one. Both are
 measured at the same break by the two-injection method of Tian et al. ("Striving for Small-Signal
@@ -33,7 +35,7 @@ inn --/\/\/--+ in   | folded    | g2n | CS stage |  drvn --x-- outn --+-- 5 pF
                        vcmc |  | vcms                | fast pair   |
                             +--+---------------------+ slow pair   |
                                                      +-------------+
-      jda_bias: constant-gm core, start-up; vbp, vbpc, vbnc to the OTA and CM amplifier
+      jda_bias: constant-gm core, start-up; vbf, vbp, vbpc, vbnc to the OTA and CM amplifier
       x: where the stability bench breaks the loop (jackdiffamp_loop)
 ```
 
@@ -84,28 +86,56 @@ The inductor-and-capacitor break reads the CM margin 1.9 to 2.3 degrees higher t
 | vdd | supply | 3.0 to 3.6 V | |
 | vss | ground | | |
 
+## Layout
+
+jda_ota and jda_cmfb are drawn by the KLayout scripts in `layout/`, which place the kit's own
+PCells and wire them with plain rectangles. `make layout` writes `build/gds/CELL.gds`, which is
+never committed. Each cell has a configuration of kind analog (`signoff/jda_ota.toml`,
+`signoff/jda_cmfb.toml`) for the kit's DRC, LVS against the schematic, and capacitance
+extraction, and every bench of `signoff/jackdiffamp.toml` simulates both cells extracted.
+jda_bias and jda_fbnet stay schematics.
+
+| Cell | Size (um) | Floorplan |
+|---|---|---|
+| jda_ota | 369.4 x 183.5 | PMOS sources, pair as a 2 x 4 common-centroid array in its own well on s, folding row A B B A A B B A with the CM devices at the centre, output stage and Miller capacitors; A and B nets routed as half-turn images |
+| jda_cmfb | 195.3 x 31.5 | fast and slow pairs each A B B A in a well on their own tail, sense resistors and capacitors side by side |
+
+![jda_ota](doc/jda_ota.png)
+
+![jda_cmfb](doc/jda_cmfb.png)
+
+The pictures are made by `$PYTHON_EXE tools/layout_png.py build/gds/CELL.gds doc/CELL.png`.
+`make latchup` checks that every part of every N+ area lies within 20 um of a substrate tie,
+which the kit's LU.b checks only for some part of each transistor, and `make extraction`
+remakes `doc/extraction.rst`, the extracted capacitance of the nets that set the margins.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: jda_bias, jda_fc, jda_out, jda_ota, jda_cmfb, jda_fbnet, and the top levels jackdiffamp_loop and jackdiffamp |
 | benches/ | plain ngspice testbenches and their post scripts |
-| jackdiffamp/loopgain.py | return ratio from the two injections, phase and gain margin, crossover |
-| signoff/ | the sign-off configuration, the locked limits it includes, and the pending list |
+| layout/ | KLayout scripts that draw jda_ota and jda_cmfb |
+| jackdiffamp/loopgain.py | return ratio from the two injections, phase margin, gain margin and gain-reduction margin over the whole sweep, crossover |
+| signoff/ | the sign-off configurations (the amplifier, and one for each drawn cell), the locked limits, and the pending list |
+| crossings/ | the configuration of the crossing corners, run outside CI by `make crossings` |
 | tests/ | pytest tests, their decks in tests/cases/, and planted faults in tests/faults/ |
-| tools/ | generators of the README's results section (`results.py`, from a signoff run) and of the headroom table (`headroom.py`) |
-| doc/ | design review table, headroom table and design notes |
+| tools/ | the latch-up check (`latchup.py`), the layout pictures (`layout_png.py`), and generators of the README's results section (`results.py`), the headroom table (`headroom.py`), the crossings record (`crossings.py`) and the extraction record (`extraction.py`) |
+| doc/ | design review table, design notes, headroom, crossings and extraction records, layout pictures |
 
 ## Use
 
 `make` runs every bench at the typical corner with `signoff sim` and prints the results table
-(`make CORNER=slow_cold` for another corner). `make check` is the CI check: the Python tests, then
-`signoff run` on each configuration in `signoff/`. `make headroom` remakes `doc/headroom.rst`, and
+(`make CORNER=slow_cold` for another corner). `make check` is the CI check: the Python tests, the
+layouts, the latch-up check, then `signoff run` on each configuration in `signoff/`. `make
+headroom`, `make extraction` and `make crossings` remake their records in `doc/`, and
 `python3 tools/results.py --readme README.md` rewrites the results section above from the last
 `signoff run`.
 
 The project needs these tools on the machine: ngspice 45 or later, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and the sign-off command `signoff`.
+`$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (CI installs them into a virtual
+environment under `build/`), a Python with KLayout's module in `$PYTHON_EXE` for the layout
+scripts, and the sign-off command `signoff`.
 signoff judges every row of the specification at every corner and prints a verdict as its last line.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, `signoff/pending`, which CI prints.
@@ -113,10 +143,10 @@ list, `signoff/pending`, which CI prints.
 ## Pending
 
 The list in `signoff/pending` is printed by CI and holds everything that is not met or not
-built yet. Today that is the model row (model_noise), which has no figure because the model is not
-built, and these parts: the Python model and its bench, the drawn and extracted jda_ota and
-jda_cmfb with their configurations of kind analog, the planted layout fault, the second planted
-circuit fault (which must move a figure of the model), a planted start-up fault, the datasheet,
-and the run at the crossing corners outside CI. Until the layout exists, every row is judged on
-the schematic with estimated wire loads, as the table says, while the specification's binding
-rows ask for the extracted core.
+built yet. Today that is the model row (model_noise), which has no figure because the model is
+not built, and three parts: the Python model and its bench, the second planted circuit fault
+(which must move a figure of the model), and the datasheet. Two items are checks left to others.
+The kit's LU.b is weaker than the specification's latch-up rule, so `tools/latchup.py` stands in
+for it (a 'tool:' row), and the wide-line spacing that the specification asks us to measure as
+well is run by signoff's DRC as the specification states it, so the project writes no second
+check of it.

@@ -2,12 +2,14 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function noise stability settle cmstep offset startup
+BENCHES := function noise stability settle cmstep offset startup overdrive
 space := $(subst ,, )
 CORNER ?= tt
 JOBS ?= 2
+CELLS_DRAWN := jda_ota jda_cmfb
+GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
 
-.PHONY: all sim check test signoff headroom
+.PHONY: all sim check test signoff headroom layout latchup crossings extraction
 
 all: sim
 
@@ -15,13 +17,33 @@ sim:
 	signoff sim signoff/jackdiffamp.toml $(BENCHES) --corner $(CORNER) -j $(JOBS)
 	@cat build/signoff/jackdiffamp.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
 
-check: test signoff
+check: test layout latchup signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The kit's PCells load in the Python that ships with KLayout's module, $(PYTHON_EXE).
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $<
+
+# Every part of every N+ area within 20 um of a substrate tie, which the kit's LU.b checks
+# only for some part of each transistor
+latchup: $(GDS)
+	$(PYTHON) tools/latchup.py $(GDS)
+
 headroom:
 	$(PYTHON) tools/headroom.py
+
+# Outside CI: extracted capacitance of the drawn cells, recorded in doc/extraction.rst
+extraction: $(GDS)
+	$(PYTHON) tools/extraction.py
+
+# Outside CI: every bench once at the crossings, recorded in doc/crossings.rst
+crossings:
+	$(PYTHON) tools/crossings.py
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -27,6 +27,7 @@ cln outn vss 5p
 
 xdut inp inn outp outn vocm vdd vss jackdiffamp
 .include benches/operating_point.inc
+.nodeset v(outp)={vocm+0.5} v(outn)={vocm-0.5}
 
 .control
 save v(srcp) v(srcn) v(outp) v(outn) v(xdut.xloop.vcms)

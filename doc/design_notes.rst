@@ -156,3 +156,32 @@ samples fell outside the typical gain limits of 3.98 to 4.02. The units are now 
 at tt the gain spans 3.9871 to 4.0064 with a sigma of 0.11%, and 3 sigma about the mean lies
 within 3.9861 to 4.0114 (function bench, schematic). The differential margin moved by 0.1
 degree. The row gain_mismatch holds this at tt.
+
+Operating point of the extracted core
+-------------------------------------
+
+With jda_ota and jda_cmfb extracted, the stability bench's DC solution failed at tt (gmin and
+source stepping both gave up, then the transient fallback stopped on a small time step), and
+the function, noise, settle, CM step, offset and overdrive benches converged only through
+ngspice's transient fallback, which signoff notes because it can leave a bias loop unsettled
+(``signoff run signoff/jackdiffamp.toml``, extracted). The extracted netlist splits every
+finger into its own device and adds about 200 wiring capacitors, which the solver's
+continuation methods did not get through from a cold start.
+
+Fix: guesses at the working point of the bias nets, the CM control nodes and the first-stage
+outputs, in ``benches/operating_point.inc`` for the benches that instantiate the amplifier as
+xdut and in the stability bench for both of its boards, and the starting output levels in the
+settle and overdrive benches. At tt every bench now converges without the fallback (gmin or
+source stepping for some mismatch samples). At slow_cold the function, noise and CM step benches
+still reach their operating point through the fallback, which signoff notes; those runs are kept,
+because each of these benches checks that the slow CM node is at rest before it measures, and
+the stability bench, whose AC runs would take a bad operating point as it is, converges at
+every corner.
+
+Input coupling in the drawn pair
+--------------------------------
+
+The first drawing of jda_ota ran the gate tracks of ip and in 0.3 um apart, which coupled the
+two inputs by 40 fF in the extraction (``signoff extract signoff/jda_ota.toml jda_ota``). At
+1 um apart the coupling is 14.8 fF. Most of the remaining 224 fF on each input is the gate area
+of the pair as the extraction books it (about 160 fF to the well on s), not wiring.

@@ -22,8 +22,8 @@ the test or run named in the last column. Where that part is not built yet it is
        gm1 is 0.47 mS at 125 C and the slow_hot noise lands at 15.3 to 16.8 nV/rtHz.
      - Pair W/L near 600 a side at 110 uA, first stage at 440 uA, bias core at the pair's
        inversion level, gm1 above 1.2 mS at every corner.
-     - Row noise_100k at every corner (noise bench); the noise bench prints gm1_ms, the pair
-       side's gm, at every corner.
+     - Row noise_100k at every corner (noise bench); the headroom bench prints gm1_ms, the pair
+       side's gm, at every corner on the schematic (doc/headroom.rst).
    * - 2
      - serious
      - A folded cascode slews at min(I1, IL)/Cc. At slow_cold the bias current is 0.57 times
@@ -74,8 +74,8 @@ the test or run named in the last column. Where that part is not built yet it is
        the output common mode alone reads 0 mV.
      - The start-up bench drives 100 mV differential input, and its figure err_mv is the larger
        of the differential and the CM error, 20 us after the ramp.
-     - Row startup at every corner, ramps of 10 us and 1 ms (startup bench); a planted
-       start-up fault, not built yet.
+     - Row startup at every corner, ramps of 10 us and 1 ms (startup bench); the planted
+       start-up fault tests/faults/startup_hold_to_vdd.patch, which the startup row catches.
    * - 9
      - minor
      - A two-pole loop reaches -180 degrees only at infinite frequency, so its gain margin is
@@ -97,7 +97,70 @@ After the first cut the CM amplifier gained a slow path (see the design notes): 
 whose sense-side diode gates the folding sources through a 25 kHz low-pass, which raises the CM
 loop's DC gain about six-fold. That change was reviewed in the same way, by a review given only
 the specification, the plan and a written description of the change, with hand decks of single
-devices and no netlist of the amplifier. It found no fatal or serious fault and four minor ones.
+devices and no netlist of the amplifier. It found no fatal or serious fault and four minor ones,
+numbered C1 to C4 to keep them apart from the plan's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - minor
+     - The description left open which of the slow pair's diodes drives the folding sources.
+       The reference-side diode would make the DC CM loop positive, at -0.77 mS against the
+       fast path's 0.15 mS, and latch the outputs at a rail.
+     - The sense-side diode (the one whose pair device has its gate on the sense node) drives
+       them; the schematic and the design notes say so.
+     - The loop-gain code's sign check at 1 Hz (stability bench, every corner); ocm_err_mv of
+       the function bench.
+   * - C2
+     - minor
+     - The second pair doubles the input capacitance at the sense node, to about 0.12 pF. With
+       Cs at the first cut's minimum of 0.18 pF the sense network's lag would rise from 4.4 to
+       8.2 degrees.
+     - Cs of 3 Cin or more counts both pairs. Cs is 0.73 pF, six times Cin.
+     - Row cm_phase_margin at every corner.
+   * - C3
+     - minor
+     - The plan's CM step budget (a 5 MHz loop reaching 5 mV in 110 ns) no longer closes on
+       paper at a 3 MHz crossover, and the slow path adds a tail: a 160 mV move at the OTA
+       inputs changes a 1 um tail's current by up to 1.6 uA, which the slow path removes with
+       a time constant near 0.9 us, 2.8 mV at 200 ns at ss and 125 C. The reviewer's own
+       estimate of the whole response gave 0.3 mV at 200 ns, so the written budget, not the
+       circuit, was shown wrong.
+     - The tail is 2 um long, which halves that change. The CM crossover is 3.0 to 4.4 MHz
+       over the corners, under the plan's 4 MHz at slow_cold; the rows judge the step itself.
+     - Rows cm_step_error and cm_step_rebound at every corner, with holds of 10 us.
+   * - C4
+     - minor
+     - The slow path adds a closed-loop mode of about 0.9 us. A CM step bench holding each
+       level for 1.5 us takes its final value while part of that tail remains, and reads low.
+       An operating point that fails leaves the folding sources' gate charging for several
+       microseconds, so idle figures would be wrong.
+     - The CM step bench holds each level for 10 us. The function, offset, settle and CM step
+       benches void the run when the slow node moves by more than 1 mV while idle.
+     - Cmstep, function, offset and settle benches at every corner.
+
+The review found no fault in the headroom, range, stability, start-up on either ramp, the
+zero-current state, slewing, output swing, mismatch (an output CM offset sigma near 1.7 mV),
+noise or supply current of the changed design. It also found no windup of the slow path,
+which the later review of the first cut showed (finding 10 below).
+
+
+Review of the first cut, and of the plan for the layout and the model
+---------------------------------------------------------------------
+
+After the first cut met every row on the schematic, three more reviews were held: a design
+review of the netlists and benches by simulation of the schematic in a scratch copy, a review
+of the plan's layout and model sections by reading and hand calculation, and a run of the
+loop-gain code on loops whose answers were computed independently. Findings 10 to 18 come from
+them. The model of findings 15 and 17 is not built yet, so those two rows stand in
+``signoff/pending`` under the model.
 
 .. list-table::
    :header-rows: 1
@@ -109,43 +172,75 @@ devices and no netlist of the amplifier. It found no fatal or serious fault and 
      - Fix
      - Covered by
    * - 10
-     - minor
-     - The description left open which of the slow pair's diodes drives the folding sources.
-       The reference-side diode would make the DC CM loop positive, at -0.77 mS against the
-       fast path's 0.15 mS, and latch the outputs at a rail.
-     - The sense-side diode (the one whose pair device has its gate on the sense node) drives
-       them; the schematic and the design notes say so.
-     - The loop-gain code's sign check at 1 Hz (stability bench, every corner); ocm_err_mv of
-       the function bench.
+     - serious
+     - After 20 us of 0.75 V differential at the pins, the clipped outputs put the sensed
+       common mode 41 to 78 mV high and the slow CM path cuts the folding current by more
+       than the fast path can restore. The output CM falls to 0.47 V and takes 4.0 to 4.8 us
+       to return within 5 mV.
+     - Most of each folding source on a fixed bias (vbf), a trim device on vcms that idles at
+       4 uA, a steering device that keeps the slow path's downward reach to those 4 uA, and a
+       208 k filter resistor. Recovery is 0.29 to 0.45 us on the schematic (design notes,
+       three attempts).
+     - Row overdrive_recovery of the project's own, at most 1000 ns at every corner (overdrive
+       bench); doc/crossings.rst.
    * - 11
-     - minor
-     - The second pair doubles the input capacitance at the sense node, to about 0.12 pF. With
-       Cs at the first cut's minimum of 0.18 pF the sense network's lag would rise from 4.4 to
-       8.2 degrees.
-     - Cs of 3 Cin or more counts both pairs. Cs is 0.73 pF, six times Cin.
-     - Row cm_phase_margin at every corner.
+     - serious
+     - Gain at tt over 20 mismatch samples spans 3.981 to 4.027 (sigma 0.37%), because the
+       rppd units are 2 x 7.47 um. The gain rows judge only the nominal.
+     - Units of 5 x 19.01 um (95 um2), still one and four in series. Sigma 0.11% over 40
+       samples, DM margin moved by 0.1 degree.
+     - Row gain_mismatch of the project's own (function bench, 40 samples at tt, 3 sigma about
+       the mean within 3.98 to 4.02); row dm_phase_margin.
    * - 12
-     - minor
-     - The plan's CM step budget (a 5 MHz loop reaching 5 mV in 110 ns) no longer closes on
-       paper at a 3 MHz crossover, and the slow path adds a tail: a 160 mV move at the OTA
-       inputs changes a 1 um tail's current by up to 1.6 uA, which the slow path removes with
-       a time constant near 0.9 us, 2.8 mV at 200 ns at ss and 125 C. The reviewer's own
-       estimate of the whole response gave 0.3 mV at 200 ns, so the written budget, not the
-       circuit, was shown wrong.
-     - The tail is 2 um long, which halves that change. The CM crossover is 3.0 to 4.4 MHz
-       over the corners, under the plan's 4 MHz at slow_cold; the rows judge the step itself.
-     - Rows cm_step_error and cm_step_rebound at every corner, with holds of 10 us.
+     - serious
+     - A loop that falls below -40 dB and rises above 0 dB again is judged only up to the first
+       point 40 dB down, so the code prints healthy margins for a closed loop with a
+       right-half-plane pole pair.
+     - Every 0 dB and phase crossing over the whole sweep is judged, and the sweep must reach
+       40 dB down somewhere.
+     - Loop-gain tests with a resonant path above a -51 dB and a -38 dB dip (both report the bad
+       crossing); stability bench at every corner.
    * - 13
+     - serious
+     - A conditionally stable loop gets a gain margin of -74.9 dB from a phase crossing above
+       0 dB, while the closed loop is stable with 15.4 dB of margin above the crossover.
+     - The gain margin comes from phase crossings below 0 dB. One above 0 dB gives a separate
+       gain-reduction margin (dm_grm_db, cm_grm_db), printed only where such a crossing exists.
+     - Loop-gain tests on tests/cases/conditional.sp (gain margin 18.91 dB against 18.905 by
+       hand, gain-reduction margin 30.67 dB against 30.668) and on synthetic loops.
+   * - 14
+     - fatal as written
+     - The plan wired only Metal1 to Metal3, but the cmim plates are Metal5 and TopMetal1, so
+       the Miller and sense capacitors would be open.
+     - Both plates are reached through the kit's via_stack PCell.
+     - lvs of jda_ota and jda_cmfb (signoff/jda_ota.toml, signoff/jda_cmfb.toml).
+   * - 15
+     - serious
+     - The model's gm readings by device probes stop the model bench once the core is
+       extracted, since the extracted netlist has no such names.
+     - gm1 from nets, gm ratios from the schematic alone and labelled so. The noise bench no
+       longer reads a device probe, and gm1 is printed by the headroom bench, which runs on
+       the schematic (doc/headroom.rst).
+     - The model bench, not built yet (pending under model).
+   * - 16
+     - serious
+     - The kit's LU.b flags an N+ transistor only when none of it lies within 20 um of a tie,
+       so a 90 um xnp with its far edge 27 um away passes.
+     - Tie rows along the output row and beside every NMOS group of the CM amplifier.
+       tools/latchup.py checks every part of every N+ area against the ties grown by 20 um
+       (a 256-sided polygon inside the circle, so never more lenient).
+     - ``make latchup`` on each built GDS in CI, tests on small drawn layouts
+       (tests/test_latchup.py), the planted layout fault, and a 'tool:' row in the pending
+       list for the kit rule.
+   * - 17
      - minor
-     - The slow path adds a closed-loop mode of about 0.9 us. A CM step bench holding each
-       level for 1.5 us takes its final value while part of that tail remains, and reads low.
-       An operating point that fails leaves the folding sources' gate charging for several
-       microseconds, so idle figures would be wrong.
-     - The CM step bench holds each level for 10 us. The function, offset, settle and CM step
-       benches void the run when the slow node moves by more than 1 mV while idle.
-     - Cmstep, function, offset and settle benches at every corner.
-
-The review found no fault in the headroom, range, stability, start-up on either ramp, the
-zero-current state, slewing, output swing, windup of the slow path, mismatch (an output CM
-offset sigma near 1.7 mV), noise or supply current of the changed design.
-
+     - A model without the 50 ohm source resistance reads the noise 0.3 dB high.
+     - Rs in both noise terms.
+     - Row model_noise, not built yet (pending).
+   * - 18
+     - minor
+     - In an A B B A row a mirror about the vertical axis maps A onto A, so mirrored routing
+       leaves the A and B buses unequal (254 um against 186 um).
+     - A and B nets routed as half-turn images with buses of equal length.
+     - doc/extraction.rst: extracted capacitance of ip and in, fa and fb, g2p and g2n, drvp and
+       drvn within 2% of each other.

@@ -48,6 +48,19 @@ def read_loops(folder, corners):
     return loops
 
 
+def cell_views(folder):
+    """Cells of the run, each as extracted or schematic, from the typical function run."""
+    netlist = folder / "spec" / "function" / "tt" / "cells.spice"
+    views = {}
+    for line in netlist.read_text().splitlines()[1:]:
+        match = re.match(r"^\* (\w+)(, extracted by Magic)?$", line)
+        if match:
+            views[match.group(1)] = "extracted" if match.group(2) else "schematic"
+    if not views:
+        sys.exit(f"{netlist}: no cell headers")
+    return views
+
+
 def rows_table(rows, values):
     lines = ["| Row | Limit | Unit | tt | Worst | Where | Netlist | Status |",
              "|---|---|---|---|---|---|---|---|"]
@@ -104,13 +117,22 @@ def main(argv=None):
     netlists = sorted({netlist for found in values.values() for _, _, netlist in found})
     day = datetime.date.fromtimestamp((folder / "spec" / "values.csv").stat().st_mtime).isoformat()
 
+    views = cell_views(folder)
+    extracted = [cell for cell, view in views.items() if view == "extracted"]
+    schematic = [cell for cell, view in views.items() if view == "schematic"]
+    where = (f"with {' and '.join(extracted)} extracted (capacitance only) and {' and '.join(schematic)} "
+             "as schematics" if extracted else "from the schematic netlists")
     text = [START, "",
-            f"Made by `signoff run signoff/jackdiffamp.toml` on {day}, from the {' and '.join(netlists)} "
-            "netlists at the five corners of the locked limits. Worst is the figure furthest from its "
-            "limit over all corners and, for start-up, both supply ramps.", ""]
+            f"Made by `signoff run signoff/jackdiffamp.toml` on {day}, {where}, at the five corners of "
+            "the locked limits. Worst is the figure furthest from its limit over all corners and, for "
+            "start-up, both supply ramps. Rows below the locked ones are the project's own.", ""]
+    if extracted and schematic:
+        text += [f"signoff labels a figure 'schematic' while any cell of its run is one, so the Netlist "
+                 f"column reads {' and '.join(netlists)} although {' and '.join(extracted)} are "
+                 "simulated extracted in every bench.", ""]
     text += rows_table(rows, values)
     text += ["", "Both loops, from the stability bench of the same run (two injections at the output-stage "
-             f"drains, {' and '.join(netlists)} netlists):", ""]
+             f"drains, the same netlists):", ""]
     text += loops_table(loops)
     lc_excess = [found["cm_pm_lc_deg"] - found["cm_pm_deg"] for found in loops.values()]
     text += ["", f"The inductor-and-capacitor break reads the CM margin {min(lc_excess):.1f} to "

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/jackdiffamp_crossings.toml"
 BENCHES = "function noise stability settle cmstep offset startup overdrive"
 COMMAND = f"signoff sim {CONFIG} {BENCHES} --corner {{corner}} --samples 0 -j 4"
+INTRO_LINES = 11  # title and the paragraph on how the record was made
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
 
@@ -57,8 +58,9 @@ def main():
         "with no mismatch samples. Made on " + today + " by ``python3 tools/crossings.py``",
         "(``make crossings``), which runs",
         f"``{COMMAND.format(corner='CORNER')}`` for each corner of ``{CONFIG}``.",
-        "The netlists are those of the main configuration at the time of the run, as the status",
-        "column says. Rows judged on mismatch samples have no figure here.",
+        "The netlists are those of the main configuration, so jda_ota and jda_cmfb are simulated",
+        "extracted. signoff's status reads 'schematic' because jda_bias and jda_fbnet stay",
+        "schematics. Rows judged on mismatch samples have no figure here.",
         "",
     ]
     failed = False
@@ -84,6 +86,10 @@ def main():
             failed = True
             lines += ["", "Failures::", ""] + [f"    {error}" for error in errors]
         lines.append("")
+    summary = ("A row or bench failed at a crossing, as marked below." if failed else
+               "Every row that holds at these corners was met at all of them, and every bench ran.")
+    lines.insert(INTRO_LINES, summary)
+    lines.insert(INTRO_LINES + 1, "")
     (ROOT / "doc" / "crossings.rst").write_text("\n".join(lines))
     return 1 if failed else 0
 

@@ -130,7 +130,8 @@ attempts, each at the five corners:
   vcms climbing back from 0 V through the 416 k filter resistor.
 - Attempt 3. The filter resistor cut to 208 k, a pole near 500 kHz. The recovery is 0.29 to
   0.45 us (worst at slow_cold) and the differential output recovers in 0.20 to 0.28 us. The CM
-  margin dropped by about 2 degrees, to 67.7 degrees at fast_hot.
+  margin dropped by about 2 degrees, to 67.7 degrees at fast_hot. With jda_ota and jda_cmfb
+  extracted the recovery is 0.62 us at slow_cold (``signoff run signoff/jackdiffamp.toml``).
 
 The overdrive recovery is now a row of the project's own, overdrive_recovery, at most 1000 ns
 at every corner.
@@ -139,11 +140,12 @@ Output common mode under mismatch
 ---------------------------------
 
 With the slow path's gain limited by its small authority, the CM loop's DC transconductance
-fell from about 2.7 mS to 0.9 mS, and the output CM offset under mismatch rose from a sigma of
-1.07 mV to 4.9 mV (function bench, 40 samples at tt, schematic, figure ocm_err_mv). The largest
-error was the fixed folding bias, a single current unit whose mismatch reaches both folding
-nodes alike. Four units into a diode four times as wide brought the sigma to 2.8 mV, for 30 uA
-more supply current. The nominal offset is 0.2 to 4.3 mV over the corners (largest at
+fell from about 2.7 mS to 0.9 mS (by hand, from the pairs' currents and the mirror ratios), and
+the output CM offset under mismatch rose from a sigma of 1.07 mV to 4.9 mV (function bench, 40
+samples at tt, schematic, figure ocm_err_mv). The largest error was the fixed folding bias, a
+single current unit whose mismatch reaches both folding nodes alike. Four units into a diode
+four times as wide brought the sigma to 2.8 mV on the schematic (2.1 mV with the core
+extracted), for 30 uA more supply current. The nominal offset is 0.2 to 4.3 mV over the corners (largest at
 fast_hot), against 1.7 mV before. The start-up row counts this error and has 5.7 mV of room at
 its worst corner.
 
@@ -171,12 +173,12 @@ continuation methods did not get through from a cold start.
 Fix: guesses at the working point of the bias nets, the CM control nodes and the first-stage
 outputs, in ``benches/operating_point.inc`` for the benches that instantiate the amplifier as
 xdut and in the stability bench for both of its boards, and the starting output levels in the
-settle and overdrive benches. At tt every bench now converges without the fallback (gmin or
-source stepping for some mismatch samples). At slow_cold the function, noise and CM step benches
-still reach their operating point through the fallback, which signoff notes; those runs are kept,
-because each of these benches checks that the slow CM node is at rest before it measures, and
-the stability bench, whose AC runs would take a bad operating point as it is, converges at
-every corner.
+settle and overdrive benches. Every nominal run at tt now converges without the fallback. In
+the last ``signoff run``, 13 of the 40 mismatch samples of the function and offset benches, and
+the function, noise and CM step benches at slow_cold, still reached their operating point
+through it, which signoff notes. Those runs are kept, because each of these benches checks that
+the slow CM node is at rest before it measures, and the stability bench, whose AC runs would
+take a bad operating point as it is, converges at every corner.
 
 Input coupling in the drawn pair
 --------------------------------

@@ -43,36 +43,40 @@ inn --/\/\/--+ in   | folded    | g2n | CS stage |  drvn --x-- outn --+-- 5 pF
 
 <!-- results: made by tools/results.py -->
 
-Made by `signoff run signoff/jackdiffamp.toml` on 2026-12-25, from the schematic netlists at the five corners of the locked limits. Worst is the figure furthest from its limit over all corners and, for start-up, both supply ramps.
+Made by `signoff run signoff/jackdiffamp.toml` on 2026-12-25, with jda_ota and jda_cmfb extracted (capacitance only) and jda_bias and jda_fbnet as schematics, at the five corners of the locked limits. Worst is the figure furthest from its limit over all corners and, for start-up, both supply ramps. Rows below the locked ones are the project's own.
+
+signoff labels a figure 'schematic' while any cell of its run is one, so the Netlist column reads schematic although jda_ota and jda_cmfb are simulated extracted in every bench.
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | gain_typical | at least 3.98, at most 4.02 | V/V | 3.9996 | 3.9996 | tt | schematic | met |
 | gain | at least 3.96, at most 4.04 | V/V | 3.9996 | 3.9993 | slow_hot | schematic | met |
-| supply_current | at most 2 | mA | 1.5372 | 1.5372 | tt | schematic | met |
-| noise_100k | at most 15 | nV/rtHz | 10.042 | 12.588 | slow_hot | schematic | met |
-| noise_10k | at most 25 | nV/rtHz | 15.496 | 19.889 | slow_hot | schematic | met (stretch) |
-| dm_phase_margin | at least 60 | deg | 81.67 | 78.44 | fast_hot | schematic | met |
-| cm_phase_margin | at least 55 | deg | 73.21 | 71.58 | fast_hot | schematic | met |
-| cm_phase_margin_stretch | at least 65 | deg | 73.21 | 71.58 | fast_hot | schematic | met (stretch) |
-| settling | at most 300 | ns | 125.38 | 172.02 | slow_cold | schematic | met |
-| cm_step_error | at most 5 | mV | 0.97216 | 1.4654 | slow_hot | schematic | met |
-| cm_step_rebound | at most 20 | % | 2.2365 | 2.2949 | slow_cold | schematic | met |
-| startup | at most 10 | mV | 0.96418 | 1.6176 | slow_hot tramp=1e-05 | schematic | met |
-| offset_sigma | at most 2 | mV | 0.51704 | 0.51704 | tt, sigma of 40 samples | schematic | met |
+| supply_current | at most 2 | mA | 1.5774 | 1.5774 | tt | schematic | met |
+| noise_100k | at most 15 | nV/rtHz | 9.9905 | 12.523 | slow_hot | schematic | met |
+| noise_10k | at most 25 | nV/rtHz | 15.446 | 19.763 | slow_hot | schematic | met (stretch) |
+| dm_phase_margin | at least 60 | deg | 82.7 | 79.65 | fast_hot | schematic | met |
+| cm_phase_margin | at least 55 | deg | 69.92 | 68.77 | fast_hot | schematic | met |
+| cm_phase_margin_stretch | at least 65 | deg | 69.92 | 68.77 | fast_hot | schematic | met (stretch) |
+| settling | at most 300 | ns | 128.14 | 174.61 | slow_cold | schematic | met |
+| cm_step_error | at most 5 | mV | 1.0349 | 1.1974 | slow_cold | schematic | met |
+| cm_step_rebound | at most 20 | % | 9.1808 | 9.6316 | skew_hot | schematic | met |
+| startup | at most 10 | mV | 2.0468 | 4.3286 | fast_hot tramp=0.001 | schematic | met |
+| offset_sigma | at most 2 | mV | 0.46646 | 0.46646 | tt, sigma of 40 samples | schematic | met |
 | model_noise | at least -1, at most 1 | dB | | | | | not measured |
+| overdrive_recovery | at most 1000 | ns | 318.6 | 616.12 | slow_cold | schematic | met |
+| gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9861 | 3.9861 | tt, 3sigma of 40 samples | schematic | met |
 
-Both loops, from the stability bench of the same run (two injections at the output-stage drains, schematic):
+Both loops, from the stability bench of the same run (two injections at the output-stage drains, the same netlists):
 
 | Corner | DM margin (deg) | DM crossover (MHz) | DM gain margin (dB) | CM margin (deg) | CM crossover (MHz) | CM gain margin (dB) | CM margin, inductor and capacitor break (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 81.7 | 9.41 | 32.6 | 73.2 | 3.73 | 28.6 | 75.3 |
-| slow_hot | 83.0 | 7.45 | 33.5 | 74.1 | 3.00 | 29.2 | 76.2 |
-| slow_cold | 83.9 | 7.85 | 32.8 | 74.1 | 3.14 | 29.7 | 76.1 |
-| fast_hot | 78.4 | 11.24 | 31.2 | 71.6 | 4.37 | 26.9 | 73.9 |
-| skew_hot | 79.4 | 11.16 | 31.7 | 72.2 | 4.28 | 27.3 | 74.4 |
+| tt | 82.7 | 9.43 | 32.9 | 69.9 | 3.70 | 28.3 | 72.4 |
+| slow_hot | 83.8 | 7.46 | 33.8 | 69.8 | 3.00 | 28.9 | 72.2 |
+| slow_cold | 84.7 | 7.86 | 33.2 | 70.4 | 3.12 | 29.4 | 72.7 |
+| fast_hot | 79.7 | 11.27 | 31.6 | 68.8 | 4.32 | 26.6 | 71.5 |
+| skew_hot | 80.5 | 11.18 | 32.0 | 68.8 | 4.23 | 27.1 | 71.4 |
 
-The inductor-and-capacitor break reads the CM margin 1.9 to 2.3 degrees higher than the two injections, because it opens the drive side from the output-side load and ignores reverse transmission through the break.
+The inductor-and-capacitor break reads the CM margin 2.3 to 2.7 degrees higher than the two injections, because it opens the drive side from the output-side load and ignores reverse transmission through the break.
 
 <!-- end of results -->
 

@@ -2,12 +2,14 @@ Headroom
 ========
 
 VDS less the saturation voltage (vdss) of each first-stage device, in mV, from the schematic
-with the estimated wire loads, at the working point 10 us after power-up. One device of each
-matched group is listed; its twins on the other side read the same. The stack budget asks
-for 100 mV or more everywhere.
+at the working point 10 us after power-up. One device of each matched group is listed; its
+twins on the other side read the same. The stack budget asks for 100 mV or more everywhere.
+The last line is the transconductance of one side of the input pair (four units), which the
+noise budget holds above 1.2 mS. The bench reads device probes, which only the schematic
+has, so it runs on the schematic even where a cell is drawn.
 
 Made by ``python3 tools/headroom.py``, which runs
-``signoff sim signoff/jackdiffamp.toml headroom --corner CORNER -j 1`` for each corner.
+``signoff sim signoff/jackdiffamp.toml headroom --corner CORNER --schematic -j 1`` for each corner.
 
 .. list-table::
    :header-rows: 1
@@ -22,17 +24,17 @@ Made by ``python3 tools/headroom.py``, which runs
    * - tail, one of two halves
      - xt1
      - 1128
-     - 963
-     - 634
-     - 1615
+     - 962
+     - 633
+     - 1614
      - 1174
    * - input pair, one unit of four a side
      - xpa1
      - 1362
      - 1038
      - 1717
-     - 909
-     - 1307
+     - 910
+     - 1308
    * - PMOS load
      - xla
      - 209
@@ -49,24 +51,38 @@ Made by ``python3 tools/headroom.py``, which runs
      - 1468
    * - folding source, one unit of four a side
      - xfa1
-     - 118
+     - 117
      - 111
      - 106
-     - 133
+     - 132
      - 138
+   * - CM trim device
+     - xsa
+     - 232
+     - 251
+     - 198
+     - 290
+     - 306
    * - CM control device
      - xca
-     - 122
-     - 116
-     - 110
-     - 137
-     - 143
+     - 123
+     - 117
+     - 111
+     - 139
+     - 145
    * - NMOS cascode
      - xna
-     - 386
-     - 323
+     - 385
+     - 322
      - 515
      - 214
      - 335
+   * - input pair gm, one side (mS)
+     - xpa1..4
+     - 1.74
+     - 1.53
+     - 1.59
+     - 1.90
+     - 1.87
 
 The smallest margin is 106 mV, on xfa1 at slow_cold.

@@ -44,8 +44,10 @@ def extracted(cell):
 
 
 def net_capacitance(text):
-    """Total wiring capacitance on each net, coupling to any other net included, in fF."""
+    """Total wiring capacitance on each net, coupling to any other net included, and the
+    capacitance between each pair of nets, in fF."""
     total = defaultdict(float)
+    between = defaultdict(float)
     for line in text.splitlines():
         if not line.startswith("C"):
             continue
@@ -55,7 +57,8 @@ def net_capacitance(text):
         first, second, value = match.groups()
         total[first] += 1e15 * float(value)
         total[second] += 1e15 * float(value)
-    return total
+        between[frozenset((first, second))] += 1e15 * float(value)
+    return total, between
 
 
 def margins(corner, schematic):
@@ -69,7 +72,9 @@ def margins(corner, schematic):
 
 def main():
     cells = sorted({cell for cells, _, _ in NETS.values() for cell in cells})
-    capacitance = {cell: net_capacitance(extracted(cell)) for cell in cells}
+    capacitance, coupling = {}, {}
+    for cell in cells:
+        capacitance[cell], coupling[cell] = net_capacitance(extracted(cell))
     figures = {}
     for net, (in_cells, names, _) in NETS.items():
         value = 0.0
@@ -122,18 +127,20 @@ def main():
               "cells extracted (stability bench, degrees):", "", ".. list-table::", "   :header-rows: 1", "",
               "   * - Corner", "     - DM, schematic", "     - DM, extracted", "     - CM, schematic",
               "     - CM, extracted"]
+    gains = []
     for corner in CORNERS:
         dm_before, cm_before = margins(corner, schematic=True)
         dm_after, cm_after = margins(corner, schematic=False)
+        gains += [dm_after - dm_before, cm_after - cm_before]
         lines += [f"   * - {corner}", f"     - {dm_before:.1f}", f"     - {dm_after:.1f}",
                   f"     - {cm_before:.1f}", f"     - {cm_after:.1f}"]
+    source_to_input = coupling["jda_ota"][frozenset(("xfc_s", "ip"))]
     lines += ["", "Most of s, ip and in is capacitance that the extraction books between the input pair's",
-              "gates and its well on s (161 fF from s to ip alone in the run that this text was written",
-              "from), not routing; the rest of s is mainly coupling to fa and fb. The extracted",
-              "netlist reads about one degree more margin in both loops than the schematic. We have",
-              "not traced why: the junction areas and perimeters of the extracted pair devices equal",
-              "those that the kit's model computes for the schematic, so the junctions are not the",
-              "cause."]
+              f"gates and its well on s ({source_to_input:.0f} fF from s to ip alone), not routing.",
+              f"The extracted netlist reads {min(gains):+.1f} to {max(gains):+.1f} degrees of margin against",
+              "the schematic over both loops and every corner. Where it reads more, we have not traced",
+              "why: the junction areas and perimeters of the extracted pair devices equal those that the",
+              "kit's model computes for the schematic, so the junctions are not the cause."]
     if unmatched:
         lines += ["", f"Outside {MATCH_PCT:.0f}%: {', '.join(unmatched)}."]
     lines.append("")

@@ -6,14 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from jackdiffamp import cmstep, overdrive, settle, waveform
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "benches"))
-
-import cmstep  # noqa: E402
-import overdrive  # noqa: E402
-import settle  # noqa: E402
-import waveform  # noqa: E402
 
 NS = 1e-9
 US = 1e-6
@@ -52,10 +48,10 @@ def write_wrdata(folder, name, columns):
             stream.write("".join(f" {value:.10e}" for value in row) + " \n")
 
 
-def run_post(script, folder):
+def run_post(module, folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / script)],
+        [sys.executable, "-m", f"jackdiffamp.{module}"],
         cwd=ROOT, env=env, capture_output=True, text=True,
     )
 
@@ -105,7 +101,7 @@ def test_settle_exponential_each_edge():
 def test_settle_worst_edge_in_any_order(tmp_path, first_up, taus):
     time, vod, vsrc = settle_waveform(*taus, first_up=first_up)
     write_wrdata(tmp_path, "settle.dat", {"time": time, "vod": vod, "vsrc": vsrc})
-    result = run_post("settle.py", tmp_path)
+    result = run_post("settle", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"settle_ns": pytest.approx(35 * math.log(1000), abs=0.2)}
 
@@ -131,7 +127,7 @@ def test_settle_with_slewing():
 def test_settle_inverted_output(tmp_path):
     time, vod, vsrc = settle_waveform(20 * NS, 35 * NS)
     write_wrdata(tmp_path, "settle.dat", {"time": time, "vod": [-value for value in vod], "vsrc": vsrc})
-    result = run_post("settle.py", tmp_path)
+    result = run_post("settle", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "does not follow" in result.stderr
@@ -150,7 +146,7 @@ def test_settle_never_settles(tmp_path):
     ringing = [value + (0.01 * math.sin(2 * math.pi * 10e6 * moment) if moment > SETTLE_EDGES[1] else 0.0)
                for moment, value in zip(time, vod)]
     write_wrdata(tmp_path, "settle.dat", {"time": time, "vod": ringing, "vsrc": vsrc})
-    result = run_post("settle.py", tmp_path)
+    result = run_post("settle", tmp_path)
     assert result.returncode != 0
     assert "settle_ns" not in result.stdout
     assert "never settles" in result.stderr
@@ -159,7 +155,7 @@ def test_settle_never_settles(tmp_path):
 def test_settle_no_step(tmp_path):
     time = grid(SETTLE_STOP, 1 * NS)
     write_wrdata(tmp_path, "settle.dat", {"time": time, "vod": [-1.0] * len(time), "vsrc": [-0.2625] * len(time)})
-    result = run_post("settle.py", tmp_path)
+    result = run_post("settle", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "no step" in result.stderr
@@ -168,13 +164,13 @@ def test_settle_no_step(tmp_path):
 def test_settle_output_does_not_follow(tmp_path):
     time, _, vsrc = settle_waveform(20 * NS, 20 * NS)
     write_wrdata(tmp_path, "settle.dat", {"time": time, "vod": [0.0] * len(time), "vsrc": vsrc})
-    result = run_post("settle.py", tmp_path)
+    result = run_post("settle", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
 
 
 def test_settle_missing_file(tmp_path):
-    result = run_post("settle.py", tmp_path)
+    result = run_post("settle", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "cannot read" in result.stderr
@@ -182,7 +178,7 @@ def test_settle_missing_file(tmp_path):
 
 def test_settle_garbled_file(tmp_path):
     (tmp_path / "settle.dat").write_text((CASES / "bench_settle_garbled.dat").read_text())
-    result = run_post("settle.py", tmp_path)
+    result = run_post("settle", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "line 5" in result.stderr
@@ -190,7 +186,7 @@ def test_settle_garbled_file(tmp_path):
 
 def test_settle_without_signoff_dir():
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "settle.py")],
+    result = subprocess.run([sys.executable, "-m", "jackdiffamp.settle"],
                             cwd=ROOT, env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert result.stdout == ""
@@ -246,7 +242,7 @@ def test_cmstep_known_kick_and_rebound():
 def test_cmstep_figures(tmp_path):
     time, voc, vsrc = cm_waveform(CM_KICKS, CM_FINALS)
     write_wrdata(tmp_path, "cmstep.dat", {"time": time, "voc": voc, "vsrc": vsrc})
-    result = run_post("cmstep.py", tmp_path)
+    result = run_post("cmstep", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {
         "dev_mv": pytest.approx(0.8, rel=1e-3),
@@ -270,7 +266,7 @@ def test_cmstep_no_rebound():
 def test_cmstep_never_settles(tmp_path):
     time, voc, vsrc = cm_waveform(CM_KICKS, CM_FINALS, ringing=True)
     write_wrdata(tmp_path, "cmstep.dat", {"time": time, "voc": voc, "vsrc": vsrc})
-    result = run_post("cmstep.py", tmp_path)
+    result = run_post("cmstep", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "never settles" in result.stderr
@@ -280,20 +276,20 @@ def test_cmstep_one_direction_only(tmp_path):
     time = grid(CM_STOP, 2 * NS)
     vsrc = stepped(time, 1.0, (1.2, 1.4), CM_EDGES[:2])
     write_wrdata(tmp_path, "cmstep.dat", {"time": time, "voc": [1.2] * len(time), "vsrc": vsrc})
-    result = run_post("cmstep.py", tmp_path)
+    result = run_post("cmstep", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
 
 
 def test_cmstep_missing_file(tmp_path):
-    result = run_post("cmstep.py", tmp_path)
+    result = run_post("cmstep", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
 
 
 def test_cmstep_non_finite(tmp_path):
     (tmp_path / "cmstep.dat").write_text((CASES / "bench_cmstep_nan.dat").read_text())
-    result = run_post("cmstep.py", tmp_path)
+    result = run_post("cmstep", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "non-finite" in result.stderr
@@ -302,7 +298,7 @@ def test_cmstep_non_finite(tmp_path):
 def test_cmstep_missing_column(tmp_path):
     time, voc, _ = cm_waveform(CM_KICKS, CM_FINALS)
     write_wrdata(tmp_path, "cmstep.dat", {"time": time, "voc": voc})
-    result = run_post("cmstep.py", tmp_path)
+    result = run_post("cmstep", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "vsrc" in result.stderr
@@ -345,7 +341,7 @@ def test_overdrive_known_recovery():
 def test_overdrive_figures_worst_of_either(tmp_path, taus):
     time, vod, voc, vsrc = overdrive_waveform(*taus)
     write_wrdata(tmp_path, "overdrive.dat", {"time": time, "vod": vod, "voc": voc, "vsrc": vsrc})
-    result = run_post("overdrive.py", tmp_path)
+    result = run_post("overdrive", tmp_path)
     assert result.returncode == 0, result.stderr
     dm = taus[0] * math.log(1.7 / 1e-3) / NS
     cm = taus[1] * math.log(0.05 / 5e-3) / NS
@@ -359,7 +355,7 @@ def test_overdrive_figures_worst_of_either(tmp_path, taus):
 def test_overdrive_must_clip(tmp_path):
     time, vod, voc, vsrc = overdrive_waveform(30 * NS, 150 * NS, held=3.0)
     write_wrdata(tmp_path, "overdrive.dat", {"time": time, "vod": vod, "voc": voc, "vsrc": vsrc})
-    result = run_post("overdrive.py", tmp_path)
+    result = run_post("overdrive", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "do not clip" in result.stderr
@@ -370,7 +366,7 @@ def test_overdrive_never_recovers(tmp_path):
     # still drifting by 40 mV over the final window
     voc = [value + max(0.0, 40e-3 * (moment - 29.8 * US) / (200 * NS)) for moment, value in zip(time, voc)]
     write_wrdata(tmp_path, "overdrive.dat", {"time": time, "vod": vod, "voc": voc, "vsrc": vsrc})
-    result = run_post("overdrive.py", tmp_path)
+    result = run_post("overdrive", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "never returns" in result.stderr
@@ -380,13 +376,13 @@ def test_overdrive_not_a_pulse(tmp_path):
     time, vod, voc, _ = overdrive_waveform(30 * NS, 150 * NS)
     vsrc = stepped(time, OD_BASE, (OD_OVER,), OD_EDGES[:1])
     write_wrdata(tmp_path, "overdrive.dat", {"time": time, "vod": vod, "voc": voc, "vsrc": vsrc})
-    result = run_post("overdrive.py", tmp_path)
+    result = run_post("overdrive", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
 
 
 def test_overdrive_missing_file(tmp_path):
-    result = run_post("overdrive.py", tmp_path)
+    result = run_post("overdrive", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "cannot read" in result.stderr
@@ -395,7 +391,7 @@ def test_overdrive_missing_file(tmp_path):
 def test_overdrive_missing_column(tmp_path):
     time, vod, _, vsrc = overdrive_waveform(30 * NS, 150 * NS)
     write_wrdata(tmp_path, "overdrive.dat", {"time": time, "vod": vod, "vsrc": vsrc})
-    result = run_post("overdrive.py", tmp_path)
+    result = run_post("overdrive", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "voc" in result.stderr
@@ -407,7 +403,7 @@ def test_overdrive_garbled_file(tmp_path):
     lines = (tmp_path / "overdrive.dat").read_text().splitlines()
     lines[7] = lines[7].replace("e", "x", 1)
     (tmp_path / "overdrive.dat").write_text("\n".join(lines) + "\n")
-    result = run_post("overdrive.py", tmp_path)
+    result = run_post("overdrive", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "line 8" in result.stderr

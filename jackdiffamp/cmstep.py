@@ -1,6 +1,6 @@
 import sys
 
-import waveform
+from jackdiffamp import waveform
 
 FINAL_WINDOW = 200e-9  # final level taken as the average over this
 HOLD_OFF = 200e-9  # deviation counted from this long after the step

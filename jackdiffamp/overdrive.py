@@ -1,6 +1,6 @@
 import sys
 
-import waveform
+from jackdiffamp import waveform
 
 FINAL_WINDOW = 200e-9  # final levels taken as the average over this
 DM_BAND = 1e-3  # V, differential output

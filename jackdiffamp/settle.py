@@ -1,6 +1,6 @@
 import sys
 
-import waveform
+from jackdiffamp import waveform
 
 FINAL_WINDOW = 200e-9  # output level taken as the average over this
 TOLERANCE = 1e-3  # share of the output step

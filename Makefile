@@ -1,6 +1,7 @@
 # jackdiffamp: benches at the typical corner, and the CI checks
 
-PYTHON ?= python3
+# CI's virtual environment, where it has been made, holds matplotlib for the datasheet
+PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function noise stability settle cmstep offset startup overdrive
 space := $(subst ,, )
@@ -9,7 +10,7 @@ JOBS ?= 2
 CELLS_DRAWN := jda_ota jda_cmfb
 GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
 
-.PHONY: all sim check test signoff headroom layout latchup crossings extraction
+.PHONY: all sim check test signoff headroom layout latchup crossings extraction datasheet
 
 all: sim
 
@@ -44,6 +45,11 @@ extraction: $(GDS)
 # Outside CI: every bench once at the crossings, recorded in doc/crossings.rst
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# Outside CI: plots and tables of doc/datasheet.rst from the last whole run of
+# signoff/jackdiffamp.toml, which must have been made by signoff run
+datasheet:
+	$(PYTHON) tools/datasheet.py build/signoff/jackdiffamp
 
 signoff:
 	@for config in $(CONFIGS); do \

@@ -60,5 +60,10 @@ let vn_1k_1m_uv = 1e6 * sqrt(power)
 print vn_100k_nv
 print vn_10k_nv
 print vn_1k_1m_uv
+
+* DENSITY FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat vn
 .endc
 .end

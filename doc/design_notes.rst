@@ -187,3 +187,30 @@ The first drawing of jda_ota ran the gate tracks of ip and in 0.3 um apart, whic
 two inputs by 40 fF in the extraction (``signoff extract signoff/jda_ota.toml jda_ota``). At
 1 um apart the coupling is 14.8 fF. Most of the remaining 224 fF on each input is the gate area
 of the pair as the extraction books it (about 160 fF to the well on s), not wiring.
+
+Working point of the model's OTA deck
+-------------------------------------
+
+The first OTA block deck of the model closed the differential loop at DC through 1 GH
+inductors to a copy of jda_fbnet and injected the AC drive through 1 F capacitors, so that the
+loop was open above a few millihertz. At slow_cold the DC solution failed and ngspice's
+transient fallback could not settle a loop with time constants of days, and with the bias leg
+of the second planted fault it came to rest with the bias off: A0 read 3e-7 and noise_err_db
+62 dB (``signoff sim signoff/jackdiffamp.toml noise model function``, on a copy with the fault).
+
+Fix: the deck runs the core open loop at every frequency, with its inputs at the closed loop's
+common mode, its outputs held at vocm by the CM amplifier, and each output loaded by a
+noiseless resistor of Rf to vocm. Nothing in the deck is asymmetric, so the differential
+output rests at zero without a DC feedback path. Its working point now converges directly at
+all five corners, with and without the fault, and the model agrees with the whole amplifier
+within 0.005 dB (``signoff sim signoff/jackdiffamp.toml model``).
+
+gm1 from nets
+-------------
+
+The model takes gm1 as 2 pi f Cc |A| at 1 MHz from the OTA block deck, because the extracted
+netlist has no device names to probe. At tt that reads 1.55 mS, while the schematic's operating
+point gives 1.74 mS for the four devices of a side, and the schematic block deck gives the same
+1.55 mS as the extracted one. So the difference lies in the method, not in the layout. Its cause
+was not traced. gm1 enters the model only through the pair's and the folding devices' current
+mismatch terms, which are below 0.02 mV each.

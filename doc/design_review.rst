@@ -221,7 +221,10 @@ them. The model of findings 15 and 17 is not built yet, so those two rows stand 
      - gm1 from nets, gm ratios from the schematic alone and labelled so. The noise bench no
        longer reads a device probe, and gm1 is printed by the headroom bench, which runs on
        the schematic (doc/headroom.rst).
-     - The model bench, not built yet (pending under model).
+     - The model bench on the extracted core at every corner: gm1 from 2 pi f Cc |A| at
+       1 MHz of the OTA block deck, the gm ratios from a schematic operating point, labelled
+       so in the model's table. A missing or non-finite parameter fails the bench
+       (tests/test_model.py).
    * - 16
      - serious
      - The kit's LU.b flags an N+ transistor only when none of it lies within 20 um of a tie,
@@ -236,7 +239,9 @@ them. The model of findings 15 and 17 is not built yet, so those two rows stand 
      - minor
      - A model without the 50 ohm source resistance reads the noise 0.3 dB high.
      - Rs in both noise terms.
-     - Row model_noise, not built yet (pending).
+     - Row model_noise, met at every corner; a test with a noise sum worked by hand that a
+       missing Rs, a doubled term or swapped gains would miss by 0.5% or more
+       (tests/test_model.py).
    * - 18
      - minor
      - In an A B B A row a mirror about the vertical axis maps A onto A, so mirrored routing

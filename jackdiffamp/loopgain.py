@@ -108,6 +108,12 @@ def return_ratio(v1, i1, v2, i2):
     return d / (1 - d)
 
 
+def break_ratio(vdrive, vout):
+    """Loop gain with the usual break: an inductor closes the loop at DC and a capacitor
+    injects the AC drive behind it."""
+    return -vdrive / vout
+
+
 def _interpolate(x, y, k, target):
     fraction = (target - y[k]) / (y[k + 1] - y[k])
     return fraction, x[k] + fraction * (x[k + 1] - x[k])
@@ -234,7 +240,7 @@ def loop_figures(folder):
             or not np.allclose(frequency, cm_frequency, rtol=1e-9):
         raise LoopGainError(f"{LC_FILE} and the cm loop have different sweeps")
     try:
-        result = margins(frequency, -lc["vdrive"] / lc["vout"], need_depth=False)
+        result = margins(frequency, break_ratio(lc["vdrive"], lc["vout"]), need_depth=False)
     except LoopGainError as error:
         raise LoopGainError(f"cm loop, inductor and capacitor break: {error}") from None
     figures.append(("cm_pm_lc_deg", f"{result.pm_deg:.4g}"))

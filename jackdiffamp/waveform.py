@@ -14,7 +14,7 @@ def run_file(name):
     return os.path.join(folder, name)
 
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as stream:
@@ -25,8 +25,8 @@ def read_wrdata(path, names):
         raise WaveformError(f"{path} is empty")
 
     header = [name.lower() for name in lines[0]]
-    if header[0] != "time":
-        raise WaveformError(f"{path} has no time column in its header")
+    if header[0] != scale:
+        raise WaveformError(f"{path} has no {scale} column in its header")
     missing = [name for name in names if name not in header]
     if missing:
         raise WaveformError(f"{path} lacks the column(s) {', '.join(missing)}")
@@ -45,11 +45,11 @@ def read_wrdata(path, names):
     if len(rows) < 3:
         raise WaveformError(f"{path} holds fewer than 3 samples")
 
-    columns = {name: [row[header.index(name)] for row in rows] for name in ["time"] + list(names)}
-    time = columns["time"]
-    for index in range(1, len(time)):
-        if time[index] <= time[index - 1]:
-            raise WaveformError(f"{path}: time does not increase at sample {index + 1}")
+    columns = {name: [row[header.index(name)] for row in rows] for name in [scale] + list(names)}
+    sweep = columns[scale]
+    for index in range(1, len(sweep)):
+        if sweep[index] <= sweep[index - 1]:
+            raise WaveformError(f"{path}: {scale} does not increase at sample {index + 1}")
     return columns
 
 

@@ -1,64 +1,17 @@
 import argparse
-import csv
 import datetime
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "jackdiffamp.limits.toml"
+sys.path.insert(0, str(ROOT))
+
+from jackdiffamp.results import (LOOP_FIGURES, ResultsError, cell_views, limit_text, read_loops,
+                                 read_model, read_specification, read_values, within)
+
 CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
-LOOP_FIGURES = ("dm_pm_deg", "dm_fc_hz", "dm_gm_db", "cm_pm_deg", "cm_fc_hz", "cm_gm_db", "cm_pm_lc_deg")
 START, END = "<!-- results: made by tools/results.py -->", "<!-- end of results -->"
-
-
-def limit_text(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts)
-
-
-def within(row, value):
-    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
-
-
-def read_values(folder):
-    path = folder / "spec" / "values.csv"
-    values = {}
-    with path.open() as handle:
-        for entry in csv.DictReader(handle):
-            values.setdefault(entry["row"], []).append(
-                (entry["where"], float(entry["value"]), entry["netlist"]))
-    return values
-
-
-def read_loops(folder, corners):
-    loops = {}
-    for corner in corners:
-        log = folder / "spec" / "stability" / corner / "post.log"
-        found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
-        missing = [name for name in LOOP_FIGURES if name not in found]
-        if missing:
-            sys.exit(f"{log}: no {', '.join(missing)}")
-        loops[corner] = {name: float(found[name]) for name in LOOP_FIGURES}
-    return loops
-
-
-def cell_views(folder):
-    """Cells of the run, each as extracted or schematic, from the typical function run."""
-    netlist = folder / "spec" / "function" / "tt" / "cells.spice"
-    views = {}
-    for line in netlist.read_text().splitlines()[1:]:
-        match = re.match(r"^\* (\w+)(, extracted by Magic)?$", line)
-        if match:
-            views[match.group(1)] = "extracted" if match.group(2) else "schematic"
-    if not views:
-        sys.exit(f"{netlist}: no cell headers")
-    return views
 
 
 def rows_table(rows, values):
@@ -81,6 +34,8 @@ def rows_table(rows, values):
         else:
             worst = max(found, key=lambda entry: entry[1])
         where, value, netlist = worst
+        if row["figure"].startswith("model."):
+            netlist = "model"
         status = "met" if all(within(row, entry[1]) for entry in found) else "missed"
         if row.get("stretch"):
             status += " (stretch)"
@@ -101,6 +56,20 @@ def loops_table(loops):
     return lines
 
 
+def model_table(models, values):
+    gains = {where: value for where, value, _ in values.get("gain", [])}
+    lines = ["| Corner | Gain, model | Gain, transistors | 10 kHz, model | 10 kHz, transistors | "
+             "100 kHz, model | 100 kHz, transistors | 1 kHz to 1 MHz, model (uV) | "
+             "1 kHz to 1 MHz, transistors (uV) | Difference (dB) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, found in models.items():
+        transistors = f"{gains[corner]:.5g}" if corner in gains else ""
+        lines.append(f"| {corner} | {found['gain']:.5g} | {transistors} | {found['vn_10k_nv']:.4g} | "
+                     f"{found['ref_vn_10k_nv']:.4g} | {found['vn_100k_nv']:.4g} | {found['ref_vn_100k_nv']:.4g} | "
+                     f"{found['vn_1k_1m_uv']:.4g} | {found['ref_vn_1k_1m_uv']:.4g} | {found['noise_err_db']:+.3f} |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Rewrite or print the README results section from a signoff run.")
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "jackdiffamp"),
@@ -109,15 +78,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = Path(args.run)
-    limits = tomllib.loads(LIMITS.read_text())
-    # the locked rows, then the project's own
-    rows = limits["spec"] + tomllib.loads(CONFIG.read_text()).get("spec", [])
-    values = read_values(folder)
-    loops = read_loops(folder, [corner["name"] for corner in limits["corner"]])
+    try:
+        # the locked rows, then the project's own
+        corners, rows = read_specification(CONFIG, ROOT)
+        values = read_values(folder)
+        loops = read_loops(folder, corners)
+        models = read_model(folder, corners)
+        views = cell_views(folder)
+    except ResultsError as error:
+        sys.exit(str(error))
     netlists = sorted({netlist for found in values.values() for _, _, netlist in found})
     day = datetime.date.fromtimestamp((folder / "spec" / "values.csv").stat().st_mtime).isoformat()
 
-    views = cell_views(folder)
     extracted = [cell for cell, view in views.items() if view == "extracted"]
     schematic = [cell for cell, view in views.items() if view == "schematic"]
     where = (f"with {' and '.join(extracted)} extracted (capacitance only) and {' and '.join(schematic)} "
@@ -129,7 +101,7 @@ def main(argv=None):
     if extracted and schematic:
         text += [f"signoff labels a figure 'schematic' while any cell of its run is one, so the Netlist "
                  f"column reads {' and '.join(netlists)} although {' and '.join(extracted)} are "
-                 "simulated extracted in every bench.", ""]
+                 "simulated extracted in every bench. 'model' marks a figure of the Python model.", ""]
     text += rows_table(rows, values)
     text += ["", "Both loops, from the stability bench of the same run (two injections at the output-stage "
              f"drains, the same netlists):", ""]
@@ -137,7 +109,22 @@ def main(argv=None):
     lc_excess = [found["cm_pm_lc_deg"] - found["cm_pm_deg"] for found in loops.values()]
     text += ["", f"The inductor-and-capacitor break reads the CM margin {min(lc_excess):.1f} to "
              f"{max(lc_excess):.1f} degrees higher than the two injections, because it opens the "
-             "drive side from the output-side load and ignores reverse transmission through the break.", "", END]
+             "drive side from the output-side load and ignores reverse transmission through the break.", ""]
+
+    text += ["The model against the transistors, from the model bench of the same run. Noise is "
+             "input-referred, in nV/rtHz at the spot frequencies. The model's parameters come from "
+             "block decks on the same netlists, so it sees the extracted core. The transistors' gain "
+             "is the function bench's, at 100 kHz.", ""]
+    text += model_table(models, values)
+    offsets = [found["vos_mv"] for found in models.values()]
+    mismatch = values.get("offset_sigma", [])
+    if len(mismatch) != 1:
+        sys.exit("values.csv: offset_sigma should have one figure, the sigma of its samples")
+    where, sigma, _ = mismatch[0]
+    text += ["", f"The model's offset sigma is {min(offsets):.3g} to {max(offsets):.3g} mV over the corners, "
+             f"against {sigma:.3g} mV from the offset bench's mismatch run ({where}). The model leaves out "
+             "the cascodes, the output stage and the tail, and 40 samples fix a sigma only to about "
+             "11% (one standard error).", "", END]
     block = "\n".join(text)
 
     if args.readme:

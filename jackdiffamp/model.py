@@ -1,0 +1,142 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+from jackdiffamp import blocks
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 50.0  # in series with each pin, noiseless, as in the noise bench
+NOMINAL_GAIN = 4.0
+BAND = (1e3, 1e6)  # integrated noise
+
+# Devices whose mismatch reaches the input, by their side-A instances in jda_fc. The
+# cascodes, the output stage and the tail are left out, because the first stage's gain or
+# the symmetry of the pair divides their share down by two orders or more.
+OFFSET_GROUPS = [
+    ("pair", "pair", "xpa", "pmos"),
+    ("fold", "folding sources", "xfa", "nmos"),
+    ("trim", "CM trim", "xsa", "nmos"),
+    ("control", "CM control", "xca", "nmos"),
+    ("load", "PMOS loads", "xla", "pmos"),
+]
+
+
+# GAIN
+
+def closed_loop_gain(rin, rf, a0):
+    ideal = rf / rin
+    return ideal / (1 + (1 + ideal) / a0)
+
+
+# NOISE AT THE PINS
+
+def input_noise(en_ota, rin, rf, temp_c, rs=SOURCE_OHM):
+    """Noise density at the pins from the OTA's own input density and the resistors."""
+    four_kt = 4 * BOLTZMANN * (temp_c + 273.15)
+    noise_gain = 1 + rf / (rin + rs)
+    rin_gain = rf / (rin + rs)
+    pin_gain = rf / rin
+
+    output = ((en_ota * noise_gain) ** 2
+              + 2 * four_kt * rin * rin_gain ** 2
+              + 2 * four_kt * rf)
+    return np.sqrt(output) / pin_gain
+
+
+def integrated(frequency, density, band=BAND):
+    """RMS of a density over the band, by the trapezoidal rule on the sweep's own points."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    low, high = band
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    if not (np.isclose(frequency[inside][0], low, rtol=1e-6) and np.isclose(frequency[inside][-1], high, rtol=1e-6)):
+        raise ValueError(f"the sweep has no points at {low:g} Hz and {high:g} Hz")
+    f, p = frequency[inside], power[inside]
+    return math.sqrt(float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(f))))
+
+
+def density_at(frequency, density, target):
+    index = int(np.argmin(np.abs(np.asarray(frequency) / target - 1)))
+    if abs(frequency[index] / target - 1) > 1e-6:
+        raise ValueError(f"the sweep has no point at {target:g} Hz")
+    return float(density[index])
+
+
+# OFFSET
+
+def group_offset(avt, abeta, unit_area, units, gm_ratio, id_over_gm1):
+    """Input-referred sigma of one group's side-to-side difference, in volts.
+
+    avt in V m and abeta as a fraction times m, for one device of area unit_area (m^2);
+    each side is units such devices in parallel.
+    """
+    spread = math.sqrt(2 / units) / math.sqrt(unit_area)
+    sigma_vt = avt * spread
+    sigma_beta = abeta * spread
+    return math.hypot(gm_ratio * sigma_vt, id_over_gm1 * sigma_beta)
+
+
+def offset_sigma(group_sigmas, rin, rf):
+    """Offset sigma at the pins from the OTA's group terms."""
+    ota = math.sqrt(sum(sigma ** 2 for sigma in group_sigmas))
+    return ota * (rin + rf) / rf
+
+
+# BENCH
+
+def main():
+    try:
+        env = blocks.signoff_env()
+        corner = blocks.run_corner(env, OFFSET_GROUPS)
+        figures = model_figures(env, corner)
+    except (blocks.BlockError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def model_figures(env, corner):
+    p = corner.parameters
+    frequency = corner.frequency
+
+    gain = closed_loop_gain(p["rin_ohm"], p["rf_ohm"], p["a0"])
+    density = input_noise(corner.en_ota, p["rin_ohm"], p["rf_ohm"], env.temp_c)
+    model_uv = integrated(frequency, density) * 1e6
+    transistor_uv = integrated(frequency, corner.transistor_density) * 1e6
+
+    sigmas = []
+    for key, _, _, kind in OFFSET_GROUPS:
+        group = corner.groups[key]
+        mismatch = corner.mismatch[kind]
+        sigmas.append(group_offset(mismatch["avt"], mismatch["abeta"], group["unit_area"], group["units"],
+                                   group["gm"] / corner.groups["pair"]["gm"], group["id"] / p["gm1"]))
+    vos = offset_sigma(sigmas, p["rin_ohm"], p["rf_ohm"])
+
+    blocks.print_table(env, corner, OFFSET_GROUPS, sigmas)
+    blocks.write_density(os.path.join(env.folder, "model_density.dat"), frequency, density, corner.transistor_density)
+
+    return {
+        "gain": gain,
+        "gain_err_pct": 100 * (gain / NOMINAL_GAIN - 1),
+        "vn_10k_nv": 1e9 * density_at(frequency, density, 1e4),
+        "vn_100k_nv": 1e9 * density_at(frequency, density, 1e5),
+        "vn_1k_1m_uv": model_uv,
+        "vos_mv": 1e3 * vos,
+        "ref_vn_10k_nv": corner.transistor["vn_10k_nv"],
+        "ref_vn_100k_nv": corner.transistor["vn_100k_nv"],
+        "ref_vn_1k_1m_uv": transistor_uv,
+        "noise_err_db": 20 * math.log10(model_uv / transistor_uv),
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(main())

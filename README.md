@@ -39,13 +39,16 @@ inn --/\/\/--+ in   | folded    | g2n | CS stage |  drvn --x-- outn --+-- 5 pF
       x: where the stability bench breaks the loop (jackdiffamp_loop)
 ```
 
+The [datasheet](doc/datasheet.rst) gives the pins, operating conditions, every row at every
+corner, both loops' margins and the main curves, for a designer who integrates the amplifier.
+
 ## Results
 
 <!-- results: made by tools/results.py -->
 
 Made by `signoff run signoff/jackdiffamp.toml` on 2026-12-25, with jda_ota and jda_cmfb extracted (capacitance only) and jda_bias and jda_fbnet as schematics, at the five corners of the locked limits. Worst is the figure furthest from its limit over all corners and, for start-up, both supply ramps. Rows below the locked ones are the project's own.
 
-signoff labels a figure 'schematic' while any cell of its run is one, so the Netlist column reads schematic although jda_ota and jda_cmfb are simulated extracted in every bench.
+signoff labels a figure 'schematic' while any cell of its run is one, so the Netlist column reads schematic although jda_ota and jda_cmfb are simulated extracted in every bench. 'model' marks a figure of the Python model.
 
 | Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,9 +65,10 @@ signoff labels a figure 'schematic' while any cell of its run is one, so the Net
 | cm_step_rebound | at most 20 | % | 9.1808 | 9.6316 | skew_hot | schematic | met |
 | startup | at most 10 | mV | 2.0468 | 4.3286 | fast_hot tramp=0.001 | schematic | met |
 | offset_sigma | at most 2 | mV | 0.46646 | 0.46646 | tt, sigma of 40 samples | schematic | met |
-| model_noise | at least -1, at most 1 | dB | | | | | not measured |
+| model_noise | at least -1, at most 1 | dB | -0.0014754 | -0.0044186 | slow_cold | model | met |
 | overdrive_recovery | at most 1000 | ns | 318.6 | 616.12 | slow_cold | schematic | met |
 | gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9861 | 3.9861 | tt, 3sigma of 40 samples | schematic | met |
+| model_noise_100k | at most 15 | nV/rtHz | 9.9903 | 12.52 | slow_hot | model | met |
 
 Both loops, from the stability bench of the same run (two injections at the output-stage drains, the same netlists):
 
@@ -77,6 +81,18 @@ Both loops, from the stability bench of the same run (two injections at the outp
 | skew_hot | 80.5 | 11.18 | 32.0 | 68.8 | 4.23 | 27.1 | 71.4 |
 
 The inductor-and-capacitor break reads the CM margin 2.3 to 2.7 degrees higher than the two injections, because it opens the drive side from the output-side load and ignores reverse transmission through the break.
+
+The model against the transistors, from the model bench of the same run. Noise is input-referred, in nV/rtHz at the spot frequencies. The model's parameters come from block decks on the same netlists, so it sees the extracted core. The transistors' gain is the function bench's, at 100 kHz.
+
+| Corner | Gain, model | Gain, transistors | 10 kHz, model | 10 kHz, transistors | 100 kHz, model | 100 kHz, transistors | 1 kHz to 1 MHz, model (uV) | 1 kHz to 1 MHz, transistors (uV) | Difference (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.9998 | 3.9996 | 15.45 | 15.45 | 9.99 | 9.99 | 9.851 | 9.853 | -0.001 |
+| slow_hot | 3.9996 | 3.9993 | 19.75 | 19.76 | 12.52 | 12.52 | 12.34 | 12.34 | -0.004 |
+| slow_cold | 3.9998 | 3.9995 | 13.57 | 13.59 | 9.096 | 9.1 | 8.984 | 8.988 | -0.004 |
+| fast_hot | 3.9996 | 3.9994 | 18.15 | 18.17 | 11.2 | 11.2 | 11.02 | 11.02 | -0.003 |
+| skew_hot | 3.9996 | 3.9995 | 19.01 | 19.03 | 11.36 | 11.36 | 11.16 | 11.17 | -0.003 |
+
+The model's offset sigma is 0.391 to 0.401 mV over the corners, against 0.466 mV from the offset bench's mismatch run (tt, sigma of 40 samples). The model leaves out the cascodes, the output stage and the tail, and 40 samples fix a sigma only to about 11% (one standard error).
 
 <!-- end of results -->
 
@@ -118,14 +134,17 @@ remakes `doc/extraction.rst`, the extracted capacitance of the nets that set the
 | Path | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: jda_bias, jda_fc, jda_out, jda_ota, jda_cmfb, jda_fbnet, and the top levels jackdiffamp_loop and jackdiffamp |
-| benches/ | plain ngspice testbenches and their post scripts |
+| benches/ | plain ngspice testbenches, and the block decks of the model bench |
 | layout/ | KLayout scripts that draw jda_ota and jda_cmfb |
 | jackdiffamp/loopgain.py | return ratio from the two injections, phase margin, gain margin and gain-reduction margin over the whole sweep, crossover |
+| jackdiffamp/settle.py, cmstep.py, overdrive.py, waveform.py | the post scripts of the settling, CM step and overdrive benches, and their waveform reader |
+| jackdiffamp/model.py, blocks.py | the model of gain, noise and offset, and the block decks that give its parameters (the model bench) |
+| jackdiffamp/results.py | readers of a signoff run for the README's results and the datasheet |
 | signoff/ | the sign-off configurations (the amplifier, and one for each drawn cell), the locked limits, and the pending list |
 | crossings/ | the configuration of the crossing corners, run outside CI by `make crossings` |
 | tests/ | pytest tests, their decks in tests/cases/, and planted faults in tests/faults/ |
-| tools/ | the latch-up check (`latchup.py`), the layout pictures (`layout_png.py`), and generators of the README's results section (`results.py`), the headroom table (`headroom.py`), the crossings record (`crossings.py`) and the extraction record (`extraction.py`) |
-| doc/ | design review table, design notes, headroom, crossings and extraction records, layout pictures |
+| tools/ | the latch-up check (`latchup.py`), the layout pictures (`layout_png.py`), and generators of the README's results section (`results.py`), the datasheet's plots and tables (`datasheet.py`), the headroom table (`headroom.py`), the crossings record (`crossings.py`) and the extraction record (`extraction.py`) |
+| doc/ | the datasheet and its plots, design review table, design notes, headroom, crossings and extraction records, layout pictures |
 
 ## Use
 
@@ -134,7 +153,8 @@ remakes `doc/extraction.rst`, the extracted capacitance of the nets that set the
 layouts, the latch-up check, then `signoff run` on each configuration in `signoff/`. `make
 headroom`, `make extraction` and `make crossings` remake their records in `doc/`, and
 `python3 tools/results.py --readme README.md` rewrites the results section above from the last
-`signoff run`.
+`signoff run`. `make datasheet` remakes the plots and tables of the datasheet
+([doc/datasheet.rst](doc/datasheet.rst)) from the same run.
 
 The project needs these tools on the machine: ngspice 45 or later, the IHP SG13G2 kit under
 `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (CI installs them into a virtual
@@ -147,10 +167,7 @@ list, `signoff/pending`, which CI prints.
 ## Pending
 
 The list in `signoff/pending` is printed by CI and holds everything that is not met or not
-built yet. Today that is the model row (model_noise), which has no figure because the model is
-not built, and three parts: the Python model and its bench, the second planted circuit fault
-(which must move a figure of the model), and the datasheet. Two items are checks left to others.
-The kit's LU.b is weaker than the specification's latch-up rule, so `tools/latchup.py` stands in
-for it (a 'tool:' row), and the wide-line spacing that the specification asks us to measure as
-well is run by signoff's DRC as the specification states it, so the project writes no second
-check of it.
+built yet. Today it holds two checks left to others. The kit's LU.b is weaker than the
+specification's latch-up rule, so `tools/latchup.py` stands in for it (a 'tool:' row), and the
+wide-line spacing that the specification asks us to measure as well is run by signoff's DRC as
+the specification states it, so the project writes no second check of it.

@@ -124,7 +124,7 @@ Performance
 
 .. results: made by tools/datasheet.py
 
-The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict PASS), whose report.json is dated 2026-12-25. When this section was made, the project stood at commit 6fcdcc3 with uncommitted changes.
+The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict PASS), whose report.json is dated 2026-12-25. When this section was made, the project stood at commit 64eb3ea.
 
 Every bench simulates jda_ota and jda_cmfb from their extracted layout (capacitance only) and jda_bias and jda_fbnet as schematics. signoff's own netlist column reads 'schematic' while any cell of a run is one, so the Source column below says 'extracted core' for every bench figure and 'model' for a figure of the Python model.
 

@@ -192,7 +192,7 @@ def run_deck(name, env, with_netlist=True, parameters=None):
     if result.returncode != 0:
         raise BlockError(f"{name}: ngspice exited with {result.returncode}; see {log}")
     for line in text.splitlines():
-        if NGSPICE_FAILURE.match(line) and "osdi" not in line.lower():
+        if NGSPICE_FAILURE.match(line):
             raise BlockError(f"{name}: {line.strip()}; see {log}")
     return text
 

@@ -12,8 +12,8 @@ NOMINAL_GAIN = 4.0
 BAND = (1e3, 1e6)  # integrated noise
 
 # Devices whose mismatch reaches the input, by their side-A instances in jda_fc. The
-# cascodes, the output stage and the tail are left out, because the first stage's gain or
-# the symmetry of the pair divides their share down by two orders or more.
+# cascodes and the output stage are left out, because their mismatch reaches the input
+# divided by a stage's gain, and so is the tail, which is common to both sides.
 OFFSET_GROUPS = [
     ("pair", "pair", "xpa", "pmos"),
     ("fold", "folding sources", "xfa", "nmos"),
@@ -51,7 +51,7 @@ def integrated(frequency, density, band=BAND):
     power = np.asarray(density, dtype=float) ** 2
     low, high = band
     inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
-    if not (np.isclose(frequency[inside][0], low, rtol=1e-6) and np.isclose(frequency[inside][-1], high, rtol=1e-6)):
+    if not inside.any() or not (np.isclose(frequency[inside][0], low, rtol=1e-6) and np.isclose(frequency[inside][-1], high, rtol=1e-6)):
         raise ValueError(f"the sweep has no points at {low:g} Hz and {high:g} Hz")
     f, p = frequency[inside], power[inside]
     return math.sqrt(float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(f))))

@@ -58,6 +58,9 @@ def test_integrated_needs_the_band_ends():
     frequency = np.logspace(3.1, 7, 100)
     with pytest.raises(ValueError):
         model.integrated(frequency, np.ones_like(frequency))
+    above = np.logspace(6.5, 7, 10)
+    with pytest.raises(ValueError):
+        model.integrated(above, np.ones_like(above))
 
 
 def test_density_at_needs_the_point():

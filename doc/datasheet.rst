@@ -458,7 +458,7 @@ Model
 ``jackdiffamp/model.py`` predicts the gain, the noise at the pins and the offset sigma from
 block simulations at each corner (the ``model`` bench). The feedback resistors come from an
 operating point of jda_fbnet, and the OTA's DC gain and input noise density from jda_ota with
-jda_bias and jda_cmfb run open loop, so the extracted core is in every parameter. The gain is
+jda_bias and jda_cmfb run open loop, so the OTA's parameters come from the extracted core. The gain is
 (Rf/Rin)/(1 + (1 + Rf/Rin)/A0). The OTA's noise reaches the output with the noise gain
 1 + Rf/(Rin + Rs) and each input resistor's with Rf/(Rin + Rs), both referred back over the
 pin gain Rf/Rin, with Rs the 50 ohm source resistance of each pin. The offset sigma sums the

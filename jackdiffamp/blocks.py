@@ -16,6 +16,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER}|nan|inf|-inf)\s*$", re.IGNORECASE)
 NGSPICE_FAILURE = re.compile(r"^\s*(error|simulation interrupted|no simulations run|.*measure.*failed)", re.IGNORECASE)
 RUN_SECONDS = 900  # a hung run fails the bench instead of holding the corner
+TABLE_TITLE = "MODEL PARAMETERS AT"  # the parameter table, read back by jackdiffamp.results
+TABLE_INDENT = "  "
 
 
 class BlockError(Exception):
@@ -59,7 +61,19 @@ def signoff_env(environ=os.environ):
     return env
 
 
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
 # READING RESULTS
+
+def sweep_index(frequency, target, where="the sweep"):
+    """Index of the sweep's point at target, which must lie on the sweep."""
+    index = int(np.argmin(np.abs(np.asarray(frequency) / target - 1)))
+    if abs(frequency[index] / target - 1) > 1e-6:
+        raise ValueError(f"{where} has no point at {target:g} Hz")
+    return index
+
 
 def read_printed(text, names, deck):
     """Values printed as 'name = number'; every name must be there and finite."""
@@ -131,9 +145,9 @@ def unit_sizes(schematic, prefix):
     return len(areas), areas[0]
 
 
-def kit_mismatch(pdk_root):
+def kit_mismatch(root):
     """Pelgrom coefficients of the kit's HV devices, in V m and in a fraction times m."""
-    path = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_mismatch.lib"
+    path = Path(root) / KIT / "libs.tech" / "ngspice" / "models" / "sg13g2_moshv_mismatch.lib"
     try:
         text = path.read_text()
     except OSError as error:
@@ -173,12 +187,11 @@ def run_deck(name, env, with_netlist=True, parameters=None):
     deck.write_text(compose(ROOT / "benches" / f"{name}.sp", env, with_netlist, parameters or {}))
 
     # The kit's init file loads its compiled device models, and finds them through PDK.
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    init = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    init = pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not init.is_file():
         raise BlockError(f"the kit's ngspice init file {init} is missing")
     shutil.copyfile(init, folder / ".spiceinit")
-    run_env = dict(os.environ, PDK=KIT, PDK_ROOT=pdk_root, OMP_NUM_THREADS="1")
+    run_env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
 
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=run_env, capture_output=True,
@@ -198,7 +211,6 @@ def run_deck(name, env, with_netlist=True, parameters=None):
 
 
 def run_corner(env, groups):
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     cc_w, cc_l = miller_capacitor(env.netlist)
 
     # Passives
@@ -209,9 +221,7 @@ def run_corner(env, groups):
     text = run_deck("model_ota", env, parameters={"rf_ohm": passives["rf_ohm"]})
     a0 = read_printed(text, ["a0"], "model_ota")["a0"]
     frequency, gain, en_ota = read_columns(env.folder / "ota_block.dat", ["gain", "en_ota"])
-    at_1m = int(np.argmin(np.abs(frequency / 1e6 - 1)))
-    if abs(frequency[at_1m] / 1e6 - 1) > 1e-6:
-        raise BlockError("ota_block.dat has no point at 1 MHz")
+    at_1m = sweep_index(frequency, 1e6, "ota_block.dat")
     gm1 = 2 * math.pi * frequency[at_1m] * passives["cc_f"] * gain[at_1m]
 
     # Schematic operating point
@@ -234,7 +244,7 @@ def run_corner(env, groups):
 
     parameters = {"rin_ohm": passives["rin_ohm"], "rf_ohm": passives["rf_ohm"], "cc_f": passives["cc_f"],
                   "a0": a0, "gm1": gm1}
-    return Corner(parameters, frequency, en_ota, reference, transistor, devices, kit_mismatch(pdk_root))
+    return Corner(parameters, frequency, en_ota, reference, transistor, devices, kit_mismatch(pdk_root()))
 
 
 # OUTPUT
@@ -247,8 +257,8 @@ def print_table(env, corner, groups, sigmas):
         ("A0", p["a0"], "V/V", "OTA block deck at 1 Hz"),
         ("Cc", p["cc_f"] * 1e12, "pF", "kit capacitor at the netlist's size"),
         ("gm1", p["gm1"] * 1e3, "mS", "2 pi f Cc |A| at 1 MHz, OTA block deck"),
-        ("en_ota 10 kHz", _at(corner, 1e4) * 1e9, "nV/rtHz", "OTA block deck"),
-        ("en_ota 100 kHz", _at(corner, 1e5) * 1e9, "nV/rtHz", "OTA block deck"),
+        ("en_ota 10 kHz", corner.en_ota[sweep_index(corner.frequency, 1e4)] * 1e9, "nV/rtHz", "OTA block deck"),
+        ("en_ota 100 kHz", corner.en_ota[sweep_index(corner.frequency, 1e5)] * 1e9, "nV/rtHz", "OTA block deck"),
     ]
     pair_gm = corner.groups["pair"]["gm"]
     for (key, name, _, kind), sigma in zip(groups, sigmas):
@@ -257,14 +267,9 @@ def print_table(env, corner, groups, sigmas):
         rows.append((f"{name}: units, um2 each", group["unit_area"] * 1e12, f"x {group['units']}", "schematic"))
         rows.append((f"{name}: sigma at OTA input", sigma * 1e3, "mV",
                      f"avt {corner.mismatch[kind]['avt'] * 1e9:g} mV um, kit"))
-    print(f"MODEL PARAMETERS AT {env.corner}, {env.temp_c:g} C")
+    print(f"{TABLE_TITLE} {env.corner}, {env.temp_c:g} C")
     for name, value, unit, source in rows:
-        print(f"  {name:<34} {value:>12.5g} {unit:<9} {source}")
-
-
-def _at(corner, target):
-    index = int(np.argmin(np.abs(corner.frequency / target - 1)))
-    return float(corner.en_ota[index])
+        print(f"{TABLE_INDENT}{name:<34} {value:>12.5g} {unit:<9} {source}")
 
 
 def write_density(path, frequency, model, transistor):

@@ -58,10 +58,7 @@ def integrated(frequency, density, band=BAND):
 
 
 def density_at(frequency, density, target):
-    index = int(np.argmin(np.abs(np.asarray(frequency) / target - 1)))
-    if abs(frequency[index] / target - 1) > 1e-6:
-        raise ValueError(f"the sweep has no point at {target:g} Hz")
-    return float(density[index])
+    return float(density[blocks.sweep_index(frequency, target)])
 
 
 # OFFSET

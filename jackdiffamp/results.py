@@ -4,6 +4,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from jackdiffamp.blocks import TABLE_INDENT, TABLE_TITLE
+
 LOOP_FIGURES = ("dm_pm_deg", "dm_fc_hz", "dm_gm_db", "cm_pm_deg", "cm_fc_hz", "cm_gm_db", "cm_pm_lc_deg")
 MODEL_FIGURES = ("gain", "vn_10k_nv", "vn_100k_nv", "vn_1k_1m_uv", "vos_mv", "ref_vn_10k_nv",
                  "ref_vn_100k_nv", "ref_vn_1k_1m_uv", "noise_err_db")
@@ -121,7 +123,7 @@ def read_model(folder, corners, names=MODEL_FIGURES):
             lines = log.read_text().splitlines()
         except OSError as error:
             raise ResultsError(f"{log}: cannot read ({error.strerror})") from None
-        figures = [line for line in lines if not line.startswith(("MODEL PARAMETERS", "  "))]
+        figures = [line for line in lines if not line.startswith((TABLE_TITLE, TABLE_INDENT))]
         found = read_figures_from(log, figures)
         missing = [name for name in names if name not in found]
         if missing:

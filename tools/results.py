@@ -14,8 +14,8 @@ CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
 START, END = "<!-- results: made by tools/results.py -->", "<!-- end of results -->"
 
 
-def rows_table(rows, values):
-    lines = ["| Row | Limit | Unit | tt | Worst | Where | Netlist | Status |",
+def rows_table(rows, values, bench_source):
+    lines = ["| Row | Limit | Unit | tt | Worst | Where | Source | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
@@ -34,14 +34,13 @@ def rows_table(rows, values):
         else:
             worst = max(found, key=lambda entry: entry[1])
         where, value, netlist = worst
-        if row["figure"].startswith("model."):
-            netlist = "model"
+        source = "model" if row["figure"].startswith("model.") else bench_source or netlist
         status = "met" if all(within(row, entry[1]) for entry in found) else "missed"
         if row.get("stretch"):
             status += " (stretch)"
         shown = "" if typical is None else f"{typical:.5g}"
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {shown} | {value:.5g} | "
-                     f"{where} | {netlist} | {status} |")
+                     f"{where} | {source} | {status} |")
     return lines
 
 
@@ -98,11 +97,14 @@ def main(argv=None):
             f"Made by `signoff run signoff/jackdiffamp.toml` on {day}, {where}, at the five corners of "
             "the locked limits. Worst is the figure furthest from its limit over all corners and, for "
             "start-up, both supply ramps. Rows below the locked ones are the project's own.", ""]
+    bench_source = None
     if extracted and schematic:
-        text += [f"signoff labels a figure 'schematic' while any cell of its run is one, so the Netlist "
-                 f"column reads {' and '.join(netlists)} although {' and '.join(extracted)} are "
-                 "simulated extracted in every bench. 'model' marks a figure of the Python model.", ""]
-    text += rows_table(rows, values)
+        bench_source = "extracted core"
+        text += [f"The Source column says 'extracted core' for a bench figure, simulated with "
+                 f"{' and '.join(extracted)} extracted, and 'model' for a figure of the Python model. "
+                 f"signoff's own label for these runs is {' and '.join(netlists)}, because "
+                 f"{' and '.join(schematic)} stay schematics.", ""]
+    text += rows_table(rows, values, bench_source)
     text += ["", "Both loops, from the stability bench of the same run (two injections at the output-stage "
              f"drains, the same netlists):", ""]
     text += loops_table(loops)

@@ -48,26 +48,26 @@ corner, both loops' margins and the main curves, for a designer who integrates t
 
 Made by `signoff run signoff/jackdiffamp.toml` on 2026-12-25, with jda_ota and jda_cmfb extracted (capacitance only) and jda_bias and jda_fbnet as schematics, at the five corners of the locked limits. Worst is the figure furthest from its limit over all corners and, for start-up, both supply ramps. Rows below the locked ones are the project's own.
 
-signoff labels a figure 'schematic' while any cell of its run is one, so the Netlist column reads schematic although jda_ota and jda_cmfb are simulated extracted in every bench. 'model' marks a figure of the Python model.
+The Source column says 'extracted core' for a bench figure, simulated with jda_ota and jda_cmfb extracted, and 'model' for a figure of the Python model. signoff's own label for these runs is schematic, because jda_bias and jda_fbnet stay schematics.
 
-| Row | Limit | Unit | tt | Worst | Where | Netlist | Status |
+| Row | Limit | Unit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| gain_typical | at least 3.98, at most 4.02 | V/V | 3.9996 | 3.9996 | tt | schematic | met |
-| gain | at least 3.96, at most 4.04 | V/V | 3.9996 | 3.9993 | slow_hot | schematic | met |
-| supply_current | at most 2 | mA | 1.5774 | 1.5774 | tt | schematic | met |
-| noise_100k | at most 15 | nV/rtHz | 9.9905 | 12.523 | slow_hot | schematic | met |
-| noise_10k | at most 25 | nV/rtHz | 15.446 | 19.763 | slow_hot | schematic | met (stretch) |
-| dm_phase_margin | at least 60 | deg | 82.7 | 79.65 | fast_hot | schematic | met |
-| cm_phase_margin | at least 55 | deg | 69.92 | 68.77 | fast_hot | schematic | met |
-| cm_phase_margin_stretch | at least 65 | deg | 69.92 | 68.77 | fast_hot | schematic | met (stretch) |
-| settling | at most 300 | ns | 128.14 | 174.61 | slow_cold | schematic | met |
-| cm_step_error | at most 5 | mV | 1.0349 | 1.1974 | slow_cold | schematic | met |
-| cm_step_rebound | at most 20 | % | 9.1808 | 9.6316 | skew_hot | schematic | met |
-| startup | at most 10 | mV | 2.0468 | 4.3286 | fast_hot tramp=0.001 | schematic | met |
-| offset_sigma | at most 2 | mV | 0.46646 | 0.46646 | tt, sigma of 40 samples | schematic | met |
+| gain_typical | at least 3.98, at most 4.02 | V/V | 3.9996 | 3.9996 | tt | extracted core | met |
+| gain | at least 3.96, at most 4.04 | V/V | 3.9996 | 3.9993 | slow_hot | extracted core | met |
+| supply_current | at most 2 | mA | 1.5774 | 1.5774 | tt | extracted core | met |
+| noise_100k | at most 15 | nV/rtHz | 9.9905 | 12.523 | slow_hot | extracted core | met |
+| noise_10k | at most 25 | nV/rtHz | 15.446 | 19.763 | slow_hot | extracted core | met (stretch) |
+| dm_phase_margin | at least 60 | deg | 82.7 | 79.65 | fast_hot | extracted core | met |
+| cm_phase_margin | at least 55 | deg | 69.92 | 68.77 | fast_hot | extracted core | met |
+| cm_phase_margin_stretch | at least 65 | deg | 69.92 | 68.77 | fast_hot | extracted core | met (stretch) |
+| settling | at most 300 | ns | 128.14 | 174.61 | slow_cold | extracted core | met |
+| cm_step_error | at most 5 | mV | 1.0349 | 1.1974 | slow_cold | extracted core | met |
+| cm_step_rebound | at most 20 | % | 9.1808 | 9.6316 | skew_hot | extracted core | met |
+| startup | at most 10 | mV | 2.0468 | 4.3286 | fast_hot tramp=0.001 | extracted core | met |
+| offset_sigma | at most 2 | mV | 0.46646 | 0.46646 | tt, sigma of 40 samples | extracted core | met |
 | model_noise | at least -1, at most 1 | dB | -0.0014754 | -0.0044186 | slow_cold | model | met |
-| overdrive_recovery | at most 1000 | ns | 318.6 | 616.12 | slow_cold | schematic | met |
-| gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9861 | 3.9861 | tt, 3sigma of 40 samples | schematic | met |
+| overdrive_recovery | at most 1000 | ns | 318.6 | 616.12 | slow_cold | extracted core | met |
+| gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9861 | 3.9861 | tt, 3sigma of 40 samples | extracted core | met |
 | model_noise_100k | at most 15 | nV/rtHz | 9.9903 | 12.52 | slow_hot | model | met |
 
 Both loops, from the stability bench of the same run (two injections at the output-stage drains, the same netlists):

@@ -1,6 +1,8 @@
 * jackdiffamp input common-mode steps
 .include cells/jackdiffamp.spice
 
+.param gain_setting=4
+
 .param cm_div=1.01
 .param src_lo={vocm+(1.0-vocm)*cm_div} src_mid={vocm+(1.2-vocm)*cm_div} src_hi={vocm+(1.4-vocm)*cm_div}
 
@@ -26,7 +28,9 @@ rsm srcm vocm 50 noisy=0
 clp outp vss 5p
 cln outn vss 5p
 
-xdut inp inn outp outn vocm vdd vss jackdiffamp
+xdut inp inn outp outn vocm rin2_on rin1_off rf8_on rf4_off vdd vss jackdiffamp
+vlogic vddl 0 {vddl}
+.include benches/gain_controls.inc
 .include benches/operating_point.inc
 
 .control

@@ -1,7 +1,11 @@
 * jackdiffamp idle current, output common mode and 100 kHz gain
 .include cells/jackdiffamp.spice
 
-.param vid_pk=0.25 src_div=1.05
+.param gain_setting=4
+
+* Each output swings 0.5 V at every gain. The 50 ohm source resistance and the input branch
+* divide the differential signal, so the sources carry src_div times the pin amplitude.
+.param vid_pk={1/gain_setting} src_div={gain_setting == 2 ? 1.025 : 1.05}
 .csparam vocm_ref={vocm}
 
 * SUPPLIES
@@ -12,8 +16,6 @@ lvss 0 vss_l 1n
 rvss vss_l vss 0.1
 
 * INPUTS AND LOAD
-* The sources carry 1.05 times the pin amplitude because the 50 ohm source
-* resistance and the 1 k input resistors divide the differential signal.
 vinp srcp 0 dc {vicm} sin({vicm} {vid_pk/2*src_div} 100k 2u)
 vinn srcn 0 dc {vicm} sin({vicm} {-vid_pk/2*src_div} 100k 2u)
 vcm srcm 0 {vocm}
@@ -24,7 +26,9 @@ rsm srcm vocm 50 noisy=0
 clp outp vss 5p
 cln outn vss 5p
 
-xdut inp inn outp outn vocm vdd vss jackdiffamp
+xdut inp inn outp outn vocm rin2_on rin1_off rf8_on rf4_off vdd vss jackdiffamp
+vlogic vddl 0 {vddl}
+.include benches/gain_controls.inc
 .include benches/operating_point.inc
 
 .control

@@ -3,7 +3,10 @@
 .include cells/jda_ota.spice
 .include cells/jda_cmfb.spice
 .include cells/jda_fbnet.spice
+.include cells/jda_levelshift.spice
 .include cells/jackdiffamp.spice
+
+.param gain_setting=4
 
 * SUPPLIES
 vsup vsup 0 {vdd}
@@ -22,7 +25,9 @@ rsm srcm vocm 50
 clp outp vss 5p
 cln outn vss 5p
 
-xdut inp inn outp outn vocm vdd vss jackdiffamp
+xdut inp inn outp outn vocm rin2_on rin1_off rf8_on rf4_off vdd vss jackdiffamp
+vlogic vddl 0 {vddl}
+.include benches/gain_controls.inc
 .include benches/operating_point.inc
 
 .control

@@ -1,6 +1,8 @@
 * jackdiffamp input-referred noise
 .include cells/jackdiffamp.spice
 
+.param gain_setting=4
+
 * SUPPLIES
 vsup vsup 0 {vdd}
 lvdd vsup vdd_l 1n
@@ -19,7 +21,9 @@ rsm srcm vocm 50 noisy=0
 clp outp vss 5p
 cln outn vss 5p
 
-xdut inp inn outp outn vocm vdd vss jackdiffamp
+xdut inp inn outp outn vocm rin2_on rin1_off rf8_on rf4_off vdd vss jackdiffamp
+vlogic vddl 0 {vddl}
+.include benches/gain_controls.inc
 .include benches/operating_point.inc
 
 .control

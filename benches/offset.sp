@@ -1,6 +1,9 @@
 * jackdiffamp input offset
 .include cells/jackdiffamp.spice
 
+.param gain_setting=4
+.csparam gain_nominal={gain_setting}
+
 * SUPPLIES
 vsup vsup 0 {vdd}
 lvdd vsup vdd_l 1n
@@ -19,7 +22,9 @@ rsm srcm vocm 50 noisy=0
 clp outp vss 5p
 cln outn vss 5p
 
-xdut inp inn outp outn vocm vdd vss jackdiffamp
+xdut inp inn outp outn vocm rin2_on rin1_off rf8_on rf4_off vdd vss jackdiffamp
+vlogic vddl 0 {vddl}
+.include benches/gain_controls.inc
 .include benches/operating_point.inc
 
 .control
@@ -32,7 +37,7 @@ if time[length(time) - 1] lt 3u - 1n
 else
   linearize
   let settled = time gt 2u
-  let vos_mv = 1000 * mean(settled * (v(outp) - v(outn))) / mean(settled) / 4
+  let vos_mv = 1000 * mean(settled * (v(outp) - v(outn))) / mean(settled) / gain_nominal
 
   * SLOW CM PATH AT REST
   * A DC solution that failed leaves the CM amplifier's slow node charging, which would

@@ -1,6 +1,8 @@
 * jackdiffamp recovery from a differential input overdrive
 .include cells/jackdiffamp.spice
 
+.param gain_setting=4
+
 .param vid_base=0.25 vid_over=0.75 src_div=1.05
 .param src_base={vid_base/2*src_div} src_over={vid_over/2*src_div}
 
@@ -25,7 +27,9 @@ rsm srcm vocm 50 noisy=0
 clp outp vss 5p
 cln outn vss 5p
 
-xdut inp inn outp outn vocm vdd vss jackdiffamp
+xdut inp inn outp outn vocm rin2_on rin1_off rf8_on rf4_off vdd vss jackdiffamp
+vlogic vddl 0 {vddl}
+.include benches/gain_controls.inc
 .include benches/operating_point.inc
 .nodeset v(outp)={vocm+0.5} v(outn)={vocm-0.5}
 

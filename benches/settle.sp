@@ -1,7 +1,10 @@
 * jackdiffamp differential step settling
 .include cells/jackdiffamp.spice
 
-.param vid_step=0.5 src_div=1.05
+.param gain_setting=4
+
+* The differential output moves 2 V at every gain, so 0.5 V at the pins at gain 4.
+.param vid_step={2/gain_setting} src_div={gain_setting == 2 ? 1.025 : 1.05}
 .param src_half={vid_step/4*src_div}
 
 * SUPPLIES
@@ -12,9 +15,9 @@ lvss 0 vss_l 1n
 rvss vss_l vss 0.1
 
 * INPUTS AND LOAD
-* The pins swing from -0.25 V to +0.25 V differential at 0.5 us and back at 2 us.
-* The sources carry 1.05 times that, the division by the 50 ohm source
-* resistance and the 1 k input resistors.
+* The pins swing from -vid_step/2 to +vid_step/2 differential at 0.5 us and back at 2 us.
+* The sources carry src_div times that, the division by the 50 ohm source
+* resistance and the input branch.
 vinp srcp 0 pwl(0 {vicm-src_half} 0.5u {vicm-src_half} 0.502u {vicm+src_half} 2u {vicm+src_half} 2.002u {vicm-src_half})
 vinn srcn 0 pwl(0 {vicm+src_half} 0.5u {vicm+src_half} 0.502u {vicm-src_half} 2u {vicm-src_half} 2.002u {vicm+src_half})
 vcm srcm 0 {vocm}
@@ -25,7 +28,9 @@ rsm srcm vocm 50 noisy=0
 clp outp vss 5p
 cln outn vss 5p
 
-xdut inp inn outp outn vocm vdd vss jackdiffamp
+xdut inp inn outp outn vocm rin2_on rin1_off rf8_on rf4_off vdd vss jackdiffamp
+vlogic vddl 0 {vddl}
+.include benches/gain_controls.inc
 .include benches/operating_point.inc
 .nodeset v(outp)={vocm-0.5} v(outn)={vocm+0.5}
 

@@ -1,6 +1,9 @@
 * jackdiffamp start-up with a supply ramp
 .include cells/jackdiffamp.spice
 
+.param gain_setting=4
+.csparam gain_nominal={gain_setting}
+
 .param vid=0.1 src_div=1.05
 .csparam vocm_ref={vocm}
 .csparam tstop={tramp+20u}
@@ -23,7 +26,10 @@ rsm srcm vocm 50 noisy=0
 clp outp vss 5p
 cln outn vss 5p
 
-xdut inp inn outp outn vocm vdd vss jackdiffamp
+xdut inp inn outp outn vocm rin2_on rin1_off rf8_on rf4_off vdd vss jackdiffamp
+* The logic's supply comes up with vdd.
+vlogic vddl 0 pwl(0 0 {tramp} {vddl})
+.include benches/gain_controls.inc
 
 * BIAS MONITOR
 * A copy of the current-source unit, gated from the bias net inside the amplifier
@@ -43,7 +49,7 @@ if time[last] lt tstop - 1n
 else
   let vod = v(outp)[last] - v(outn)[last]
   let vid_pin = v(inp)[last] - v(inn)[last]
-  let dm_err = abs(vod - 4 * vid_pin)
+  let dm_err = abs(vod - gain_nominal * vid_pin)
   let cm_err = abs((v(outp)[last] + v(outn)[last]) / 2 - vocm_ref)
   let err_mv = 1000 * (dm_err + cm_err + abs(dm_err - cm_err)) / 2
   let ibias_ua = 1e6 * i(vmon)[last]

@@ -214,3 +214,19 @@ point gives 1.74 mS for the four devices of a side, and the schematic block deck
 1.55 mS as the extracted one. So the difference lies in the method, not in the layout. Its cause
 was not traced. gm1 enters the model only through the pair's and the folding devices' current
 mismatch terms, which are below 0.02 mV each.
+
+Gain-2 margin with Cf sized for gain 4
+--------------------------------------
+
+The first switched network put 0.75 pF across the 4-unit feedback branch, Rin Cin / Rf for the
+1 k input branch and about 3 pF at the summing node. At gain 2 the 2 k input branch doubles
+the feedback pole's time constant while the crossover rises to 17 MHz, and the DM margin read
+64.7 degrees at fast_hot and 65.7 at skew_hot against 60 (``signoff sim
+signoff/jackdiffamp.toml stability --corner fast_hot``, core extracted, the level shifters then
+a placeholder that put vdd or 0 V on the switch gates).
+
+Fix: 1.1 pF on the 4-unit branch, between the 0.75 pF of gain 4 and the 1.5 pF of gain 2. The
+same run gave 68.6 degrees at gain 2 and 82.3 at gain 4 at fast_hot, and the gain-4 settling at
+slow_cold grew from 174 to 184 ns against 300 (``signoff sim signoff/jackdiffamp.toml settle
+--corner slow_cold``). A full 1.5 pF gave 72.6 degrees at gain 2 but 195 ns of settling. The
+8-unit branch keeps 0.38 pF, since only the 1 k input branch is used with it.

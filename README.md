@@ -1,9 +1,10 @@
 # jackdiffamp
 
 jackdiffamp is a low-noise, fully differential ADC driver for an automotive pressure-sensor chip,
-on IHP SG13G2 with sg13_hv MOS only. It has a closed-loop gain of 4 from two 1 k input resistors and
-two 4 k feedback resistors, holds input-referred noise to 15 nV/rtHz at 100 kHz, and runs from 3.0 to
-3.6 V over -40 to 125 C. Each output drives 5 pF, and the output common mode follows the vocm pin.
+on IHP SG13G2 with sg13_hv MOS only. Its closed-loop gain is 2, 4 or 8, set by four switch controls
+from the chip's gain logic, and it holds input-referred noise to 15 nV/rtHz at 100 kHz at gain 4.
+It runs from 3.0 to 3.6 V over -40 to 125 C. Each output drives 5 pF, and the output common mode
+follows the vocm pin.
 
 The amplifier is a two-stage Miller OTA: a PMOS-input folded cascode drives two NMOS common-source
 output stages. A continuous-time common-mode feedback (CMFB) amplifier senses the outputs through
@@ -14,6 +15,24 @@ fixed bias, so an overdrive that clips the outputs cannot wind the slow path up.
 bias, whose PMOS core runs at the input pair's inversion level, keeps gm1 proportional to one
 rppd resistor.
 
+The feedback network has two input branches a side (1 k and 2 k) and two feedback branches
+(4 k and 8 k), all made of one 1 k rppd unit. Each branch has its own NMOS switch at the summing
+node, whose width is inversely proportional to the branch's units, so the switches' resistance
+keeps the resistor ratio. Gain 2 doubles the input resistor rather than halving the feedback one,
+so no gain loads the outputs more than gain 4 does. Four level shifters turn the 0/vddl controls
+into 0/vdd switch gates. Their weak pull-ups hold gain 4 with every control at 0 V, so the
+amplifier works at gain 4 before the logic is powered or while it is in reset, and a branch
+turns on faster than it turns off.
+
+| Gain | Input branch | Feedback branch | rin2_on | rin1_off | rf8_on | rf4_off |
+|---|---|---|---|---|---|---|
+| 2 | 2 k | 4 k | vddl | vddl | 0 | 0 |
+| 4 | 1 k | 4 k | 0 | 0 | 0 | 0 |
+| 8 | 1 k | 8 k | 0 | 0 | vddl | vddl |
+
+When the gain changes, the logic must switch the new branch of a pair on before the old one off,
+so that neither pair is ever without a branch.
+
 The common-mode loop is designed and measured as carefully as the differential one. Both are
 measured at the same break by the two-injection method of Tian et al. ("Striving for Small-Signal
 Stability"), with controlled-source baluns that split the differential and common-mode returns and
@@ -22,21 +41,24 @@ bench also prints the CM margin that the usual inductor-and-capacitor break give
 check misses.
 
 ```
-              Rf 4k || Cf
-      +-----/\/\/-------------------------------------------------+
-      |                                                           |
-inp --/\/\/--+ ip   +-----------+ g2p +----------+ drvp --x-- outp --+-- 5 pF
-    Rin 1k         | jda_fc    |-----| jda_out  |            |      |
-inn --/\/\/--+ in   | folded    | g2n | CS stage |  drvn --x-- outn --+-- 5 pF
-    Rin 1k   |     | cascode   |-----| + Miller |            |
-      |      |     +-----------+     +----------+     +------+------+
-      +-----/\/\/---------- ^  ^ ------------------- | jda_cmfb    |<-- vocm
-              Rf 4k || Cf   |  |                     | Rs || Cs    |
-                       vcmc |  | vcms                | fast pair   |
-                            +--+---------------------+ slow pair   |
-                                                     +-------------+
-      jda_bias: constant-gm core, start-up; vbf, vbp, vbpc, vbnc to the OTA and CM amplifier
-      x: where the stability bench breaks the loop (jackdiffamp_loop)
+          Rf 4k or 8k || Cf
+      +-----/\/\/--x------------------------------------------------+
+      |                                                              |
+inp --/\/\/--x--+ ip   +-----------+ g2p +----------+ drvp --o-- outp --+-- 5 pF
+  Rin 1k or 2k  |      | jda_fc    |-----| jda_out  |             |      |
+inn --/\/\/--x--+ in   | folded    | g2n | CS stage | drvn --o-- outn --+-- 5 pF
+  Rin 1k or 2k  |      | cascode   |-----| + Miller |             |
+      |         |      +-----------+     +----------+      +------+------+
+      +-----/\/\/--x------------ ^  ^ ------------------ | jda_cmfb    |<-- vocm
+          Rf 4k or 8k || Cf      |  |                     | Rs || Cs    |
+                            vcmc |  | vcms                | fast pair   |
+                                 +--+---------------------+ slow pair   |
+                                                          +-------------+
+      jda_bias: constant-gm core, start-up; vbf, vbp, vbpc, vbn, vbnc to the OTA, the CM
+      amplifier and the level shifters
+      jda_levelshift: rin2_on, rin1_off, rf8_on, rf4_off (0/vddl) to the switch gates (0/vdd)
+      x: a branch switch of jda_fbnet at the summing node, one for each branch
+      o: where the stability bench breaks the loop (jackdiffamp_loop)
 ```
 
 The [datasheet](doc/datasheet.rst) gives the pins, operating conditions, every row at every
@@ -100,11 +122,15 @@ The model's offset sigma is 0.391 to 0.401 mV over the corners, against 0.466 mV
 
 | Pin | Direction | Range | Notes |
 |---|---|---|---|
-| inp, inn | input | common mode 1.0 to 1.4 V | through the 1 k input resistors |
-| outp, outn | output | 0.7 to 1.7 V each, common mode = vocm | 5 pF each; vod = 4 (v(inp) - v(inn)) |
+| inp, inn | input | common mode 1.0 to 1.4 V | through the input branches: 1 k at gains 4 and 8, 2 k at gain 2 |
+| outp, outn | output | 0.7 to 1.7 V each, common mode = vocm | 5 pF each; vod = G (v(inp) - v(inn)), G = 2, 4 or 8 |
 | vocm | input | 1.2 V | output common-mode reference, a MOS gate |
+| rin2_on, rin1_off, rf8_on, rf4_off | input | 0 or vddl (1.08 to 1.32 V) | switch controls from the gain logic, in the table above; all at 0 V is gain 4 |
 | vdd | supply | 3.0 to 3.6 V | |
 | vss | ground | | |
+
+The controls are MOS gates and draw no current. The level shifters take nothing from vddl and draw
+from vdd only for a control at vddl.
 
 ## Layout
 
@@ -113,7 +139,7 @@ PCells and wire them with plain rectangles. `make layout` writes `build/gds/CELL
 never committed. Each cell has a configuration of kind analog (`signoff/jda_ota.toml`,
 `signoff/jda_cmfb.toml`) for the kit's DRC, LVS against the schematic, and capacitance
 extraction, and every bench of `signoff/jackdiffamp.toml` simulates both cells extracted.
-jda_bias and jda_fbnet stay schematics.
+jda_bias, jda_fbnet and jda_levelshift stay schematics.
 
 | Cell | Size (um) | Floorplan |
 |---|---|---|
@@ -133,8 +159,8 @@ remakes `doc/extraction.rst`, the extracted capacitance of the nets that set the
 
 | Path | Contents |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: jda_bias, jda_fc, jda_out, jda_ota, jda_cmfb, jda_fbnet, and the top levels jackdiffamp_loop and jackdiffamp |
-| benches/ | plain ngspice testbenches, and the block decks of the model bench |
+| cells/ | one block a file, hand-written SPICE: jda_bias, jda_fc, jda_out, jda_ota, jda_cmfb, jda_fbnet, jda_levelshift, and the top levels jackdiffamp_loop and jackdiffamp |
+| benches/ | plain ngspice testbenches, the gain controls that every bench of the amplifier includes (`gain_controls.inc`, set by `.param gain_setting`), and the block decks of the model bench |
 | layout/ | KLayout scripts that draw jda_ota and jda_cmfb |
 | jackdiffamp/loopgain.py | return ratio from the two injections, phase margin, gain margin and gain-reduction margin over the whole sweep, crossover |
 | jackdiffamp/settle.py, cmstep.py, overdrive.py, waveform.py | the post scripts of the settling, CM step and overdrive benches, and their waveform reader |

@@ -5,3 +5,10 @@
 .nodeset v(xdut.xloop.vbf)=0.91 v(xdut.xloop.vbnc)=1.26
 .nodeset v(xdut.xloop.vcmc)=0.91 v(xdut.xloop.vcms)=0.72
 .nodeset v(xdut.xloop.xota.g2p)=0.96 v(xdut.xloop.xota.g2n)=0.96
+* Switch gates and the level shifters' first-stage nodes at the gain in gain_setting
+.nodeset v(xdut.xloop.sw_rin2)={gain_setting == 2 ? vdd : 0} v(xdut.xloop.sw_rin1)={gain_setting == 2 ? 0 : vdd}
+.nodeset v(xdut.xloop.sw_rf8)={gain_setting == 8 ? vdd : 0} v(xdut.xloop.sw_rf4)={gain_setting == 8 ? 0 : vdd}
+.nodeset v(xdut.xloop.xshift.rin2_inverse)={gain_setting == 2 ? 0 : vdd}
+.nodeset v(xdut.xloop.xshift.rin1_inverse)={gain_setting == 2 ? 0 : vdd}
+.nodeset v(xdut.xloop.xshift.rf8_inverse)={gain_setting == 8 ? 0 : vdd}
+.nodeset v(xdut.xloop.xshift.rf4_inverse)={gain_setting == 8 ? 0 : vdd}

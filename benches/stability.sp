@@ -67,7 +67,7 @@ Clcn lc_inj lc_outn 1
 * STARTING POINT
 * The bias has a zero-current state and the CM loop a high DC gain, so the DC solution is
 * started near the working point of both boards. The extracted core needs its bias and
-* first-stage outputs set as well.
+* first-stage outputs set as well, and the switch gates at the gain in force.
 .nodeset v(xmain.xdut.vbp)={vdd-1.1} v(xlc.xdut.vbp)={vdd-1.1}
 .nodeset v(xmain.xdut.vbn)=0.9 v(xlc.xdut.vbn)=0.9
 .nodeset v(xmain.xdut.vcmc)=0.9 v(xlc.xdut.vcmc)=0.9
@@ -79,6 +79,14 @@ Clcn lc_inj lc_outn 1
 .nodeset v(xlc.xdut.xota.g2p)=0.95 v(xlc.xdut.xota.g2n)=0.95
 .nodeset v(drvp)={vocm} v(drvn)={vocm} v(lc_drvp)={vocm} v(lc_drvn)={vocm}
 .nodeset v(outp)={vocm} v(outn)={vocm} v(lc_outp)={vocm} v(lc_outn)={vocm}
+.nodeset v(xmain.xdut.sw_rin2)={gain_setting == 2 ? vdd : 0} v(xmain.xdut.sw_rin1)={gain_setting == 2 ? 0 : vdd}
+.nodeset v(xmain.xdut.sw_rf8)={gain_setting == 8 ? vdd : 0} v(xmain.xdut.sw_rf4)={gain_setting == 8 ? 0 : vdd}
+.nodeset v(xmain.xdut.xshift.rin2_inverse)={gain_setting == 2 ? 0 : vdd} v(xmain.xdut.xshift.rin1_inverse)={gain_setting == 2 ? 0 : vdd}
+.nodeset v(xmain.xdut.xshift.rf8_inverse)={gain_setting == 8 ? 0 : vdd} v(xmain.xdut.xshift.rf4_inverse)={gain_setting == 8 ? 0 : vdd}
+.nodeset v(xlc.xdut.sw_rin2)={gain_setting == 2 ? vdd : 0} v(xlc.xdut.sw_rin1)={gain_setting == 2 ? 0 : vdd}
+.nodeset v(xlc.xdut.sw_rf8)={gain_setting == 8 ? vdd : 0} v(xlc.xdut.sw_rf4)={gain_setting == 8 ? 0 : vdd}
+.nodeset v(xlc.xdut.xshift.rin2_inverse)={gain_setting == 2 ? 0 : vdd} v(xlc.xdut.xshift.rin1_inverse)={gain_setting == 2 ? 0 : vdd}
+.nodeset v(xlc.xdut.xshift.rf8_inverse)={gain_setting == 8 ? 0 : vdd} v(xlc.xdut.xshift.rf4_inverse)={gain_setting == 8 ? 0 : vdd}
 
 * RUNS
 * Each run writes one file with wrdata: a header line, then frequency and the

@@ -19,6 +19,10 @@ RUN_SECONDS = 900  # a hung run fails the bench instead of holding the corner
 TABLE_TITLE = "MODEL PARAMETERS AT"  # the parameter table, read back by jackdiffamp.results
 TABLE_INDENT = "  "
 
+# Input and feedback branch of each gain setting, by their names in the model_fbnet deck
+GAIN_BRANCHES = {2: ("rin2", "rf4"), 4: ("rin1", "rf4"), 8: ("rin1", "rf8")}
+BRANCH_UNITS = {"rin1": 1, "rin2": 2, "rf4": 4, "rf8": 8}
+
 
 class BlockError(Exception):
     pass
@@ -34,8 +38,19 @@ class Env:
 
 
 @dataclass
+class Network:
+    input_branch: str
+    feedback_branch: str
+    rin: float      # input string alone, ohm
+    ron_in: float   # its switch
+    rf: float       # feedback string alone
+    ron_f: float    # its switch
+
+
+@dataclass
 class Corner:
     parameters: dict
+    networks: dict
     frequency: np.ndarray
     en_ota: np.ndarray
     transistor_density: np.ndarray
@@ -215,10 +230,18 @@ def run_corner(env, groups):
 
     # Passives
     text = run_deck("model_fbnet", env, parameters={"cc_w": spice_number(cc_w), "cc_l": spice_number(cc_l)})
-    passives = read_printed(text, ["rin_ohm", "rf_ohm", "cc_f"], "model_fbnet")
+    passives = read_printed(text, network_names() + ["cc_f"], "model_fbnet")
+    networks = {}
+    for gain, (input_branch, feedback_branch) in GAIN_BRANCHES.items():
+        networks[gain] = Network(input_branch, feedback_branch,
+                                 rin=passives[f"{input_branch}_ohm_g{gain}"],
+                                 ron_in=passives[f"{input_branch}_ron_ohm_g{gain}"],
+                                 rf=passives[f"{feedback_branch}_ohm_g{gain}"],
+                                 ron_f=passives[f"{feedback_branch}_ron_ohm_g{gain}"])
 
-    # OTA block, loop open for AC
-    text = run_deck("model_ota", env, parameters={"rf_ohm": passives["rf_ohm"]})
+    # OTA block, loop open for AC, loaded by the gain-4 feedback branch
+    load = networks[4].rf + networks[4].ron_f
+    text = run_deck("model_ota", env, parameters={"rf_ohm": load})
     a0 = read_printed(text, ["a0"], "model_ota")["a0"]
     frequency, gain, en_ota = read_columns(env.folder / "ota_block.dat", ["gain", "en_ota"])
     at_1m = sweep_index(frequency, 1e6, "ota_block.dat")
@@ -242,19 +265,34 @@ def run_corner(env, groups):
     if len(reference_frequency) != len(frequency) or not np.allclose(reference_frequency, frequency, rtol=1e-9):
         raise BlockError("the whole amplifier's noise sweep and the block's are on different frequencies")
 
-    parameters = {"rin_ohm": passives["rin_ohm"], "rf_ohm": passives["rf_ohm"], "cc_f": passives["cc_f"],
-                  "a0": a0, "gm1": gm1}
-    return Corner(parameters, frequency, en_ota, reference, transistor, devices, kit_mismatch(pdk_root()))
+    parameters = {"cc_f": passives["cc_f"], "a0": a0, "gm1": gm1}
+    return Corner(parameters, networks, frequency, en_ota, reference, transistor, devices, kit_mismatch(pdk_root()))
+
+
+def network_names():
+    """Names that model_fbnet prints for each gain: both strings and both switches."""
+    names = []
+    for gain, branches in GAIN_BRANCHES.items():
+        for branch in branches:
+            names += [f"{branch}_ohm_g{gain}", f"{branch}_ron_ohm_g{gain}"]
+    return names
 
 
 # OUTPUT
 
 def print_table(env, corner, groups, sigmas):
     p = corner.parameters
-    rows = [
-        ("Rin", p["rin_ohm"], "ohm", "jda_fbnet, operating point"),
-        ("Rf", p["rf_ohm"], "ohm", "jda_fbnet, operating point"),
-        ("A0", p["a0"], "V/V", "OTA block deck at 1 Hz"),
+    rows = []
+    for gain, network in corner.networks.items():
+        for role, branch, string, ron in (("Rin", network.input_branch, network.rin, network.ron_in),
+                                          ("Rf", network.feedback_branch, network.rf, network.ron_f)):
+            units = BRANCH_UNITS[branch]
+            rows.append((f"gain {gain}: {role}, {units} unit{'s' if units > 1 else ''}", string, "ohm",
+                         "jda_fbnet, rppd string at the gain's summing node"))
+            rows.append((f"gain {gain}: {role} switch", ron, "ohm",
+                         f"jda_fbnet, gate at vdd, {100 * ron / string:.2f}% of its string"))
+    rows += [
+        ("A0", p["a0"], "V/V", "OTA block deck at 1 Hz, gain-4 Rf as load"),
         ("Cc", p["cc_f"] * 1e12, "pF", "kit capacitor at the netlist's size"),
         ("gm1", p["gm1"] * 1e3, "mS", "2 pi f Cc |A| at 1 MHz, OTA block deck"),
         ("en_ota 10 kHz", corner.en_ota[sweep_index(corner.frequency, 1e4)] * 1e9, "nV/rtHz", "OTA block deck"),

@@ -8,7 +8,7 @@ from jackdiffamp import blocks
 
 BOLTZMANN = 1.380649e-23
 SOURCE_OHM = 50.0  # in series with each pin, noiseless, as in the noise bench
-NOMINAL_GAIN = 4.0
+MAIN_GAIN = 4  # the setting whose figures keep their plain names
 BAND = (1e3, 1e6)  # integrated noise
 
 # Devices whose mismatch reaches the input, by their side-A instances in jda_fc. The
@@ -21,6 +21,20 @@ OFFSET_GROUPS = [
     ("control", "CM control", "xca", "nmos"),
     ("load", "PMOS loads", "xla", "pmos"),
 ]
+
+
+# FEEDBACK NETWORK
+
+def branch_resistance(string, ron):
+    """A branch's string with its switch in series. The switch is in triode with almost no Vds,
+    where its channel noise is the thermal noise of a resistor of Ron."""
+    return string + ron
+
+
+def network_resistances(network):
+    """Rin and Rf of one gain setting, each with its switch."""
+    return (branch_resistance(network.rin, network.ron_in),
+            branch_resistance(network.rf, network.ron_f))
 
 
 # GAIN
@@ -105,34 +119,51 @@ def model_figures(env, corner):
     p = corner.parameters
     frequency = corner.frequency
 
-    gain = closed_loop_gain(p["rin_ohm"], p["rf_ohm"], p["a0"])
-    density = input_noise(corner.en_ota, p["rin_ohm"], p["rf_ohm"], env.temp_c)
-    model_uv = integrated(frequency, density) * 1e6
-    transistor_uv = integrated(frequency, corner.transistor_density) * 1e6
+    # each gain setting
+    settings = {}
+    for setting, network in corner.networks.items():
+        rin, rf = network_resistances(network)
+        gain = closed_loop_gain(rin, rf, p["a0"])
+        density = input_noise(corner.en_ota, rin, rf, env.temp_c)
+        settings[setting] = {
+            "gain": gain,
+            "gain_err_pct": 100 * (gain / setting - 1),
+            "vn_10k_nv": 1e9 * density_at(frequency, density, 1e4),
+            "vn_100k_nv": 1e9 * density_at(frequency, density, 1e5),
+            "vn_1k_1m_uv": integrated(frequency, density) * 1e6,
+            "density": density,
+        }
 
+    # offset at gain 4
     sigmas = []
     for key, _, _, kind in OFFSET_GROUPS:
         group = corner.groups[key]
         mismatch = corner.mismatch[kind]
         sigmas.append(group_offset(mismatch["avt"], mismatch["abeta"], group["unit_area"], group["units"],
                                    group["gm"] / corner.groups["pair"]["gm"], group["id"] / p["gm1"]))
-    vos = offset_sigma(sigmas, p["rin_ohm"], p["rf_ohm"])
+    vos = offset_sigma(sigmas, *network_resistances(corner.networks[MAIN_GAIN]))
 
+    main = settings[MAIN_GAIN]
+    transistor_uv = integrated(frequency, corner.transistor_density) * 1e6
     blocks.print_table(env, corner, OFFSET_GROUPS, sigmas)
-    blocks.write_density(os.path.join(env.folder, "model_density.dat"), frequency, density, corner.transistor_density)
+    blocks.write_density(os.path.join(env.folder, "model_density.dat"), frequency, main["density"],
+                         corner.transistor_density)
 
-    return {
-        "gain": gain,
-        "gain_err_pct": 100 * (gain / NOMINAL_GAIN - 1),
-        "vn_10k_nv": 1e9 * density_at(frequency, density, 1e4),
-        "vn_100k_nv": 1e9 * density_at(frequency, density, 1e5),
-        "vn_1k_1m_uv": model_uv,
+    figures = {name: main[name] for name in ("gain", "gain_err_pct", "vn_10k_nv", "vn_100k_nv", "vn_1k_1m_uv")}
+    figures.update({
         "vos_mv": 1e3 * vos,
         "ref_vn_10k_nv": corner.transistor["vn_10k_nv"],
         "ref_vn_100k_nv": corner.transistor["vn_100k_nv"],
         "ref_vn_1k_1m_uv": transistor_uv,
-        "noise_err_db": 20 * math.log10(model_uv / transistor_uv),
-    }
+        "noise_err_db": 20 * math.log10(main["vn_1k_1m_uv"] / transistor_uv),
+    })
+    for setting, found in settings.items():
+        if setting != MAIN_GAIN:
+            figures[f"gain{setting}"] = found["gain"]
+            figures[f"gain{setting}_err_pct"] = found["gain_err_pct"]
+            for name in ("vn_10k_nv", "vn_100k_nv", "vn_1k_1m_uv"):
+                figures[f"{name}_gain{setting}"] = found[name]
+    return figures
 
 
 if __name__ == "__main__":

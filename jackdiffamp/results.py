@@ -8,7 +8,10 @@ from jackdiffamp.blocks import TABLE_INDENT, TABLE_TITLE
 
 LOOP_FIGURES = ("dm_pm_deg", "dm_fc_hz", "dm_gm_db", "cm_pm_deg", "cm_fc_hz", "cm_gm_db", "cm_pm_lc_deg")
 MODEL_FIGURES = ("gain", "vn_10k_nv", "vn_100k_nv", "vn_1k_1m_uv", "vos_mv", "ref_vn_10k_nv",
-                 "ref_vn_100k_nv", "ref_vn_1k_1m_uv", "noise_err_db")
+                 "ref_vn_100k_nv", "ref_vn_1k_1m_uv", "noise_err_db", "gain2", "gain8", "vn_100k_nv_gain2",
+                 "vn_100k_nv_gain8")
+GAIN_SETTINGS = (2, 4, 8)
+MAIN_GAIN = 4  # the benches' own gain_setting, run where a row has no at
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
@@ -84,6 +87,38 @@ def read_values(folder):
             raise ResultsError(f"{path}: line {line}: non-finite value")
         values.setdefault(entry["row"], []).append((entry["where"], value, entry["netlist"]))
     return values
+
+
+def figure_by_gain(rows, values, figure):
+    """A bench figure by (corner, gain setting), from the rows that judge it at nominal.
+
+    Mismatch rows are left out, since their value is a statistic of the samples. A row run
+    at a gain setting is stored at 'CORNER gain_setting=G'; a row without one ran at gain 4.
+    """
+    found = {}
+    for row in rows:
+        if row["figure"] != figure or row.get("samples"):
+            continue
+        for where, value, _ in values.get(row["name"], []):
+            corner, *conditions = where.split()
+            if any("=" not in condition for condition in conditions):
+                raise ResultsError(f"values.csv: row {row['name']}: cannot read the conditions of {where!r}")
+            settings = dict(condition.split("=", 1) for condition in conditions)
+            if set(settings) - {"gain_setting"}:
+                continue
+            try:
+                setting = float(settings.get("gain_setting", MAIN_GAIN))
+            except ValueError:
+                raise ResultsError(f"values.csv: row {row['name']}: gain_setting in {where!r}") from None
+            found.setdefault((corner, setting), value)
+    return found
+
+
+def model_by_gain(found):
+    """The model's gain and 100 kHz noise by gain setting, from its figures at one corner."""
+    return {setting: (found["gain"], found["vn_100k_nv"]) if setting == MAIN_GAIN
+            else (found[f"gain{setting}"], found[f"vn_100k_nv_gain{setting}"])
+            for setting in GAIN_SETTINGS}
 
 
 def read_figures(path):

@@ -7,10 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jackdiffamp import blocks, model
+from jackdiffamp import blocks, model, results
 
 ROOT = Path(__file__).resolve().parent.parent
 FOUR_KT_27C = 4 * 1.380649e-23 * 300.15
+CASES = ROOT / "tests" / "cases"
 
 
 # NOISE SUM
@@ -67,6 +68,19 @@ def test_density_at_needs_the_point():
     frequency = np.array([1e3, 2e3, 5e3])
     with pytest.raises(ValueError):
         model.density_at(frequency, np.ones(3), 1e4)
+
+
+# FEEDBACK NETWORK
+
+def test_switch_adds_to_its_own_branch():
+    network = blocks.Network("rin2", "rf4", rin=1960.0, ron_in=40.0, rf=3900.0, ron_f=100.0)
+    assert model.network_resistances(network) == (2000.0, 4000.0)
+
+
+def test_switch_noise_counts_as_branch_resistance():
+    # Rin 990 + Ron 10 and Rf 3960 + Ron 40 must read as 1 k and 4 k, as in test_noise_by_hand
+    rin, rf = model.network_resistances(blocks.Network("rin1", "rf4", 990.0, 10.0, 3960.0, 40.0))
+    assert model.input_noise(6e-9, rin, rf, 27.0) == pytest.approx(9.50811e-9, rel=1e-4)
 
 
 # GAIN
@@ -192,6 +206,42 @@ def test_kit_mismatch(tmp_path):
         blocks.kit_mismatch(tmp_path)
 
 
+# RESULTS BY GAIN
+
+VALUE_ROWS = [
+    {"name": "gain_typical", "figure": "function.gain"},
+    {"name": "gain", "figure": "function.gain"},
+    {"name": "gain2", "figure": "function.gain", "at": {"gain_setting": 2}},
+    {"name": "gain8", "figure": "function.gain", "at": {"gain_setting": 8}},
+    {"name": "gain8_mismatch", "figure": "function.gain", "at": {"gain_setting": 8}, "samples": 40},
+    {"name": "noise_100k", "figure": "noise.vn_100k_nv"},
+    {"name": "noise_100k_modes", "figure": "noise.vn_100k_nv", "at": {"gain_setting": [2, 8]}},
+    {"name": "startup_logic_absent", "figure": "startup.err_mv", "at": {"vddl": 0}},
+]
+
+
+def test_figures_by_gain_setting(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text((CASES / "model_values.csv").read_text())
+    values = results.read_values(tmp_path)
+    gains = results.figure_by_gain(VALUE_ROWS, values, "function.gain")
+    assert gains == {("tt", 4): 3.9995, ("slow_hot", 4): 4.0002, ("tt", 2): 1.9999, ("tt", 8): 7.9982}
+    noise = results.figure_by_gain(VALUE_ROWS, values, "noise.vn_100k_nv")
+    assert noise == {("tt", 4): 10.046, ("tt", 2): 13.831, ("tt", 8): 9.1949}
+
+
+def test_figures_by_gain_setting_garbled():
+    values = {"gain2": [("tt gain_setting 2", 1.9999, "schematic")]}
+    with pytest.raises(results.ResultsError, match="gain2"):
+        results.figure_by_gain(VALUE_ROWS, values, "function.gain")
+
+
+def test_model_figures_by_gain_setting():
+    found = {"gain": 3.98, "vn_100k_nv": 10.0, "gain2": 1.99, "vn_100k_nv_gain2": 13.8, "gain8": 7.93,
+             "vn_100k_nv_gain8": 9.2}
+    assert results.model_by_gain(found) == {2: (1.99, 13.8), 4: (3.98, 10.0), 8: (7.93, 9.2)}
+
+
 # THE BENCH
 
 def bench_env(tmp_path, ngspice_script):
@@ -237,14 +287,80 @@ def test_bench_fails_when_ngspice_exits_with_an_error(tmp_path):
     assert "exited" in result.stderr
 
 
+def model_case_env(tmp_path, printout):
+    env = bench_env(tmp_path, f'exec sh "{CASES / "model_ngspice.sh"}" "$@"\n')
+    models = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models.mkdir()
+    (models / "sg13g2_moshv_mismatch.lib").write_text(
+        ".param sg13g2_hv_nmos_delvto_mm = 0.007\n.param sg13g2_hv_nmos_factuo_mm = 0.005\n"
+        ".param sg13g2_hv_pmos_delvto_mm = 0.0045\n.param sg13g2_hv_pmos_factuo_mm = 0.004\n")
+    (tmp_path / "fbnet.txt").write_text(printout)
+    env["FBNET_PRINTOUT"] = str(tmp_path / "fbnet.txt")
+    return env
+
+
+def printed_figures(stdout):
+    figures = {}
+    for line in stdout.splitlines():
+        if not line.startswith((blocks.TABLE_TITLE, blocks.TABLE_INDENT)):
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+def test_bench_gains_and_noise_by_hand(tmp_path):
+    # Made-up strings and switches (tests/cases/model_fbnet_printout.txt), A0 1000, OTA 6 nV/rtHz,
+    # Rs 50 ohm, 27 C. Every gain's switches are out of proportion to its strings, so a switch
+    # left out moves its gain by 0.5% or more.
+    # gain 2: 1960 + 40 = 2 k in, 3900 + 100 = 4 k back, 2 / (1 + 3/1000)          = 1.9940179
+    #   OTA (6e-9 x 2.951220)^2 = 3.13549e-16, Rin 2 x 1.65761e-20 x 2000 x 1.951220^2 = 2.52438e-16,
+    #   Rf 2 x 1.65761e-20 x 4000 = 1.32609e-16, sqrt(6.98595e-16) / 2              = 13.2155 nV/rtHz
+    # gain 8: 980 + 20 = 1 k in, 7800 + 200 = 8 k back, 8 / (1 + 9/1000)           = 7.9286422
+    #   OTA (6e-9 x 8.619048)^2 = 2.67437e-15, Rin 2 x 1.65761e-20 x 1000 x 7.619048^2 = 1.92448e-15,
+    #   Rf 2 x 1.65761e-20 x 8000 = 2.65217e-16, sqrt(4.86406e-15) / 8              = 8.71785 nV/rtHz
+    # gain 4: 1000 + 25 in, 3950 + 150 back, 4 / (1 + 5/1000)                      = 3.9800995
+    #   sqrt(8.34269e-16 + 4.94295e-16 + 1.35924e-16) / 4                           = 9.56716 nV/rtHz
+    result = run_bench(model_case_env(tmp_path, (CASES / "model_fbnet_printout.txt").read_text()))
+    assert result.returncode == 0, result.stderr
+    figures = printed_figures(result.stdout)
+
+    assert figures["gain2"] == pytest.approx(1.9940179, rel=1e-5)
+    assert figures["gain8"] == pytest.approx(7.9286422, rel=1e-5)
+    assert figures["gain"] == pytest.approx(3.9800995, rel=1e-5)
+    assert figures["vn_100k_nv_gain2"] == pytest.approx(13.2155, rel=1e-4)
+    assert figures["vn_100k_nv_gain8"] == pytest.approx(8.71785, rel=1e-4)
+    assert figures["vn_100k_nv"] == pytest.approx(9.56716, rel=1e-4)
+
+    # flat density over 1 kHz to 1 MHz
+    band = math.sqrt(1e6 - 1e3)
+    assert figures["vn_1k_1m_uv_gain2"] == pytest.approx(13.2155e-3 * band, rel=1e-4)
+    assert figures["vn_1k_1m_uv_gain8"] == pytest.approx(8.71785e-3 * band, rel=1e-4)
+    assert figures["gain2_err_pct"] == pytest.approx(100 * (1.9940179 / 2 - 1), rel=1e-4)
+    assert figures["noise_err_db"] == pytest.approx(20 * math.log10(9.56716 / 9.6), rel=1e-3)
+
+    # each gain's strings and switches in the parameter table
+    table = [line for line in result.stdout.splitlines() if line.startswith(blocks.TABLE_INDENT)]
+    assert any("gain 8: Rf switch" in line and "200" in line for line in table)
+    assert any("gain 2: Rin, 2 units" in line and "1960" in line for line in table)
+
+
 def test_bench_fails_on_a_missing_parameter(tmp_path):
-    # The passives deck prints its resistors but not the capacitor.
-    result = run_bench(bench_env(tmp_path, 'echo "rin_ohm = 1.0e3"\necho "rf_ohm = 4.0e3"\n'))
+    printout = (CASES / "model_fbnet_printout.txt").read_text().replace("rf8_ron_ohm_g8 = 2.000000e+02\n", "")
+    result = run_bench(model_case_env(tmp_path, printout))
     assert result.returncode != 0
-    assert "cc_f" in result.stderr
+    assert "rf8_ron_ohm_g8" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_bench_fails_on_a_garbled_parameter(tmp_path):
+    printout = (CASES / "model_fbnet_printout.txt").read_text().replace("4.000000e+01", "4.0000x0e+01")
+    result = run_bench(model_case_env(tmp_path, printout))
+    assert result.returncode != 0
+    assert "rin2_ron_ohm_g2" in result.stderr
 
 
 def test_bench_fails_on_a_parameter_that_is_not_finite(tmp_path):
-    result = run_bench(bench_env(tmp_path, 'echo "rin_ohm = 1.0e3"\necho "rf_ohm = nan"\necho "cc_f = 5.5e-12"\n'))
+    printout = (CASES / "model_fbnet_printout.txt").read_text().replace("rf4_ohm_g4 = 3.950000e+03", "rf4_ohm_g4 = nan")
+    result = run_bench(model_case_env(tmp_path, printout))
     assert result.returncode != 0
-    assert "rf_ohm" in result.stderr
+    assert "rf4_ohm_g4" in result.stderr

@@ -1,5 +1,6 @@
 import argparse
 import datetime
+import math
 import re
 import sys
 from pathlib import Path
@@ -7,8 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jackdiffamp.results import (LOOP_FIGURES, ResultsError, cell_views, limit_text, read_loops,
-                                 read_model, read_specification, read_values, within)
+from jackdiffamp.results import (LOOP_FIGURES, ResultsError, cell_views, figure_by_gain, limit_text,
+                                 model_by_gain, read_loops, read_model, read_specification, read_values,
+                                 within)
 
 CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
 START, END = "<!-- results: made by tools/results.py -->", "<!-- end of results -->"
@@ -55,17 +57,30 @@ def loops_table(loops):
     return lines
 
 
-def model_table(models, values):
-    gains = {where: value for where, value, _ in values.get("gain", [])}
-    lines = ["| Corner | Gain, model | Gain, transistors | 10 kHz, model | 10 kHz, transistors | "
-             "100 kHz, model | 100 kHz, transistors | 1 kHz to 1 MHz, model (uV) | "
-             "1 kHz to 1 MHz, transistors (uV) | Difference (dB) |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+def gains_table(models, gains, noise):
+    lines = ["| Corner | Gain setting | Gain, model | Gain, transistors | 100 kHz, model | "
+             "100 kHz, transistors | Difference (dB) |",
+             "|---|---|---|---|---|---|---|"]
     for corner, found in models.items():
-        transistors = f"{gains[corner]:.5g}" if corner in gains else ""
-        lines.append(f"| {corner} | {found['gain']:.5g} | {transistors} | {found['vn_10k_nv']:.4g} | "
-                     f"{found['ref_vn_10k_nv']:.4g} | {found['vn_100k_nv']:.4g} | {found['ref_vn_100k_nv']:.4g} | "
-                     f"{found['vn_1k_1m_uv']:.4g} | {found['ref_vn_1k_1m_uv']:.4g} | {found['noise_err_db']:+.3f} |")
+        for setting, (gain, density) in model_by_gain(found).items():
+            measured_gain = gains.get((corner, setting))
+            measured_noise = noise.get((corner, setting))
+            gain_cell = "not measured" if measured_gain is None else f"{measured_gain:.5g}"
+            noise_cell = "not measured" if measured_noise is None else f"{measured_noise:.4g}"
+            difference = "" if measured_noise is None else f"{20 * math.log10(density / measured_noise):+.3f}"
+            lines.append(f"| {corner} | {setting} | {gain:.5g} | {gain_cell} | {density:.4g} | {noise_cell} | "
+                         f"{difference} |")
+    return lines
+
+
+def model_table(models):
+    lines = ["| Corner | 10 kHz, model | 10 kHz, transistors | 100 kHz, model | 100 kHz, transistors | "
+             "1 kHz to 1 MHz, model (uV) | 1 kHz to 1 MHz, transistors (uV) | Difference (dB) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner, found in models.items():
+        lines.append(f"| {corner} | {found['vn_10k_nv']:.4g} | {found['ref_vn_10k_nv']:.4g} | "
+                     f"{found['vn_100k_nv']:.4g} | {found['ref_vn_100k_nv']:.4g} | {found['vn_1k_1m_uv']:.4g} | "
+                     f"{found['ref_vn_1k_1m_uv']:.4g} | {found['noise_err_db']:+.3f} |")
     return lines
 
 
@@ -84,6 +99,8 @@ def main(argv=None):
         loops = read_loops(folder, corners)
         models = read_model(folder, corners)
         views = cell_views(folder)
+        gains = figure_by_gain(rows, values, "function.gain")
+        noise = figure_by_gain(rows, values, "noise.vn_100k_nv")
     except ResultsError as error:
         sys.exit(str(error))
     netlists = sorted({netlist for found in values.values() for _, _, netlist in found})
@@ -113,11 +130,14 @@ def main(argv=None):
              f"{max(lc_excess):.1f} degrees higher than the two injections, because it opens the "
              "drive side from the output-side load and ignores reverse transmission through the break.", ""]
 
-    text += ["The model against the transistors, from the model bench of the same run. Noise is "
-             "input-referred, in nV/rtHz at the spot frequencies. The model's parameters come from "
-             "block decks on the same netlists, so it sees the extracted core. The transistors' gain "
-             "is the function bench's, at 100 kHz.", ""]
-    text += model_table(models, values)
+    text += ["The model against the transistors at each gain setting, from the model bench of the same "
+             "run. The model's parameters come from block decks on the same netlists, so it sees the "
+             "extracted core. The transistors' gain is the function bench's at 100 kHz and their noise is "
+             "the noise bench's, each run at that gain setting. Noise is input-referred, in nV/rtHz.", ""]
+    text += gains_table(models, gains, noise)
+    text += ["", "At gain 4 the model bench runs the noise bench's deck itself, and the model_noise row "
+             "judges the two over the band:", ""]
+    text += model_table(models)
     offsets = [found["vos_mv"] for found in models.values()]
     mismatch = values.get("offset_sigma", [])
     if len(mismatch) != 1:

@@ -12,3 +12,10 @@
 .nodeset v(xdut.xloop.xshift.rin1_inverse)={gain_setting == 2 ? 0 : vdd}
 .nodeset v(xdut.xloop.xshift.rf8_inverse)={gain_setting == 8 ? 0 : vdd}
 .nodeset v(xdut.xloop.xshift.rf4_inverse)={gain_setting == 8 ? 0 : vdd}
+* Feedback network, with the idle branches' inner nodes at their pin's or output's level
+.param vsum_guess={(gain_setting * vicm + vocm) / (gain_setting + 1)}
+.nodeset v(xdut.xloop.ip)={vsum_guess} v(xdut.xloop.in)={vsum_guess}
+.nodeset v(xdut.xloop.xfb.ri1p)={vsum_guess} v(xdut.xloop.xfb.ri1n)={vsum_guess}
+.nodeset v(xdut.xloop.xfb.ri2p1)={vicm} v(xdut.xloop.xfb.ri2n1)={vicm}
+.nodeset v(xdut.xloop.xfb.ri2p)={vicm} v(xdut.xloop.xfb.ri2n)={vicm}
+.nodeset v(xdut.xloop.xfb.rf8p)={vocm} v(xdut.xloop.xfb.rf8n)={vocm}

@@ -1,18 +1,26 @@
 jackdiffamp datasheet
 =====================
 
-jackdiffamp is a fully differential ADC driver with a gain of 4 and 15 nV/rtHz of input-referred
-noise at 100 kHz, for a pressure-sensor chip on IHP SG13G2. It uses the kit's sg13_hv MOS devices,
-rppd resistors and cap_cmim capacitors only, runs from 3.0 to 3.6 V over -40 to 125 C, and drives
-5 pF on each output with the output common mode set by the vocm pin.
+jackdiffamp is a fully differential ADC driver for a pressure-sensor chip on IHP SG13G2. Its
+closed-loop gain is 2, 4 or 8, set by four switch controls from the chip's gain logic, and at
+gain 4 it holds the input-referred noise to 15 nV/rtHz at 100 kHz. It uses the kit's sg13_hv MOS
+devices, rppd resistors and cap_cmim capacitors only, runs from 3.0 to 3.6 V over -40 to 125 C,
+and drives 5 pF on each output with the output common mode set by the vocm pin.
 
 A PMOS-input folded cascode drives two NMOS common-source output stages with Miller
-compensation. The gain is set by equal rppd units, one unit for each input resistor and four in
-series for each feedback resistor, so it holds over corners and its spread under mismatch stays
-within 0.5%. A continuous-time CM amplifier senses the outputs through resistors and steers the
+compensation. A continuous-time CM amplifier senses the outputs through resistors and steers the
 folding nodes on a fast, low-gain path and a slow, filtered trim path. Most of the folding
 current comes from a fixed bias, so an overdrive that clips the outputs cannot wind the trim path
 up. A constant-gm bias keeps the input pair's gm proportional to one rppd resistor.
+
+The feedback network (jda_fbnet) has two input branches a side, of 1 and 2 units, and two
+feedback branches, of 4 and 8 units, all made of one 1 k rppd unit. Each branch has its own NMOS
+switch at the summing node, whose width is inversely proportional to the branch's units, so the
+switches keep the resistor ratio and the gain holds over corners. Its spread under mismatch stays
+within 0.5%. Gain 2 doubles the input resistor rather than halving the feedback one, so no gain
+loads the outputs more than gain 4 does. Four level shifters (jda_levelshift) turn the 0/vddl
+controls into 0/vdd switch gates. Their weak pull-ups hold gain 4 with every control at 0 V, so
+the amplifier works at gain 4 before the logic is powered or while it is in reset.
 
 Both feedback loops are measured by the two-injection method of Tian et al. ("Striving for
 Small-Signal Stability") at the output-stage drains, with controlled-source baluns that separate
@@ -24,21 +32,24 @@ Block diagram
 
 ::
 
-                  Rf 4k || Cf
-          +-----/\/\/-------------------------------------------------+
-          |                                                           |
-    inp --/\/\/--+ ip   +-----------+ g2p +----------+ drvp --x-- outp --+-- 5 pF
-        Rin 1k         | jda_fc    |-----| jda_out  |            |      |
-    inn --/\/\/--+ in   | folded    | g2n | CS stage |  drvn --x-- outn --+-- 5 pF
-        Rin 1k   |     | cascode   |-----| + Miller |            |
-          |      |     +-----------+     +----------+     +------+------+
-          +-----/\/\/---------- ^  ^ ------------------- | jda_cmfb    |<-- vocm
-                  Rf 4k || Cf   |  |                     | Rs || Cs    |
-                           vcmc |  | vcms                | fast pair   |
-                                +--+---------------------+ slow pair   |
-                                                         +-------------+
-          jda_bias: constant-gm core and start-up, bias lines vbf, vbp, vbpc and vbnc
-          x: where the stability bench breaks both loops
+              Rf 4k or 8k || Cf
+          +-----/\/\/--x------------------------------------------------+
+          |                                                              |
+    inp --/\/\/--x--+ ip   +-----------+ g2p +----------+ drvp --o-- outp --+-- 5 pF
+      Rin 1k or 2k  |      | jda_fc    |-----| jda_out  |             |      |
+    inn --/\/\/--x--+ in   | folded    | g2n | CS stage | drvn --o-- outn --+-- 5 pF
+      Rin 1k or 2k  |      | cascode   |-----| + Miller |             |
+          |         |      +-----------+     +----------+      +------+------+
+          +-----/\/\/--x------------ ^  ^ ------------------ | jda_cmfb    |<-- vocm
+              Rf 4k or 8k || Cf      |  |                     | Rs || Cs    |
+                                vcmc |  | vcms                | fast pair   |
+                                     +--+---------------------+ slow pair   |
+                                                              +-------------+
+          jda_bias: constant-gm core, start-up; vbf, vbp, vbpc, vbn, vbnc to the OTA, the CM
+          amplifier and the level shifters
+          jda_levelshift: rin2_on, rin1_off, rf8_on, rf4_off (0/vddl) to the switch gates (0/vdd)
+          x: a branch switch of jda_fbnet at the summing node, one for each branch
+          o: where the stability bench breaks both loops
 
 Pins
 ----
@@ -53,15 +64,20 @@ Pins
    * - inp, inn
      - input
      - common mode 1.0 to 1.4 V
-     - through the 1 k input resistors; the benches drive each pin from 50 ohm
+     - through the input branches, 1 k at gains 4 and 8 and 2 k at gain 2; the benches drive
+       each pin from 50 ohm
    * - outp, outn
      - output
      - 0.7 to 1.7 V each
-     - vod is 4 (v(inp) - v(inn)); 5 pF to vss each
+     - vod is G (v(inp) - v(inn)) with G = 2, 4 or 8; 5 pF to vss each
    * - vocm
      - input
      - 1.2 V
      - output common-mode reference, a MOS gate behind the sense network
+   * - rin2_on, rin1_off, rf8_on, rf4_off
+     - input
+     - 0 or vddl (1.08 to 1.32 V)
+     - gain controls from the gain logic, as the table below gives; all at 0 V is gain 4
    * - vdd
      - supply
      - 3.0 to 3.6 V
@@ -71,11 +87,51 @@ Pins
      -
      - the ADC's sampling capacitors return here
 
+The controls are MOS gates and draw no current. vddl is the logic's supply, and the analog cells
+draw nothing from it. The level shifters draw from vdd only while a control is at vddl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Gain
+     - Input branch
+     - Feedback branch
+     - rin2_on
+     - rin1_off
+     - rf8_on
+     - rf4_off
+   * - 2
+     - 2 k
+     - 4 k
+     - vddl
+     - vddl
+     - 0
+     - 0
+   * - 4
+     - 1 k
+     - 4 k
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 8
+     - 1 k
+     - 8 k
+     - 0
+     - 0
+     - vddl
+     - vddl
+
+When the gain changes, the new branch of a pair must be switched on before the old one is
+switched off, so that neither pair is ever without a branch. A pair with no branch on opens the
+loop or turns the amplifier into a follower.
+
 Operating conditions
 --------------------
 
-Every row below is judged at five corners. Process, supply, temperature and the passives' corner
-move together, and the input common mode changes from corner to corner as the table gives.
+Every row below is judged at five corners unless it names fewer. Process, supply, temperature
+and the passives' corner move together, and the input common mode and the logic supply change
+from corner to corner as the table gives.
 
 .. list-table::
    :header-rows: 1
@@ -86,11 +142,13 @@ move together, and the input common mode changes from corner to corner as the ta
      - Temperature (C)
      - Resistors and capacitors
      - vicm (V)
+     - vddl (V)
    * - tt
      - tt
      - 3.3
      - 27
      - typical
+     - 1.2
      - 1.2
    * - slow_hot
      - ss
@@ -98,42 +156,50 @@ move together, and the input common mode changes from corner to corner as the ta
      - 125
      - wcs
      - 1.0
+     - 1.08
    * - slow_cold
      - ss
      - 3.0
      - -40
      - wcs
      - 1.4
+     - 1.08
    * - fast_hot
      - ff
      - 3.6
      - 125
      - bcs
      - 1.0
+     - 1.32
    * - skew_hot
      - ss
      - 3.6
      - 125
      - bcs
      - 1.4
+     - 1.08
 
 vocm is 1.2 V at every corner. The supply reaches the die through 1 nH and 0.1 ohm in each rail.
+Every bench runs at gain 4 unless its row sets another gain.
 
 Performance
 -----------
 
 .. results: made by tools/datasheet.py
 
-The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict PASS), whose report.json is dated 2026-12-25. When this section was made, the project stood at commit 64eb3ea.
+The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict OPEN), whose report.json is dated 2026-12-25. When this section was made, the project stood at commit bbe8159 with uncommitted changes.
+Of the 24 input files that the run read, 1 has changed since: ``benches/function.sp``.
 
-Every bench simulates jda_ota and jda_cmfb from their extracted layout (capacitance only) and jda_bias and jda_fbnet as schematics. signoff's own netlist column reads 'schematic' while any cell of a run is one, so the Source column below says 'extracted core' for every bench figure and 'model' for a figure of the Python model.
+The benches of the whole amplifier simulate jda_ota and jda_cmfb from their extracted layout (capacitance only) and jda_bias, jda_levelshift and jda_fbnet as schematics. signoff's own netlist column reads 'schematic' while any cell of a run is one, so the Source column below says 'extracted core' for such a bench's figure and 'model' for a figure of the Python model.
+The levelshift bench simulates schematics alone, so its rows say 'schematic'.
 
-The typical figure is the one at tt. A row judged on mismatch samples has its single figure there, with the statistic in parentheses. A corner cell is empty where the row is not judged, and a figure outside its limit is set in bold. Stretch rows gate nothing.
+The typical figure is the one at tt. A row run under more than one condition (a gain setting, a supply ramp) has a line for each, named in the Condition column. A row judged on mismatch samples has its single figure at tt, with the statistic in parentheses. A corner cell is empty where the row is not judged, and a figure outside its limit is set in bold. Stretch rows gate nothing.
 
 .. list-table:: Specification
    :header-rows: 1
 
    * - Parameter
+     - Condition
      - Limit
      - Unit
      - tt (typical)
@@ -146,6 +212,7 @@ The typical figure is the one at tt. A row judged on mismatch samples has its si
      - Source
      - Status
    * - differential gain, input pins to output pins, 100 kHz (``gain_typical``)
+     -
      - at least 3.98, at most 4.02
      - V/V
      - 3.9996
@@ -158,18 +225,20 @@ The typical figure is the one at tt. A row judged on mismatch samples has its si
      - extracted core
      - met
    * - differential gain, input pins to output pins, 100 kHz (``gain``)
+     -
      - at least 3.96, at most 4.04
      - V/V
      - 3.9996
-     - 3.9993
-     - 3.9995
-     - 3.9994
-     - 3.9995
-     - 3.9993
+     - 4.0002
+     - 3.9982
      - 3.9996
+     - 3.9988
+     - 3.9982
+     - 4.0002
      - extracted core
      - met
    * - supply current, idle, from a transient (``supply_current``)
+     -
      - at most 2
      - mA
      - 1.5774
@@ -182,177 +251,594 @@ The typical figure is the one at tt. A row judged on mismatch samples has its si
      - extracted core
      - met
    * - input-referred noise at 100 kHz, feedback network included (``noise_100k``)
+     -
      - at most 15
      - nV/rtHz
-     - 9.9905
-     - 12.523
-     - 9.0997
-     - 11.2
-     - 11.363
-     - 9.0997
-     - 12.523
+     - 10.046
+     - 12.621
+     - 9.1662
+     - 11.267
+     - 11.458
+     - 9.1662
+     - 12.621
      - extracted core
      - met
    * - input-referred noise at 10 kHz, feedback network included (``noise_10k``)
+     -
      - at most 25
      - nV/rtHz
-     - 15.446
-     - 19.763
-     - 13.594
-     - 18.169
-     - 19.027
-     - 13.594
-     - 19.763
+     - 15.489
+     - 19.839
+     - 13.647
+     - 18.222
+     - 19.102
+     - 13.647
+     - 19.839
      - extracted core
      - met (stretch)
    * - differential loop phase margin, two-injection method (``dm_phase_margin``)
+     -
      - at least 60
      - deg
-     - 82.7
-     - 83.84
-     - 84.74
-     - 79.65
-     - 80.48
-     - 79.65
-     - 84.74
+     - 85.68
+     - 86.68
+     - 87.79
+     - 82.32
+     - 83.01
+     - 82.32
+     - 87.79
      - extracted core
      - met
    * - common-mode loop phase margin, two-injection method (``cm_phase_margin``)
+     -
      - at least 55
      - deg
-     - 69.92
-     - 69.8
-     - 70.37
-     - 68.77
-     - 68.84
-     - 68.77
-     - 70.37
+     - 69.75
+     - 69.64
+     - 70.2
+     - 68.59
+     - 68.66
+     - 68.59
+     - 70.2
      - extracted core
      - met
    * - common-mode loop phase margin, two-injection method (``cm_phase_margin_stretch``)
+     -
      - at least 65
      - deg
-     - 69.92
-     - 69.8
-     - 70.37
-     - 68.77
-     - 68.84
-     - 68.77
-     - 70.37
+     - 69.75
+     - 69.64
+     - 70.2
+     - 68.59
+     - 68.66
+     - 68.59
+     - 70.2
      - extracted core
      - met (stretch)
    * - settling to 0.1% after a 0.5 V differential input step (``settling``)
+     -
      - at most 300
      - ns
-     - 128.14
-     - 153.31
-     - 174.61
-     - 91.781
-     - 93.918
-     - 91.781
-     - 174.61
+     - 136.36
+     - 163.45
+     - 183.7
+     - 99.233
+     - 100.89
+     - 99.233
+     - 183.7
      - extracted core
      - met
    * - output common-mode error from 200 ns after a 200 mV input common-mode step (``cm_step_error``)
+     -
      - at most 5
      - mV
-     - 1.0349
-     - 1.0621
-     - 1.1974
-     - 0.85602
-     - 0.9305
-     - 0.85602
-     - 1.1974
+     - 1.0024
+     - 1.0129
+     - 1.1668
+     - 0.82265
+     - 0.89007
+     - 0.82265
+     - 1.1668
      - extracted core
      - met
    * - opposite output common-mode excursion after a 200 mV input common-mode step, as a share of the first (``cm_step_rebound``)
+     -
      - at most 20
      - \%
-     - 9.1808
-     - 8.5915
-     - 9.3084
-     - 9.0567
-     - 9.6316
-     - 8.5915
-     - 9.6316
+     - 7.3143
+     - 6.8992
+     - 7.4804
+     - 7.2289
+     - 7.6992
+     - 6.8992
+     - 7.6992
      - extracted core
      - met
    * - output error with 100 mV differential input, 20 us after a supply ramp of 10 us and of 1 ms (``startup``)
+     - supply ramp 10 us
      - at most 10
      - mV
      - 2.0468
-     - 0.96913
-     - 0.24223
-     - 4.3286
-     - 3.6892
-     - 0.24223
-     - 4.3286
+     - 0.96953
+     - 0.24213
+     - 4.329
+     - 3.6889
+     - 0.24213
+     - 4.329
+     - extracted core
+     - met
+   * - output error with 100 mV differential input, 20 us after a supply ramp of 10 us and of 1 ms (``startup``)
+     - supply ramp 1 ms
+     - at most 10
+     - mV
+     - 2.0468
+     - 0.96953
+     - 0.24213
+     - 4.329
+     - 3.6889
+     - 0.24213
+     - 4.329
      - extracted core
      - met
    * - input offset sigma, untrimmed (``offset_sigma``)
+     -
      - at most 2
      - mV
-     - 0.46646 (sigma of 40 samples)
+     - 0.42004 (sigma of 40 samples)
      -
      -
      -
      -
-     - 0.46646
-     - 0.46646
+     - 0.42004
+     - 0.42004
      - extracted core
      - met
    * - model against transistors, noise integrated from 1 kHz to 1 MHz (``model_noise``)
+     -
      - at least -1, at most 1
      - dB
-     - -0.0014754
-     - -0.0035234
-     - -0.0044186
-     - -0.0029593
-     - -0.0026985
-     - -0.0044186
-     - -0.0014754
+     - -0.0020802
+     - -0.0049771
+     - -0.0047418
+     - -0.003699
+     - -0.0033143
+     - -0.0049771
+     - -0.0020802
      - model
      - met
+   * - differential gain at the gain-2 setting, input pins to output pins, 100 kHz (``gain2_typical``)
+     - gain 2
+     - at least 1.99, at most 2.01
+     - V/V
+     - 1.9999
+     -
+     -
+     -
+     -
+     - 1.9999
+     - 1.9999
+     - extracted core
+     - met
+   * - differential gain at the gain-2 setting, input pins to output pins, 100 kHz (``gain2``)
+     - gain 2
+     - at least 1.98, at most 2.02
+     - V/V
+     - 1.9999
+     - 2.0004
+     - 1.9993
+     - 2
+     - 1.9995
+     - 1.9993
+     - 2.0004
+     - extracted core
+     - met
+   * - differential gain at the gain-8 setting, input pins to output pins, 100 kHz (``gain8_typical``)
+     - gain 8
+     - at least 7.96, at most 8.04
+     - V/V
+     - 7.9983
+     -
+     -
+     -
+     -
+     - 7.9983
+     - 7.9983
+     - extracted core
+     - met
+   * - differential gain at the gain-8 setting, input pins to output pins, 100 kHz (``gain8``)
+     - gain 8
+     - at least 7.92, at most 8.08
+     - V/V
+     - 7.9983
+     - 7.9989
+     - 7.9949
+     - 7.9987
+     - 7.9969
+     - 7.9949
+     - 7.9989
+     - extracted core
+     - met
+   * - differential loop phase margin at the gain-2 and gain-8 settings, two-injection method (``dm_phase_margin_modes``)
+     - gain 2
+     - at least 60
+     - deg
+     - 73.79
+     - 75.83
+     - 77.2
+     - 68.62
+     - 69.55
+     - 68.62
+     - 77.2
+     - extracted core
+     - met
+   * - differential loop phase margin at the gain-2 and gain-8 settings, two-injection method (``dm_phase_margin_modes``)
+     - gain 8
+     - at least 60
+     - deg
+     - 85.53
+     - 86.37
+     - 86.65
+     - 83.59
+     - 83.81
+     - 83.59
+     - 86.65
+     - extracted core
+     - met
+   * - common-mode loop phase margin at the gain-2 and gain-8 settings, two-injection method (``cm_phase_margin_modes``)
+     - gain 2
+     - at least 55
+     - deg
+     - 69.82
+     - 69.74
+     - 70.23
+     - 68.68
+     - 68.69
+     - 68.68
+     - 70.23
+     - extracted core
+     - met
+   * - common-mode loop phase margin at the gain-2 and gain-8 settings, two-injection method (``cm_phase_margin_modes``)
+     - gain 8
+     - at least 55
+     - deg
+     - 69.79
+     - 69.8
+     - 70.16
+     - 68.63
+     - 68.58
+     - 68.58
+     - 70.16
+     - extracted core
+     - met
+   * - gain control logic, cycles that disagree with the testbench's reference model (``logic_bench``)
+     -
+     - at most 0
+     - count
+     - not measured
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - not measured, pending
+   * - gain control logic, unknown output values after reset, RTL and gate level (``logic_reset``)
+     -
+     - at most 0
+     - count
+     - not measured
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - not measured, pending
+   * - gain control logic, worst setup slack after routing, slow library, 5% derate (``flow_setup_slow``)
+     -
+     - at least 0
+     - ns
+     - not measured
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - not measured, pending
+   * - gain control logic, worst setup slack after routing, fast library, 5% derate (``flow_setup_fast``)
+     -
+     - at least 0
+     - ns
+     - not measured
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - not measured, pending
+   * - gain control logic, worst hold slack after routing, slow library, 5% derate (``flow_hold_slow``)
+     -
+     - at least 0
+     - ns
+     - not measured
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - not measured, pending
+   * - gain control logic, worst hold slack after routing, fast library, 5% derate (``flow_hold_fast``)
+     -
+     - at least 0
+     - ns
+     - not measured
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - not measured, pending
+   * - gain control logic, routing and antenna violations after detailed routing (``flow_violations``)
+     -
+     - at most 0
+     - count
+     - not measured
+     -
+     -
+     -
+     -
+     -
+     -
+     -
+     - not measured, pending
    * - after 20 us of 0.75 V differential at the pins, back within 1 mV differential and 5 mV common mode (``overdrive_recovery``)
+     -
      - at most 1000
      - ns
-     - 318.6
-     - 397.75
-     - 616.12
-     - 235.77
-     - 265.84
-     - 235.77
-     - 616.12
+     - 317.53
+     - 384.38
+     - 597.97
+     - 235.6
+     - 263.59
+     - 235.6
+     - 597.97
      - extracted core
      - met
    * - differential gain under mismatch, 3 sigma about the mean (``gain_mismatch``)
+     -
      - at least 3.98, at most 4.02
      - V/V
-     - 3.9861 to 4.0114 (3sigma of 40 samples)
+     - 3.9824 to 4.0147 (3sigma of 40 samples)
      -
      -
      -
      -
-     - 3.9861
-     - 4.0114
+     - 3.9824
+     - 4.0147
      - extracted core
      - met
-   * - input-referred noise at 100 kHz from the model (``model_noise_100k``)
+   * - differential gain at the gain-2 setting under mismatch, 3 sigma about the mean (``gain2_mismatch``)
+     - gain 2
+     - at least 1.99, at most 2.01
+     - V/V
+     - 1.9924 to 2.0066 (3sigma of 40 samples)
+     -
+     -
+     -
+     -
+     - 1.9924
+     - 2.0066
+     - extracted core
+     - met
+   * - differential gain at the gain-8 setting under mismatch, 3 sigma about the mean (``gain8_mismatch``)
+     - gain 8
+     - at least 7.96, at most 8.04
+     - V/V
+     - 7.9648 to 8.0285 (3sigma of 40 samples)
+     -
+     -
+     -
+     -
+     - 7.9648
+     - 8.0285
+     - extracted core
+     - met
+   * - output common mode less vocm, idle (``ocm_error``)
+     -
+     - at least -10, at most 10
+     - mV
+     - 2.0485
+     - 0.97004
+     - 0.24418
+     - 4.3298
+     - 3.6892
+     - 0.24418
+     - 4.3298
+     - extracted core
+     - met
+   * - output common mode less vocm, idle, under mismatch, 3 sigma about the mean (``ocm_error_mismatch``)
+     -
+     - at least -10, at most 10
+     - mV
+     - -5.3488 to 8.9557 (3sigma of 40 samples)
+     -
+     -
+     -
+     -
+     - -5.3488
+     - 8.9557
+     - extracted core
+     - met
+   * - error 20 us after the supply ramp, with vddl at 0 V and so every gain control at 0 V (``startup_logic_absent``)
+     - supply ramp 10 us, vddl 0 V
+     - at most 10
+     - mV
+     - 2.0468
+     - 0.96953
+     - 0.24213
+     - 4.329
+     - 3.6889
+     - 0.24213
+     - 4.329
+     - extracted core
+     - met
+   * - error 20 us after the supply ramp, with vddl at 0 V and so every gain control at 0 V (``startup_logic_absent``)
+     - supply ramp 1 ms, vddl 0 V
+     - at most 10
+     - mV
+     - 2.0468
+     - 0.96953
+     - 0.24213
+     - 4.329
+     - 3.6889
+     - 0.24213
+     - 4.329
+     - extracted core
+     - met
+   * - input-referred noise at 100 kHz at the gain-2 and gain-8 settings (``noise_100k_modes``)
+     - gain 2
      - at most 15
      - nV/rtHz
-     - 9.9903
-     - 12.52
-     - 9.0958
-     - 11.196
-     - 11.36
-     - 9.0958
-     - 12.52
+     - 13.831
+     - **17.267**
+     - 12.632
+     - **15.485**
+     - **15.707**
+     - 12.632
+     - **17.267**
+     - extracted core
+     - **missed** (stretch)
+   * - input-referred noise at 100 kHz at the gain-2 and gain-8 settings (``noise_100k_modes``)
+     - gain 8
+     - at most 15
+     - nV/rtHz
+     - 9.1949
+     - 11.546
+     - 8.3989
+     - 10.299
+     - 10.472
+     - 8.3989
+     - 11.546
+     - extracted core
+     - met (stretch)
+   * - settling to 0.1% after a step that moves the differential output by 2 V, gain-2 and gain-8 settings (``settling_modes``)
+     - gain 2
+     - at most 300
+     - ns
+     - 92.392
+     - 87.502
+     - 120.35
+     - 70.215
+     - 69.191
+     - 69.191
+     - 120.35
+     - extracted core
+     - met (stretch)
+   * - settling to 0.1% after a step that moves the differential output by 2 V, gain-2 and gain-8 settings (``settling_modes``)
+     - gain 8
+     - at most 300
+     - ns
+     - 203.86
+     - 254.45
+     - 260.94
+     - 158.48
+     - 160.78
+     - 158.48
+     - 260.94
+     - extracted core
+     - met (stretch)
+   * - level shifters' supply current in the worst static state of the controls (``levelshift_current``)
+     -
+     - at most 10
+     - uA
+     - 4.2095
+     - 4.7309
+     - 3.0678
+     - 6.1286
+     - 6.2799
+     - 3.0678
+     - 6.2799
+     - schematic
+     - met
+   * - level shifters' supply current at gain 4, every control at 0 V (``levelshift_current_gain4``)
+     -
+     - at most 0.1
+     - uA
+     - 0.0012081
+     - 0.0020382
+     - 0.00091917
+     - 0.0081267
+     - 0.0021249
+     - 0.00091917
+     - 0.0081267
+     - schematic
+     - met
+   * - slowest switch turn-on after its control's edge (``levelshift_on_delay``)
+     -
+     - at most 20
+     - ns
+     - 6.061
+     - 6.403
+     - 8.587
+     - 4.617
+     - 4.795
+     - 4.617
+     - 8.587
+     - schematic
+     - met
+   * - slowest switch turn-off after its control's edge (``levelshift_off_delay``)
+     -
+     - at most 40
+     - ns
+     - 12.867
+     - 12.233
+     - 15.602
+     - 10.694
+     - 10.083
+     - 10.083
+     - 15.602
+     - schematic
+     - met
+   * - when both controls of gain 2 or gain 8 fall at once, time from the new branch on to the old one off (``levelshift_reset_order``)
+     -
+     - at least 0
+     - ns
+     - 5.601
+     - 5.416
+     - 6.293
+     - 4.634
+     - 4.411
+     - 4.411
+     - 6.293
+     - schematic
+     - met
+   * - input-referred noise at 100 kHz from the model (``model_noise_100k``)
+     -
+     - at most 15
+     - nV/rtHz
+     - 10.045
+     - 12.616
+     - 9.1622
+     - 11.263
+     - 11.455
+     - 9.1622
+     - 12.616
      - model
      - met
 
-Both loops are broken at the output-stage drains and measured by two injections. The last column is the CM phase margin with the usual inductor-and-capacitor break.
+Both loops are broken at the output-stage drains and measured by two injections, here at gain 4. The last column is the CM phase margin with the usual inductor-and-capacitor break.
 
-.. list-table:: Loop margins
+.. list-table:: Loop margins at gain 4
    :header-rows: 1
 
    * - Corner
@@ -364,45 +850,247 @@ Both loops are broken at the output-stage drains and measured by two injections.
      - CM gain margin (dB)
      - CM phase margin, inductor-and-capacitor break (deg)
    * - tt
-     - 82.7
-     - 9.428
-     - 32.88
-     - 69.92
-     - 3.699
-     - 28.26
+     - 85.68
+     - 9.561
+     - 30.21
+     - 69.75
+     - 3.702
+     - 27.94
      - 72.4
    * - slow_hot
-     - 83.84
-     - 7.464
-     - 33.77
-     - 69.8
-     - 2.997
-     - 28.88
+     - 86.68
+     - 7.574
+     - 30.62
+     - 69.64
+     - 3.003
+     - 28.62
      - 72.24
    * - slow_cold
-     - 84.74
-     - 7.859
-     - 33.16
-     - 70.37
-     - 3.117
-     - 29.41
+     - 87.79
+     - 7.982
+     - 30.15
+     - 70.2
+     - 3.121
+     - 29.08
      - 72.66
    * - fast_hot
-     - 79.65
-     - 11.27
-     - 31.59
-     - 68.77
-     - 4.32
-     - 26.6
+     - 82.32
+     - 11.41
+     - 29.34
+     - 68.59
+     - 4.325
+     - 26.31
      - 71.45
    * - skew_hot
-     - 80.48
-     - 11.18
-     - 32
-     - 68.84
-     - 4.232
-     - 27.06
+     - 83.01
+     - 11.32
+     - 29.25
+     - 68.66
+     - 4.239
+     - 26.73
      - 71.44
+
+Gain modes
+~~~~~~~~~~
+
+The four controls select the gain as the pin table gives. Gain 4 is every bench's own setting, and the function, noise, stability and settle benches run again at gains 2 and 8 (folders CORNER_gain_setting_G). Each table gives a setting's figures over the five corners, with the corner of the least and greatest figure in parentheses. The bench figures come from the extracted core (jda_ota and jda_cmfb extracted, jda_bias, jda_levelshift and jda_fbnet as schematics). The input resistance is the model bench's, from an operating point of the jda_fbnet schematic: the branch's rppd string with its switch in series.
+
+.. list-table:: Gain 2
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Gain, input pins to output pins, 100 kHz
+     - 1.9993 (slow_cold)
+     - 1.9999
+     - 2.0004 (slow_hot)
+     - V/V
+     - 1.98 to 2.02, 1.99 to 2.01 at tt
+     - function bench (``gain2``, ``gain2_typical``), extracted core
+   * - Input resistance of each pin, 2 k nominal, string and switch
+     - 1886.1 (fast_hot)
+     - 2048.1
+     - 2321.9 (slow_hot)
+     - ohm
+     -
+     - model bench, jda_fbnet (schematic)
+   * - Input-referred noise at 100 kHz
+     -
+     - 13.831
+     - **17.267** (slow_hot)
+     - nV/rtHz
+     - at most 15 (stretch)
+     - ``noise/slow_hot_gain_setting_2`` (``noise_100k_modes``), extracted core
+   * - DM phase margin
+     - 68.62 (fast_hot)
+     - 73.79
+     -
+     - deg
+     - at least 60
+     - ``stability/fast_hot_gain_setting_2`` (``dm_phase_margin_modes``), extracted core
+   * - DM crossover
+     - 11.95 (slow_hot)
+     - 14.83
+     - 17.33 (fast_hot)
+     - MHz
+     -
+     - stability bench, post.log, extracted core
+   * - CM phase margin
+     - 68.68 (fast_hot)
+     - 69.82
+     -
+     - deg
+     - at least 55
+     - ``stability/fast_hot_gain_setting_2`` (``cm_phase_margin_modes``), extracted core
+   * - Settling to 0.1%, 2 V differential output step
+     -
+     - 92.392
+     - 120.35 (slow_cold)
+     - ns
+     - at most 300 (stretch)
+     - ``settle/slow_cold_gain_setting_2`` (``settling_modes``), extracted core
+
+.. list-table:: Gain 4
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Gain, input pins to output pins, 100 kHz
+     - 3.9982 (slow_cold)
+     - 3.9996
+     - 4.0002 (slow_hot)
+     - V/V
+     - 3.96 to 4.04, 3.98 to 4.02 at tt
+     - function bench (``gain``, ``gain_typical``), extracted core
+   * - Input resistance of each pin, 1 k nominal, string and switch
+     - 942.75 (fast_hot)
+     - 1024.1
+     - 1159.9 (slow_hot)
+     - ohm
+     -
+     - model bench, jda_fbnet (schematic)
+   * - Input-referred noise at 100 kHz
+     -
+     - 10.046
+     - 12.621 (slow_hot)
+     - nV/rtHz
+     - at most 15
+     - ``noise/slow_hot`` (``noise_100k``), extracted core
+   * - DM phase margin
+     - 82.32 (fast_hot)
+     - 85.68
+     -
+     - deg
+     - at least 60
+     - ``stability/fast_hot`` (``dm_phase_margin``), extracted core
+   * - DM crossover
+     - 7.574 (slow_hot)
+     - 9.561
+     - 11.41 (fast_hot)
+     - MHz
+     -
+     - stability bench, post.log, extracted core
+   * - CM phase margin
+     - 68.59 (fast_hot)
+     - 69.75
+     -
+     - deg
+     - at least 55, at least 65 (stretch)
+     - ``stability/fast_hot`` (``cm_phase_margin``, ``cm_phase_margin_stretch``), extracted core
+   * - Settling to 0.1%, 2 V differential output step
+     -
+     - 136.36
+     - 183.7 (slow_cold)
+     - ns
+     - at most 300
+     - ``settle/slow_cold`` (``settling``), extracted core
+
+.. list-table:: Gain 8
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ (tt)
+     - Max
+     - Unit
+     - Limit
+     - Source
+   * - Gain, input pins to output pins, 100 kHz
+     - 7.9949 (slow_cold)
+     - 7.9983
+     - 7.9989 (slow_hot)
+     - V/V
+     - 7.92 to 8.08, 7.96 to 8.04 at tt
+     - function bench (``gain8``, ``gain8_typical``), extracted core
+   * - Input resistance of each pin, 1 k nominal, string and switch
+     - 942.55 (fast_hot)
+     - 1024.1
+     - 1159.3 (slow_hot)
+     - ohm
+     -
+     - model bench, jda_fbnet (schematic)
+   * - Input-referred noise at 100 kHz
+     -
+     - 9.1949
+     - 11.546 (slow_hot)
+     - nV/rtHz
+     - at most 15 (stretch)
+     - ``noise/slow_hot_gain_setting_8`` (``noise_100k_modes``), extracted core
+   * - DM phase margin
+     - 83.59 (fast_hot)
+     - 85.53
+     -
+     - deg
+     - at least 60
+     - ``stability/fast_hot_gain_setting_8`` (``dm_phase_margin_modes``), extracted core
+   * - DM crossover
+     - 4.307 (slow_hot)
+     - 5.44
+     - 6.545 (fast_hot)
+     - MHz
+     -
+     - stability bench, post.log, extracted core
+   * - CM phase margin
+     - 68.58 (skew_hot)
+     - 69.79
+     -
+     - deg
+     - at least 55
+     - ``stability/skew_hot_gain_setting_8`` (``cm_phase_margin_modes``), extracted core
+   * - Settling to 0.1%, 2 V differential output step
+     -
+     - 203.86
+     - 260.94 (slow_cold)
+     - ns
+     - at most 300 (stretch)
+     - ``settle/slow_cold_gain_setting_8`` (``settling_modes``), extracted core
+
+At gain 2 the noise at 100 kHz is over 15 nV/rtHz at slow_hot, fast_hot and skew_hot, up to 17.267 nV/rtHz at slow_hot. ``noise_100k_modes`` is a stretch row and gates nothing, so the miss does not hold back the sign-off. At slow_hot the model bench puts 12.2 nV/rtHz of its 17.26 on the OTA, 9.89 on the 2 k input branches and 7.14 on the 4 k feedback branches, each branch with its switch. The largest part is the OTA's, whose input noise reaches the pins 1.48 times at this gain against 1.21 times at gain 4.
+
+Over the corners and gains each branch's switch adds 2.39 to 3.84% to its rppd string (model bench). The 1-unit switch is at most 3.84% of its string, at skew_hot, within its budget of 5%.
+
+At tt the DM crossover is 1.55 times gain 4's at gain 2 and 0.569 times gain 4's at gain 8, where the feedback factors alone give 5/3 and 5/9. A lower crossover settles more slowly.
+
+.. figure:: datasheet/dm_loop_gains.png
+
+   Differential loop gain by two injections at gain 2 at fast_hot and gain 8 at fast_hot, each the corner of least DM phase margin at that gain (runs ``stability/fast_hot_gain_setting_2`` and ``stability/fast_hot_gain_setting_8``).
+
+.. figure:: datasheet/cm_loop_gains.png
+
+   Common-mode loop gain by two injections in the same runs.
+
+Pending items
+~~~~~~~~~~~~~
 
 Items that are not met or not built yet stand in ``signoff/pending``:
 
@@ -415,15 +1103,42 @@ Items that are not met or not built yet stand in ``signoff/pending``:
      - tool: the kit's LU.b flags an N+ transistor only when none of its active lies within 20 um of a substrate tie, while the specification holds every part of every N+ area outside a well to 20 um; the kit's run_drc.py --table=latchup passed a made-up layout whose N+ area has its near edge 12 um and its far edge 27 um from a tie. tools/latchup.py (make latchup) checks every part on each drawn cell in CI and stands in
    * - ``wide_spacing``
      - the specification asks for the wide-line spacing of Metal1 to Metal5 and TopMetal2 to be measured by a script of the project's own as well; signoff's DRC runs those rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) as the specification states them, so the project writes no second check of what signoff checks
+   * - ``jackdiffamp:spec:logic_bench``
+     - the gain control logic (jda_gain_control) and its testbench are not built yet; the switch controls come from static 0/vddl sources in every bench
+   * - ``jackdiffamp:spec:logic_reset``
+     - the gain control logic and its reset test are not built yet
+   * - ``jackdiffamp:spec:flow_setup_slow``
+     - the gain control logic and its OpenROAD flow are not built yet
+   * - ``jackdiffamp:spec:flow_setup_fast``
+     - the gain control logic and its OpenROAD flow are not built yet
+   * - ``jackdiffamp:spec:flow_hold_slow``
+     - the gain control logic and its OpenROAD flow are not built yet
+   * - ``jackdiffamp:spec:flow_hold_fast``
+     - the gain control logic and its OpenROAD flow are not built yet
+   * - ``jackdiffamp:spec:flow_violations``
+     - the gain control logic and its OpenROAD flow are not built yet
+   * - ``jda_gain_control``
+     - the logic cell itself (synthesisable SystemVerilog, run in d_cosim by the gain-step bench) is not built yet
+   * - ``logic_fault``
+     - the planted logic fault (the old branch switched off in the same cycle as the new one on) comes with the logic
+   * - ``gainstep``
+     - the gain-step bench of the whole amplifier with the logic running (settle_ns, ready_margin_ns, reset_excursion_mv) comes with the logic
+   * - ``finding_20``
+     - the slowest gain change at any corner sizes SETTLE_CYCLES; covered by the gain-step bench, which comes with the logic
+   * - ``finding_21``
+     - ready held low for a start-up count after reset; covered by the logic testbench and the gain-step bench, which come with the logic
+   * - ``finding_25``
+     - a request during a change held until the change is complete; covered by a directed case of the logic testbench, which comes with the logic
 
 .. end of results
 
 Curves
 ------
 
-The plots are made by ``make datasheet`` from the same run as the tables above. Every curve is a
-simulation of the extracted core (jda_ota and jda_cmfb, capacitance only) with jda_bias and
-jda_fbnet as schematics, except the dashed noise curves, which are the model's.
+The plots are made by ``make datasheet`` from the same run as the tables above, at gain 4. Every
+curve is a simulation of the extracted core (jda_ota and jda_cmfb, capacitance only) with
+jda_bias, jda_fbnet and jda_levelshift as schematics, except the dashed noise curves, which are
+the model's. The loop plots at gains 2 and 8 are in the gain modes section above.
 
 .. figure:: datasheet/dm_loop.png
 
@@ -455,28 +1170,34 @@ jda_fbnet as schematics, except the dashed noise curves, which are the model's.
 Model
 -----
 
-``jackdiffamp/model.py`` predicts the gain, the noise at the pins and the offset sigma from
-block simulations at each corner (the ``model`` bench). The feedback resistors come from an
-operating point of jda_fbnet, and the OTA's DC gain and input noise density from jda_ota with
-jda_bias and jda_cmfb run open loop, so the OTA's parameters come from the extracted core. The gain is
-(Rf/Rin)/(1 + (1 + Rf/Rin)/A0). The OTA's noise reaches the output with the noise gain
-1 + Rf/(Rin + Rs) and each input resistor's with Rf/(Rin + Rs), both referred back over the
+``jackdiffamp/model.py`` predicts the gain and the noise at the pins at each gain setting, and the
+offset sigma at gain 4, from block simulations at each corner (the ``model`` bench). Each
+branch's rppd string and its switch come from an operating point of jda_fbnet, and the OTA's DC
+gain and input noise density from jda_ota with jda_bias and jda_cmfb run open loop, so the OTA's
+parameters come from the extracted core. With Rin and Rf each a string and its switch in series,
+the gain is (Rf/Rin)/(1 + (1 + Rf/Rin)/A0). The OTA's noise reaches the output with the noise
+gain 1 + Rf/(Rin + Rs) and each input branch's with Rf/(Rin + Rs), both referred back over the
 pin gain Rf/Rin, with Rs the 50 ohm source resistance of each pin. The offset sigma sums the
 Pelgrom terms of the pair, the folding sources, the CM trim and control devices and the PMOS
 loads, each scaled by its gm over gm1 (from the schematic), with the kit's mismatch
 coefficients, times (Rin + Rf)/Rf.
 
 The model's integrated noise from 1 kHz to 1 MHz must agree with the whole amplifier's .noise
-within 1 dB at every corner (row model_noise). A fault in a bias leg that moves gm1 moves the
-model's noise with the transistors', and the model's own row model_noise_100k catches it.
+within 1 dB at every corner at gain 4 (row model_noise). A fault in a bias leg that moves gm1
+moves the model's noise with the transistors', and the model's own row model_noise_100k catches
+it.
 
 Crossings
 ---------
 
-The crossings that the ranges allow and CI does not run (ff at 3.6 V and -40 C, ff at 3.0 V and
-125 C, ff with wcs passives at 27 C, ss at 3.0 V and -40 C with vicm 1.0 V) are simulated by
-``make crossings`` with every bench once and no mismatch samples. Every row was met at all four,
-with the core extracted. The figures are recorded in the crossings record (doc/crossings.rst).
+The crossings that the ranges allow and CI does not run are simulated by ``make crossings`` with
+every bench once and no mismatch samples, and recorded in the crossings record
+(doc/crossings.rst). That record was made before the gain modes, at gain 4 with the earlier
+feedback network, at four crossings (ff at 3.6 V and -40 C, ff at 3.0 V and 125 C, ff with wcs
+passives at 27 C, ss at 3.0 V and -40 C with vicm 1.0 V). Every row was met at all four, with the
+core extracted. The crossings configuration now also holds ss at 3.0 V and 125 C with vicm
+1.4 V, where the gain switches' resistance is largest, and it has not been run with the gain
+modes yet.
 
 Layout
 ------
@@ -497,7 +1218,10 @@ as images of each other under a half turn, within 0.3% in extracted capacitance.
 Not covered
 -----------
 
-- Mismatch runs only at tt (offset, 40 samples, and the gain's spread, 40 samples).
+- Mismatch runs only at tt (offset, 40 samples, the gain's spread at each gain and the output
+  common-mode error, 40 samples each).
 - Extraction is capacitance only. No RC extraction was run.
-- jda_bias and jda_fbnet are simulated as schematics with estimated wire loads.
+- jda_bias, jda_fbnet and jda_levelshift are simulated as schematics with estimated wire loads.
+- The gain control logic is not built yet. Every bench drives the four controls from static
+  0/vddl sources, so no gain change or reset is simulated with the amplifier running.
 - ngspice has no periodic noise analysis, and none is needed, because nothing is clocked.

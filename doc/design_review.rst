@@ -159,8 +159,7 @@ After the first cut met every row on the schematic, three more reviews were held
 review of the netlists and benches by simulation of the schematic in a scratch copy, a review
 of the plan's layout and model sections by reading and hand calculation, and a run of the
 loop-gain code on loops whose answers were computed independently. Findings 10 to 18 come from
-them. The model of findings 15 and 17 is not built yet, so those two rows stand in
-``signoff/pending`` under the model.
+them.
 
 .. list-table::
    :header-rows: 1
@@ -249,3 +248,87 @@ them. The model of findings 15 and 17 is not built yet, so those two rows stand 
      - A and B nets routed as half-turn images with buses of equal length.
      - doc/extraction.rst: extracted capacitance of ip and in, fa and fb, g2p and g2n, drvp and
        drvn within 2% of each other.
+
+
+Review of the plan for the gain modes
+-------------------------------------
+
+Before the gains of 2, 4 and 8 were designed, the new part of the plan was reviewed by reading
+and hand calculation with the kit's model cards, given only the specification, the plan, the
+locked limits and the as-built netlists. Three serious and five minor faults were shown, none
+fatal, and the plan was changed for each. Findings 20, 21 and 25 concern the gain control logic
+and its gain-step bench, which are not built yet. They stand in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 19
+     - serious
+     - Gain 2 by halving Rf to 2 k draws about 311 uA from an output at 1.7 V at slow_cold
+       devices with vicm 1.0 V, against about 275 uA of output-stage load, so the output stops
+       short of its range.
+     - Gain 2 doubles the input branch instead (2 k with 4 k), so no gain loads the outputs
+       more than gain 4 does. Two input and two feedback branches a side.
+     - Rows gain2 and gain2_typical (function bench at gain_setting 2, each output swinging to
+       0.7 and 1.7 V); the crossing slow_cold_low (ss, 3.0 V, -40 C, vicm 1.0 V) runs the same
+       bench at gain 2 (doc/crossings.rst).
+   * - 20
+     - serious
+     - The gain-step sequence 4, 8, 2, 4 misses the slowest change (2 to 8, slowest at
+       slow_hot), so a settle count sized on it lets ready rise with the output 0.3% off.
+     - The code steps through all six changes at every corner, SETTLE_CYCLES is sized on the
+       worst with two cycles of margin, and ready's margin is a row.
+     - The gain-step bench (settle_ns, ready_margin_ns), which comes with the logic; listed in
+       ``signoff/pending`` until then.
+   * - 21
+     - serious
+     - ready rises about 0.3 us after the reset's release while vdd may still be ramping.
+     - ready stays low for a start-up count of at least 1024 cycles after the release; rst_n
+       must stay low until vdd is in range.
+     - The logic testbench and a start-up case of the gain-step bench, which come with the
+       logic; listed in ``signoff/pending`` until then.
+   * - 22
+     - minor
+     - Switch resistance is worst hot, not cold: a switch sized for 5% at slow_cold gives
+       6.6% at slow_hot and about 12% at ss, 3.0 V, 125 C, vicm 1.4 V.
+     - The 1-unit switch (96 um) is sized at slow_hot, where its Ron is 40 ohm (3.6% of the
+       unit's 1.12 k there). 12% is accepted at the crossing.
+     - Row noise_100k at slow_hot; the model bench prints each switch's Ron at every corner;
+       the crossing slow_hot_high (doc/crossings.rst).
+   * - 23
+     - minor
+     - 0.5 V peak to peak at gain 8 swings each output from 0.2 to 2.2 V, outside its range.
+     - The function bench scales its input so that each output swings 0.5 V at every gain.
+     - Rows gain2, gain8 and their typical rows (function bench at 1.0, 0.5 and 0.25 V peak
+       to peak differential at the pins).
+   * - 24
+     - minor
+     - A reset at gain 2 or 8 clears all controls at once, so both branches of a pair switch
+       at the same instant and the loop is briefly without a branch.
+     - The level shifters turn a branch on faster than off: the inverting shifters have twice
+       the first-stage pull-up, and the non-inverting ones hold their output PMOS on until
+       their first stage is near vdd.
+     - Row levelshift_reset_order (levelshift bench, both controls of gain 2 and of gain 8
+       falling at once, every corner); the output excursion is the gain-step bench's, which
+       comes with the logic.
+   * - 25
+     - minor
+     - A quick return to the gain in force during a change asks for the old branch both on
+       and off in the same edge.
+     - A request during a change is held until the change is complete.
+     - A directed case of the logic testbench, which comes with the logic; listed in
+       ``signoff/pending`` until then.
+   * - 26
+     - minor
+     - Cf planned from the pair's 2.5 pF alone, while the switches add 0.4 to 0.5 pF at the
+       summing node.
+     - Cf from the summing node's capacitance with the switches, then raised on the 4-unit
+       branch to 1.1 pF for the gain-2 margin (design notes).
+     - Rows dm_phase_margin_modes and cm_phase_margin_modes (stability bench at gains 2 and 8,
+       every corner).

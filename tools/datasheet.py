@@ -1,9 +1,12 @@
 import argparse
 import datetime
+import fractions
 import hashlib
 import io
+import itertools
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -20,9 +23,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jackdiffamp import cmstep, loopgain, overdrive, settle, waveform
-from jackdiffamp.results import (ResultsError, cell_views, limit_text, read_loops,
-                                 read_specification, read_toml, read_values, within)
+from jackdiffamp import blocks, cmstep, loopgain, model, overdrive, settle, waveform
+from jackdiffamp.results import (GAIN_SETTINGS, MAIN_GAIN, ResultsError, cell_views, limit_text,
+                                 read_figures, read_loops, read_model, read_specification, read_toml,
+                                 read_values, within)
 
 CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
 PENDING = ROOT / "signoff" / "pending"
@@ -41,6 +45,12 @@ NOISE_BAND = (1e3, 10e6)  # Hz
 STEP_WINDOW = (-50e-9, 400e-9)  # about the first rising edge of settle.dat
 CMSTEP_WINDOW = (-100e-9, 1000e-9)  # about the first input CM step
 OVERDRIVE_WINDOW = (-200e-9, 1200e-9)  # about the release
+MODE_LOOP_GAINS = (2, 8)
+MODE_COLOURS = {2: "C0", 8: "C3"}
+CONDITION_NAMES = {"gain_setting": "gain", "tramp": "supply ramp"}
+CONDITION_UNITS = {"tramp": "s", "vddl": "V", "vdd": "V", "temp": "C"}
+SWITCH_BUDGET = 0.05  # of the 1-unit string, at every corner
+COUNTS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
 
 
 class DatasheetError(Exception):
@@ -63,6 +73,50 @@ def corner_of(where, corners):
     return match.group(0), where[match.end():].lstrip(" ,")
 
 
+def point_of(where, corners):
+    """Corner, conditions and statistic of a 'where', as in 'tt gain_setting=2, 3sigma of 40 samples'."""
+    corner, rest = corner_of(where, corners)
+    match = re.match(r"((?:[\w.]+=[^\s,]+ ?)*)[\s,]*(.*)$", rest)
+    conditions = tuple(tuple(condition.split("=", 1)) for condition in match.group(1).split())
+    return corner, conditions, match.group(2)
+
+
+def at_points(row):
+    """Every combination of a row's conditions, spelled as signoff spells them in 'where'."""
+    at = {name.lower(): value if isinstance(value, list) else [value]
+          for name, value in sorted(row.get("at", {}).items())}
+    return [tuple(zip(at, (str(value) for value in values))) for values in itertools.product(*at.values())]
+
+
+def seconds(value):
+    for scale, prefix in ((1, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n")):
+        if abs(value) >= scale:
+            return f"{value / scale:g} {prefix}s"
+    return f"{value:g} s"
+
+
+def condition_label(conditions):
+    parts = []
+    for name, value in conditions:
+        unit = CONDITION_UNITS.get(name)
+        try:
+            number = float(value)
+        except ValueError:
+            unit = None
+        if unit == "s":
+            shown = seconds(number)
+        elif unit:
+            shown = f"{number:g} {unit}"
+        else:
+            shown = value
+        parts.append(f"{CONDITION_NAMES.get(name, name)} {shown}")
+    return ", ".join(parts)
+
+
+def place(corner, conditions):
+    return ", ".join([corner] + [condition_label(conditions)] * bool(conditions))
+
+
 def expected_corners(row, corners):
     if "corners" in row:
         wanted = list(row["corners"])
@@ -76,26 +130,26 @@ def expected_corners(row, corners):
     return wanted
 
 
-def figures_by_corner(row, found, corners):
-    """Figures of one row by corner, each as (value, qualifier), checked for every corner it must hold at."""
-    wanted = expected_corners(row, corners)
-    combinations = math.prod(len(value) if isinstance(value, list) else 1
-                             for value in row.get("at", {}).values())
-    by_corner = {}
+def figures_by_point(row, found, corners):
+    """Figures of one row by (corner, conditions), each as (value, statistic), checked for every
+    corner and combination of conditions that the row is judged at."""
+    wanted, variants = expected_corners(row, corners), at_points(row)
+    by_point = {}
     for where, value, _ in found:
-        corner, qualifier = corner_of(where, corners)
+        corner, conditions, statistic = point_of(where, corners)
         if corner not in wanted:
             raise DatasheetError(f"values.csv: row {row['name']} has a figure at {corner}, "
                                  f"where it is not judged")
-        by_corner.setdefault(corner, []).append((value, qualifier))
+        if conditions not in variants:
+            raise DatasheetError(f"values.csv: row {row['name']} has a figure at {where!r}, "
+                                 f"a condition that the row does not set")
+        by_point.setdefault((corner, conditions), []).append((value, statistic))
     for corner in wanted:
-        count = len(by_corner.get(corner, []))
-        if count == 0:
-            raise DatasheetError(f"values.csv: row {row['name']} has no figure at {corner}")
-        if "at" in row and count != combinations:
-            raise DatasheetError(f"values.csv: row {row['name']} has {count} figures at {corner}, "
-                                 f"expected {combinations}")
-    return by_corner
+        for conditions in variants:
+            if not by_point.get((corner, conditions)):
+                raise DatasheetError(f"values.csv: row {row['name']} has no figure at "
+                                     f"{place(corner, conditions)}")
+    return by_point
 
 
 def worst_corner(row, values, corners):
@@ -172,8 +226,13 @@ def read_columns(path, names):
     return columns
 
 
-def loop_curves(folder, corner, loop):
-    stability = folder / "spec" / "stability" / corner
+def run_name(where):
+    """Folder of one run under its bench's folder, as signoff names it after the 'where'."""
+    return re.sub(r"[^\w.+-]", "_", where)
+
+
+def loop_curves(folder, run, loop):
+    stability = folder / "spec" / "stability" / run
     frequency, voltage_run, current_run = loopgain.read_pair(stability, *loopgain.LOOPS[loop])
     gain = loopgain.return_ratio(voltage_run["vout"], voltage_run["iprobe"],
                                  current_run["vout"], current_run["iprobe"])
@@ -195,12 +254,12 @@ def lc_curve(folder, corner):
     return frequency, gain, result
 
 
-def check_against_log(corner, loop, result, logged):
+def check_against_log(run, loop, result, logged):
     pairs = ((f"{loop}_pm_deg", result.pm_deg), (f"{loop}_fc_hz", result.fc_hz),
              (f"{loop}_gm_db", result.gm_db))
     for name, value in pairs:
         if not math.isclose(value, logged[name], rel_tol=2e-3, abs_tol=0.01):
-            raise DatasheetError(f"stability/{corner}: {name} is {value:.4g} from the .dat files "
+            raise DatasheetError(f"stability/{run}: {name} is {value:.4g} from the .dat files "
                                  f"but {logged[name]:.4g} in post.log")
 
 
@@ -244,17 +303,15 @@ def render(figure):
     return buffer.getvalue()
 
 
-def plot_loop(loop, curves, lc, logged, worst):
-    title = {"dm": "Differential loop gain", "cm": "Common-mode loop gain"}[loop]
+def loop_label(name, loop, found):
+    return (f"{name}: PM {found[f'{loop}_pm_deg']:.4g} deg at {found[f'{loop}_fc_hz'] / 1e6:.4g} MHz, "
+            f"GM {'> ' if found[f'{loop}_gm_bound'] else ''}{found[f'{loop}_gm_db']:.4g} dB")
+
+
+def plot_loop(title, curves, lc=None):
     figure, (magnitude, phase) = new_figure(2)
-    for corner, (frequency, gain, result), colour in curves:
+    for label, (frequency, gain, result), colour in curves:
         degrees = np.degrees(np.unwrap(np.angle(gain)))
-        found = logged[corner]
-        label = (f"{corner}: PM {found[f'{loop}_pm_deg']:.4g} deg at "
-                 f"{found[f'{loop}_fc_hz'] / 1e6:.4g} MHz, GM "
-                 f"{'> ' if found[f'{loop}_gm_bound'] else ''}{found[f'{loop}_gm_db']:.4g} dB")
-        if corner == worst and worst != "tt":
-            label += " (least PM)"
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=colour, label=label)
         phase.semilogx(frequency, degrees, color=colour)
         for axis in (magnitude, phase):
@@ -266,10 +323,8 @@ def plot_loop(loop, curves, lc, logged, worst):
     phase.annotate("PM", (leftmost, -180), textcoords="offset points", xytext=(-6, 6),
                    ha="right", fontsize="small")
     if lc is not None:
-        frequency, gain, result = lc
-        magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), "--", color="0.35",
-                           label=f"tt, inductor-and-capacitor break: PM "
-                                 f"{logged['tt']['cm_pm_lc_deg']:.4g} deg")
+        label, (frequency, gain, _) = lc
+        magnitude.semilogx(frequency, 20 * np.log10(np.abs(gain)), "--", color="0.35", label=label)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), "--", color="0.35")
     magnitude.axhline(0, color="k", linewidth=0.8)
     phase.axhline(-180, color="k", linewidth=0.8)
@@ -403,35 +458,43 @@ def spread(entries):
     return low if low == high else f"{low} to {high}"
 
 
-def row_cells(row, found, corners):
-    source = "model" if row["figure"].startswith("model.") else "extracted core"
-    lead = [f"{escape(row['about'])} (``{row['name']}``)", limit_text(row), escape(row.get("unit", ""))]
+def row_lines(row, found, corners, sources, pending):
+    """Cells of a row's lines in the specification table, one line for each combination of its conditions."""
+    lead = [f"{escape(row['about'])} (``{row['name']}``)"]
+    tail = [limit_text(row), escape(row.get("unit", ""))]
     if not found:
-        return lead + ["not measured"] + [""] * (len(corners) + 1) + [source, "not measured"]
+        status = "not measured, pending" if row["name"] in pending else "not measured"
+        return [lead + [escape(condition_label(conditions))] + tail + ["not measured"]
+                + [""] * (len(corners) + 2) + [status] for conditions in at_points(row)]
 
-    by_corner = figures_by_corner(row, found, corners)
-    cells = []
-    for corner in corners:
-        entries = by_corner.get(corner, [])
-        if not entries:
-            cells.append("")
-            continue
-        text = spread(entries)
-        if "samples" in row:
-            qualifiers = sorted({qualifier for _, qualifier in entries})
-            text += f" ({escape(', '.join(qualifiers))})"
-        if not all(within(row, value) for value, _ in entries):
-            text = f"**{text}**"
-        cells.append(text)
-    every = [entry for entries in by_corner.values() for entry in entries]
-    extremes = []
-    for pick in (min, max):
-        value = pick(value for value, _ in every)
-        extremes.append(number(value) if within(row, value) else f"**{number(value)}**")
-    status = "met" if all(within(row, value) for value, _ in every) else "**missed**"
-    if row.get("stretch"):
-        status += " (stretch)"
-    return lead + cells + extremes + [source, status]
+    source = sources[row["figure"].split(".")[0]]
+
+    by_point = figures_by_point(row, found, corners)
+    lines = []
+    for conditions in at_points(row):
+        cells, every = [], []
+        for corner in corners:
+            entries = by_point.get((corner, conditions), [])
+            every += entries
+            if not entries:
+                cells.append("")
+                continue
+            text = spread(entries)
+            if "samples" in row:
+                statistics = sorted({statistic for _, statistic in entries})
+                text += f" ({escape(', '.join(statistics))})"
+            if not all(within(row, value) for value, _ in entries):
+                text = f"**{text}**"
+            cells.append(text)
+        extremes = []
+        for pick in (min, max):
+            value = pick(value for value, _ in every)
+            extremes.append(number(value) if within(row, value) else f"**{number(value)}**")
+        status = "met" if all(within(row, value) for value, _ in every) else "**missed**"
+        if row.get("stretch"):
+            status += " (stretch)"
+        lines.append(lead + [escape(condition_label(conditions))] + tail + cells + extremes + [source, status])
+    return lines
 
 
 def loop_cells(corner, found):
@@ -443,7 +506,168 @@ def loop_cells(corner, found):
             f"{found['cm_pm_lc_deg']:.4g}"]
 
 
-def results_block(facts):
+def words(items):
+    items = list(items)
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
+def range_text(row):
+    text = f"{row['min']:g} to {row['max']:g}" if "min" in row and "max" in row else limit_text(row)
+    if "corners" in row:
+        text += f" at {', '.join(row['corners'])}"
+    return text + " (stretch)" * bool(row.get("stretch"))
+
+
+def mode_cells(parameter, by_corner, picks, unit, judging, corners, source):
+    """One line of a gain table: the least, typical and greatest figures that picks asks for."""
+    def shown(corner, named):
+        value = by_corner[corner]
+        text = number(value)
+        if not all(within(row, value) for row in judging if corner in expected_corners(row, corners)):
+            text = f"**{text}**"
+        return f"{text} ({corner})" if named else text
+
+    least = min(corners, key=lambda corner: by_corner[corner])
+    greatest = max(corners, key=lambda corner: by_corner[corner])
+    cells = [shown(least, True) if "min" in picks else "", shown("tt", False),
+             shown(greatest, True) if "max" in picks else ""]
+    limits = ", ".join(range_text(row) for row in judging)
+    return [parameter] + cells + [unit, limits, source]
+
+
+def row_names(judging):
+    return ", ".join(f"``{row['name']}``" for row in judging)
+
+
+def worst_run(by_corner, judging, corners, bench):
+    """Run folder of the figure furthest on the failing side, named with its bench."""
+    pick = min if "min" in judging[0] else max
+    corner = pick(corners, key=lambda corner: by_corner[corner][0])
+    return f"``{bench}/{by_corner[corner][1]}`` ({row_names(judging)})"
+
+
+def mode_table(setting, mode, corners, sources):
+    names = ("gain", "noise", "dm", "cm", "settle")
+    figures = {name: {corner: value for corner, (value, _) in mode[name][0].items()} for name in names}
+    judging = {name: mode[name][1] for name in names}
+
+    def worst(name, bench):
+        return f"{worst_run(mode[name][0], judging[name], corners, bench)}, {sources[bench]}"
+
+    _, units = branch_name(setting, "Rin")
+    resistance = {corner: mode["network"][corner]["Rin"] for corner in corners}
+    crossover = {corner: mode["logs"][mode["dm"][0][corner][1]]["dm_fc_hz"] / 1e6 for corner in corners}
+    lines = [
+        mode_cells("Gain, input pins to output pins, 100 kHz", figures["gain"], ("min", "max"), "V/V",
+                   judging["gain"], corners,
+                   f"function bench ({row_names(judging['gain'])}), {sources['function']}"),
+        mode_cells(f"Input resistance of each pin, {units} k nominal, string and switch", resistance,
+                   ("min", "max"), "ohm", [], corners, "model bench, jda_fbnet (schematic)"),
+        mode_cells("Input-referred noise at 100 kHz", figures["noise"], ("max",), "nV/rtHz", judging["noise"],
+                   corners, worst("noise", "noise")),
+        mode_cells("DM phase margin", figures["dm"], ("min",), "deg", judging["dm"], corners,
+                   worst("dm", "stability")),
+        mode_cells("DM crossover", crossover, ("min", "max"), "MHz", [], corners,
+                   f"stability bench, post.log, {sources['stability']}"),
+        mode_cells("CM phase margin", figures["cm"], ("min",), "deg", judging["cm"], corners,
+                   worst("cm", "stability")),
+        mode_cells("Settling to 0.1%, 2 V differential output step", figures["settle"], ("max",), "ns",
+                   judging["settle"], corners, worst("settle", "settle")),
+    ]
+    header = ["Parameter", "Min", "Typ (tt)", "Max", "Unit", "Limit", "Source"]
+    return list_table(f"Gain {setting}", header, lines)
+
+
+def noise_notes(modes, corners):
+    """A plain statement for each setting whose noise at 100 kHz is outside a row's limit."""
+    text = []
+    for setting, mode in modes.items():
+        found, judging = mode["noise"]
+        over = [corner for corner in corners
+                if not all(within(row, found[corner][0]) for row in judging if corner in expected_corners(row, corners))]
+        if not over:
+            continue
+        worst = max(corners, key=lambda corner: found[corner][0])
+        limits = sorted({row["max"] for row in judging if "max" in row})
+        parts = mode["noise_parts"][worst]
+        _, input_units = branch_name(setting, "Rin")
+        _, feedback_units = branch_name(setting, "Rf")
+        stretch = [row["name"] for row in judging if row.get("stretch")]
+        binding = [row["name"] for row in judging if not row.get("stretch")]
+        greatest = f"{number(found[worst][0])} nV/rtHz"
+        sentence = (f"At gain {setting} the noise at 100 kHz is over {words(f'{limit:g}' for limit in limits)} "
+                    f"nV/rtHz at {words(over)}"
+                    + (f", up to {greatest} at {worst}. " if len(over) > 1 else f" ({greatest}). "))
+        if binding:
+            sentence += f"This misses {words(f'``{name}``' for name in binding)}. "
+        else:
+            sentence += (f"{words(f'``{name}``' for name in stretch)} is a stretch row and gates nothing, "
+                         "so the miss does not hold back the sign-off. ")
+        named = {"ota": "the OTA's", "input": f"the {input_units} k input branches'",
+                 "feedback": f"the {feedback_units} k feedback branches'"}
+        largest = max(named, key=lambda part: parts[part])
+        sentence += (f"At {worst} the model bench puts {parts['ota']:.3g} nV/rtHz of its {parts['total']:.4g} "
+                     f"on the OTA, {parts['input']:.3g} on the {input_units} k input branches and "
+                     f"{parts['feedback']:.3g} on the {feedback_units} k feedback branches, each branch with "
+                     f"its switch. The largest part is {named[largest]}")
+        if largest == "ota":
+            sentence += f", whose input noise reaches the pins {parts['factor']:.3g} times at this gain"
+            if setting != MAIN_GAIN:
+                sentence += (f" against {modes[MAIN_GAIN]['noise_parts'][worst]['factor']:.3g} times at "
+                             f"gain {MAIN_GAIN}")
+        sentence += "."
+        text += [sentence, ""]
+    return text
+
+
+def modes_block(facts, figure_folder):
+    corners, modes, views = facts["corners"], facts["modes"], facts["views"]
+    extracted = [cell for cell, view in views.items() if view == "extracted"]
+    schematic = [cell for cell, view in views.items() if view == "schematic"]
+    text = ["Gain modes", "~~~~~~~~~~", "",
+            "The four controls select the gain as the pin table gives. Gain 4 is every bench's own "
+            "setting, and the function, noise, stability and settle benches run again at gains 2 and 8 "
+            "(folders CORNER_gain_setting_G). Each table gives a setting's figures over the "
+            f"{COUNTS.get(len(corners), len(corners))} corners, with the corner of the least and greatest "
+            "figure in parentheses. The "
+            "bench figures come from the extracted core"
+            + (f" ({words(extracted)} extracted, {words(schematic)} as schematics)" if extracted and schematic else "")
+            + ". The input resistance is the model bench's, from an operating point of the jda_fbnet "
+            "schematic: the branch's rppd string with its switch in series.", ""]
+    for setting in GAIN_SETTINGS:
+        text += mode_table(setting, modes[setting], corners, facts["sources"]) + [""]
+    text += noise_notes(modes, corners)
+
+    shares = [(mode["network"][corner][f"{role} share"], corner)
+              for mode in modes.values() for corner in corners for role in ("Rin", "Rf")]
+    unit_switch = max((modes[setting]["network"][corner]["Rin share"], corner)
+                      for setting in GAIN_SETTINGS if branch_name(setting, "Rin")[1] == 1 for corner in corners)
+    state = "within" if unit_switch[0] <= SWITCH_BUDGET else "over"
+    text += [f"Over the corners and gains each branch's switch adds {100 * min(shares)[0]:.2f} to "
+             f"{100 * max(shares)[0]:.2f}% to its rppd string (model bench). The 1-unit switch is at most "
+             f"{100 * unit_switch[0]:.2f}% of its string, at {unit_switch[1]}, {state} its budget of "
+             f"{100 * SWITCH_BUDGET:g}%.", ""]
+
+    crossover = {setting: modes[setting]["logs"][modes[setting]["dm"][0]["tt"][1]]["dm_fc_hz"]
+                 for setting in GAIN_SETTINGS}
+    others = [setting for setting in GAIN_SETTINGS if setting != MAIN_GAIN]
+    ratios = [f"{crossover[setting] / crossover[MAIN_GAIN]:.3g} times gain {MAIN_GAIN}'s at gain {setting}"
+              for setting in others]
+    factors = [str(feedback_factor(setting) / feedback_factor(MAIN_GAIN)) for setting in others]
+    text += [f"At tt the DM crossover is {words(ratios)}, where the feedback factors alone give "
+             f"{words(factors)}. A lower crossover settles more slowly.", ""]
+
+    runs = {setting: f"``stability/{modes[setting]['loop_run']}``" for setting in MODE_LOOP_GAINS}
+    at = words(f"gain {setting} at {modes[setting]['loop_corner']}" for setting in MODE_LOOP_GAINS)
+    text += [f".. figure:: {figure_folder}/dm_loop_gains.png", "",
+             f"   Differential loop gain by two injections at {at}, each the corner of least DM phase "
+             f"margin at that gain (runs {words(runs.values())}).", "",
+             f".. figure:: {figure_folder}/cm_loop_gains.png", "",
+             f"   Common-mode loop gain by two injections in the same runs.", ""]
+    return text
+
+
+def results_block(facts, figure_folder):
     config, report = facts["config"], facts["report"]
     day = datetime.date.fromtimestamp(facts["report_time"]).isoformat()
     state = " with uncommitted changes" if facts["dirty"] else ""
@@ -461,38 +685,52 @@ def results_block(facts):
     views = facts["views"]
     extracted = [cell for cell, view in views.items() if view == "extracted"]
     schematic = [cell for cell, view in views.items() if view == "schematic"]
+    alone = sorted(bench for bench, source in facts["sources"].items() if source == "schematic")
     if extracted:
-        text += [f"Every bench simulates {' and '.join(extracted)} from their extracted layout "
-                 f"(capacitance only) and {' and '.join(schematic) or 'no cell'} as schematics. "
-                 "signoff's own netlist column reads 'schematic' while any cell of a run is one, so "
-                 "the Source column below says 'extracted core' for every bench figure and 'model' "
-                 "for a figure of the Python model.", ""]
+        text += [f"The benches of the whole amplifier simulate {words(extracted)} from their extracted "
+                 f"layout (capacitance only) and {words(schematic) if schematic else 'no cell'} as "
+                 "schematics. signoff's own netlist column reads 'schematic' while any cell of a run is "
+                 "one, so the Source column below says 'extracted core' for such a bench's figure and "
+                 "'model' for a figure of the Python model."]
+        if alone:
+            text.append(f"The {words(alone)} bench{'es' if len(alone) > 1 else ''} simulate"
+                        f"{'' if len(alone) > 1 else 's'} schematics alone, so "
+                        f"{'their' if len(alone) > 1 else 'its'} rows say 'schematic'.")
+        text.append("")
     else:
         text += ["Every bench simulates the schematics, and no cell of the run is extracted.", ""]
-    text += ["The typical figure is the one at tt. A row judged on mismatch samples has its single "
-             "figure there, with the statistic in parentheses. A corner cell is empty where the "
-             "row is not judged, and a figure outside its limit is set in bold. Stretch rows gate "
-             "nothing.", ""]
+    text += ["The typical figure is the one at tt. A row run under more than one condition (a gain "
+             "setting, a supply ramp) has a line for each, named in the Condition column. A row judged "
+             "on mismatch samples has its single figure at tt, with the statistic in parentheses. A "
+             "corner cell is empty where the row is not judged, and a figure outside its limit is set "
+             "in bold. Stretch rows gate nothing.", ""]
 
     corners = facts["corners"]
-    header = (["Parameter", "Limit", "Unit", "tt (typical)"] + corners[1:]
+    header = (["Parameter", "Condition", "Limit", "Unit", "tt (typical)"] + corners[1:]
               + ["Min", "Max", "Source", "Status"])
-    rows = [row_cells(row, facts["values"].get(row["name"], []), corners) for row in facts["rows"]]
+    pending = {key.rsplit(":", 1)[1] for key, _ in facts["pending"] if key.startswith(f"{report['name']}:spec:")}
+    rows = [line for row in facts["rows"]
+            for line in row_lines(row, facts["values"].get(row["name"], []), corners, facts["sources"], pending)]
     text += list_table("Specification", header, rows) + [""]
 
-    text += ["Both loops are broken at the output-stage drains and measured by two injections. "
-             "The last column is the CM phase margin with the usual inductor-and-capacitor break.", ""]
+    text += [f"Both loops are broken at the output-stage drains and measured by two injections, here at "
+             f"gain {MAIN_GAIN}. The last column is the CM phase margin with the usual "
+             "inductor-and-capacitor break.", ""]
     header = ["Corner", "DM phase margin (deg)", "DM crossover (MHz)", "DM gain margin (dB)",
               "CM phase margin (deg)", "CM crossover (MHz)", "CM gain margin (dB)",
               "CM phase margin, inductor-and-capacitor break (deg)"]
     loops = facts["loops"]
-    text += list_table("Loop margins", header, [loop_cells(corner, loops[corner]) for corner in corners])
+    text += list_table(f"Loop margins at gain {MAIN_GAIN}", header,
+                       [loop_cells(corner, loops[corner]) for corner in corners])
     if any(loops[corner][f"{loop}_gm_bound"] for corner in corners for loop in ("dm", "cm")):
         text += ["", "A gain margin given as > X has no phase crossing in the sweep, so X is the "
                  "depth at the sweep's end."]
     text.append("")
 
-    text += ["Items that are not met or not built yet stand in ``signoff/pending``:", ""]
+    text += modes_block(facts, figure_folder)
+
+    text += ["Pending items", "~~~~~~~~~~~~~", "",
+             "Items that are not met or not built yet stand in ``signoff/pending``:", ""]
     text += list_table("Pending", ["Key", "Reason"],
                        [[f"``{key}``", escape(reason)] for key, reason in facts["pending"]])
     text += ["", END]
@@ -531,7 +769,7 @@ def collect(folder, config, pending_path):
         raise DatasheetError(f"values.csv: row {', '.join(unknown)} is not in the configuration")
     for row in rows:
         if values.get(row["name"]):
-            figures_by_corner(row, values[row["name"]], corners)
+            figures_by_point(row, values[row["name"]], corners)
 
     settings_name = read_toml(config).get("name", Path(config).stem)
     if report["name"] != settings_name:
@@ -548,7 +786,165 @@ def collect(folder, config, pending_path):
         "commit": commit, "dirty": dirty, "changed": changed_inputs(report["inputs"]),
         "views": cell_views(folder), "corners": corners, "rows": rows, "values": values,
         "loops": read_loops(folder, corners, LOOP_NAMES), "pending": read_pending(pending_path),
+        "modes": collect_modes(folder, corners, rows, values), "sources": bench_sources(folder, rows, values),
     }
+
+
+def bench_sources(folder, rows, values):
+    """Source of each bench's figures: the model, the extracted core, or schematics alone."""
+    sources = {}
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if bench in sources or not values.get(row["name"]):
+            continue
+        if bench == "model":
+            sources[bench] = "model"
+            continue
+        netlists = sorted((folder / "spec" / bench).glob("*/cells.spice"))
+        if not netlists:
+            raise DatasheetError(f"{folder / 'spec' / bench}: no run with a cells.spice")
+        extracted = re.search(r"(?m)^\* \w+, extracted by Magic$", netlists[0].read_text())
+        sources[bench] = "extracted core" if extracted else "schematic"
+    return sources
+
+
+def rows_at_gain(rows, figure, setting):
+    """Rows that judge a bench figure at one gain setting, with no sample or other condition."""
+    chosen = []
+    for row in rows:
+        at = {name.lower(): value for name, value in row.get("at", {}).items()}
+        if row["figure"] != figure or row.get("samples") or set(at) - {"gain_setting"}:
+            continue
+        settings = at.get("gain_setting", MAIN_GAIN)
+        if setting in (settings if isinstance(settings, list) else [settings]):
+            chosen.append(row)
+    if not chosen:
+        raise DatasheetError(f"no [[spec]] row judges {figure} at gain {setting}")
+    # the rows of every corner first
+    return sorted(chosen, key=lambda row: "corners" in row)
+
+
+def mode_figures(rows, values, corners, figure, setting):
+    """A figure at one gain setting by corner, as (value, run folder), and the rows that judge it."""
+    judging = rows_at_gain(rows, figure, setting)
+    by_corner = {}
+    for row in judging:
+        found = values.get(row["name"])
+        if not found:
+            raise DatasheetError(f"values.csv: no figure for row {row['name']}, which the gain-{setting} "
+                                 f"table needs")
+        for (corner, conditions), entries in figures_by_point(row, found, corners).items():
+            if float(dict(conditions).get("gain_setting", MAIN_GAIN)) != setting:
+                continue
+            where = " ".join([corner] + [f"{name}={value}" for name, value in conditions])
+            by_corner.setdefault(corner, (entries[0][0], run_name(where)))
+    for corner in corners:
+        if corner not in by_corner:
+            raise DatasheetError(f"values.csv: no {figure} at {corner}, gain {setting}")
+    return by_corner, judging
+
+
+def read_model_table(folder, corners):
+    """The model bench's parameter table at each corner: temperature and each named value."""
+    tables = {}
+    for corner in corners:
+        log = folder / "spec" / "model" / corner / "command.log"
+        try:
+            lines = log.read_text().splitlines()
+        except OSError as error:
+            raise DatasheetError(f"{log}: cannot read ({error.strerror})") from None
+        titles = [line for line in lines if line.startswith(blocks.TABLE_TITLE)]
+        match = re.search(r", (-?[\d.]+) C$", titles[0]) if len(titles) == 1 else None
+        if not match:
+            raise DatasheetError(f"{log}: no single title line '{blocks.TABLE_TITLE} CORNER, TEMP C'")
+        entries = [line.strip() for line in lines if line.startswith(blocks.TABLE_INDENT)]
+        tables[corner] = {"temp_c": float(match.group(1)), "lines": entries, "log": log}
+    return tables
+
+
+def table_value(table, name):
+    for text in table["lines"]:
+        rest = text[len(name):]
+        if text.startswith(name) and rest[:1].isspace():
+            try:
+                return float(rest.split()[0])
+            except ValueError:
+                break
+    raise DatasheetError(f"{table['log']}: the parameter table has no number for '{name}'")
+
+
+def branch_name(setting, role):
+    units = blocks.BRANCH_UNITS[blocks.GAIN_BRANCHES[setting][0 if role == "Rin" else 1]]
+    return f"gain {setting}: {role}, {units} unit{'s' if units > 1 else ''}", units
+
+
+def network(table, setting):
+    """Input and feedback branch of a setting, each string with its switch, and the switches' shares."""
+    found = {}
+    for role in ("Rin", "Rf"):
+        name, _ = branch_name(setting, role)
+        string = table_value(table, name)
+        switch = table_value(table, f"gain {setting}: {role} switch")
+        found[role] = string + switch
+        found[f"{role} share"] = switch / string
+    return found
+
+
+def feedback_factor(setting):
+    units_in, units_feedback = (blocks.BRANCH_UNITS[branch] for branch in blocks.GAIN_BRANCHES[setting])
+    return fractions.Fraction(units_in, units_in + units_feedback)
+
+
+def noise_parts(table, setting):
+    """The model's noise at 100 kHz at the pins, split into the OTA's part and each branch's, in nV/rtHz."""
+    branches = network(table, setting)
+    rin, rf = branches["Rin"], branches["Rf"]
+    four_kt = 4 * model.BOLTZMANN * (table["temp_c"] + 273.15)
+    pin_gain = rf / rin
+    rin_gain = rf / (rin + model.SOURCE_OHM)
+    ota = table_value(table, "en_ota 100 kHz") * (1 + rin_gain) / pin_gain
+    return {"ota": ota, "factor": (1 + rin_gain) / pin_gain,
+            "input": 1e9 * math.sqrt(2 * four_kt * rin) * rin_gain / pin_gain,
+            "feedback": 1e9 * math.sqrt(2 * four_kt * rf) / pin_gain}
+
+
+def collect_modes(folder, corners, rows, values):
+    tables = read_model_table(folder, corners)
+    models = read_model(folder, corners)
+    modes = {}
+    for setting in GAIN_SETTINGS:
+        mode = {name: mode_figures(rows, values, corners, figure, setting)
+                for name, figure in (("gain", "function.gain"), ("noise", "noise.vn_100k_nv"),
+                                     ("dm", "stability.dm_pm_deg"), ("cm", "stability.cm_pm_deg"),
+                                     ("settle", "settle.settle_ns"))}
+        mode["network"] = {corner: network(tables[corner], setting) for corner in corners}
+
+        # the model's own noise, against its parts
+        printed = "vn_100k_nv" if setting == MAIN_GAIN else f"vn_100k_nv_gain{setting}"
+        mode["noise_parts"] = {}
+        for corner in corners:
+            parts = noise_parts(tables[corner], setting)
+            total = math.sqrt(parts["ota"] ** 2 + parts["input"] ** 2 + parts["feedback"] ** 2)
+            if not math.isclose(total, models[corner][printed], rel_tol=0.02):
+                raise DatasheetError(f"{tables[corner]['log']}: the parts of the gain-{setting} noise from "
+                                     f"the parameter table add to {total:.4g}, but {printed} is "
+                                     f"{models[corner][printed]:.4g}")
+            mode["noise_parts"][corner] = dict(parts, total=models[corner][printed])
+
+        # post.log of every stability run of the setting
+        mode["logs"] = {}
+        for corner, (_, run) in mode["dm"][0].items():
+            log = folder / "spec" / "stability" / run / "post.log"
+            found = read_figures(log)
+            missing = [name for name in LOOP_NAMES if name not in found]
+            if missing:
+                raise DatasheetError(f"{log}: no {', '.join(missing)}")
+            mode["logs"][run] = found
+        margins = [(corner, value) for corner, (value, _) in mode["dm"][0].items()]
+        mode["loop_corner"] = loopgain.worst_margin(margins)[0]
+        mode["loop_run"] = mode["dm"][0][mode["loop_corner"]][1]
+        modes[setting] = mode
+    return modes
 
 
 def limit_of(rows, figure, key):
@@ -571,14 +967,28 @@ def read_plot_data(folder, facts):
         for corner in dict.fromkeys(["tt", worst]):
             result = loop_curves(folder, corner, loop)
             check_against_log(corner, loop, result[2], loops[corner])
-            curves.append((corner, result, plots["colours"][corner]))
+            label = loop_label(corner, loop, loops[corner]) + " (least PM)" * (corner == worst != "tt")
+            curves.append((label, result, plots["colours"][corner]))
         lc = None
         if loop == "cm":
             lc = lc_curve(folder, "tt")
             if not math.isclose(lc[2].pm_deg, loops["tt"]["cm_pm_lc_deg"], rel_tol=2e-3, abs_tol=0.01):
                 raise DatasheetError(f"stability/tt: cm_pm_lc_deg is {lc[2].pm_deg:.4g} from "
                                      f"{loopgain.LC_FILE} but {loops['tt']['cm_pm_lc_deg']:.4g} in post.log")
-        plots[loop] = (curves, lc, worst)
+            lc = (f"tt, inductor-and-capacitor break: PM {loops['tt']['cm_pm_lc_deg']:.4g} deg", lc)
+        plots[loop] = (curves, lc)
+
+    # both loops at gains 2 and 8, each at its corner of least DM margin
+    for loop in loopgain.LOOPS:
+        curves = []
+        for setting in MODE_LOOP_GAINS:
+            run = facts["modes"][setting]["loop_run"]
+            result = loop_curves(folder, run, loop)
+            check_against_log(run, loop, result[2], facts["modes"][setting]["logs"][run])
+            name = f"gain {setting}, {facts['modes'][setting]['loop_corner']}"
+            curves.append((loop_label(name, loop, facts["modes"][setting]["logs"][run]), result,
+                           MODE_COLOURS[setting]))
+        plots[f"{loop}_modes"] = curves
 
     # noise of the transistors and of the model
     noise, model = {}, {}
@@ -632,11 +1042,15 @@ def read_plot_data(folder, facts):
     return plots
 
 
-def render_plots(plots, loops):
+def render_plots(plots):
     colours = plots["colours"]
     drawings = [
-        ("dm_loop.png", lambda: plot_loop("dm", *plots["dm"][:2], loops, plots["dm"][2])),
-        ("cm_loop.png", lambda: plot_loop("cm", *plots["cm"][:2], loops, plots["cm"][2])),
+        ("dm_loop.png", lambda: plot_loop("Differential loop gain", *plots["dm"])),
+        ("cm_loop.png", lambda: plot_loop("Common-mode loop gain", *plots["cm"])),
+        ("dm_loop_gains.png", lambda: plot_loop("Differential loop gain at gains 2 and 8",
+                                                plots["dm_modes"])),
+        ("cm_loop_gains.png", lambda: plot_loop("Common-mode loop gain at gains 2 and 8",
+                                                plots["cm_modes"])),
         ("noise.png", lambda: plot_noise(*plots["noise"][:2], colours, plots["noise"][2])),
         ("step.png", lambda: plot_step(plots["step"], colours)),
         ("cmstep.png", lambda: plot_cmstep(plots["cmstep"][0], colours, plots["cmstep"][1])),
@@ -675,8 +1089,9 @@ def main(argv=None):
 
         facts = collect(folder, Path(args.config), Path(args.pending))
         plots = read_plot_data(folder, facts)
-        updated = replace_block(original, results_block(facts), rst)
-        pictures = render_plots(plots, facts["loops"])
+        figure_folder = Path(os.path.relpath(out.resolve(), rst.resolve().parent)).as_posix()
+        updated = replace_block(original, results_block(facts, figure_folder), rst)
+        pictures = render_plots(plots)
 
         out.mkdir(parents=True, exist_ok=True)
         for name, picture in pictures.items():

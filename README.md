@@ -175,7 +175,8 @@ remakes `doc/extraction.rst`, the extracted capacitance of the nets that set the
 ## Use
 
 `make` runs every bench at the typical corner with `signoff sim` and prints the results table
-(`make CORNER=slow_cold` for another corner). `make check` is the CI check: the Python tests, the
+(`make CORNER=slow_cold` for another corner). Every bench of the amplifier runs at gain 4 unless told
+otherwise (`signoff sim signoff/jackdiffamp.toml function --at gain_setting=2`). `make check` is the CI check: the Python tests, the
 layouts, the latch-up check, then `signoff run` on each configuration in `signoff/`. `make
 headroom`, `make extraction` and `make crossings` remake their records in `doc/`, and
 `python3 tools/results.py --readme README.md` rewrites the results section above from the last
@@ -193,7 +194,10 @@ list, `signoff/pending`, which CI prints.
 ## Pending
 
 The list in `signoff/pending` is printed by CI and holds everything that is not met or not
-built yet. Today it holds two checks left to others. The kit's LU.b is weaker than the
-specification's latch-up rule, so `tools/latchup.py` stands in for it (a 'tool:' row), and the
-wide-line spacing that the specification asks us to measure as well is run by signoff's DRC as
-the specification states it, so the project writes no second check of it.
+built yet. Two checks are left to others. The kit's LU.b is weaker than the specification's
+latch-up rule, so `tools/latchup.py` stands in for it (a 'tool:' row), and the wide-line spacing
+that the specification asks us to measure as well is run by signoff's DRC as the specification
+states it, so the project writes no second check of it. The gain control logic is not built
+yet: its bench and flow rows, the cell, its planted fault, the gain-step bench and the three
+review findings that they cover stand in the list until it is. Until then every bench drives
+the four controls from static 0/vddl sources.

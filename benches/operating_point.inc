@@ -12,10 +12,14 @@
 .nodeset v(xdut.xloop.xshift.rin1_inverse)={gain_setting == 2 ? 0 : vdd}
 .nodeset v(xdut.xloop.xshift.rf8_inverse)={gain_setting == 8 ? 0 : vdd}
 .nodeset v(xdut.xloop.xshift.rf4_inverse)={gain_setting == 8 ? 0 : vdd}
-* Feedback network, with the idle branches' inner nodes at their pin's or output's level
+* Feedback network: a selected branch's inner nodes near the summing node, an idle one's at
+* its pin's or output's level
 .param vsum_guess={(gain_setting * vicm + vocm) / (gain_setting + 1)}
+.param rin1_guess={gain_setting == 2 ? vicm : vsum_guess} rin2_guess={gain_setting == 2 ? vsum_guess : vicm}
+.param rf4_guess={gain_setting == 8 ? vocm : vsum_guess} rf8_guess={gain_setting == 8 ? vsum_guess : vocm}
 .nodeset v(xdut.xloop.ip)={vsum_guess} v(xdut.xloop.in)={vsum_guess}
-.nodeset v(xdut.xloop.xfb.ri1p)={vsum_guess} v(xdut.xloop.xfb.ri1n)={vsum_guess}
-.nodeset v(xdut.xloop.xfb.ri2p1)={vicm} v(xdut.xloop.xfb.ri2n1)={vicm}
-.nodeset v(xdut.xloop.xfb.ri2p)={vicm} v(xdut.xloop.xfb.ri2n)={vicm}
-.nodeset v(xdut.xloop.xfb.rf8p)={vocm} v(xdut.xloop.xfb.rf8n)={vocm}
+.nodeset v(xdut.xloop.xfb.ri1p)={rin1_guess} v(xdut.xloop.xfb.ri1n)={rin1_guess}
+.nodeset v(xdut.xloop.xfb.ri2p1)={(vicm + rin2_guess) / 2} v(xdut.xloop.xfb.ri2n1)={(vicm + rin2_guess) / 2}
+.nodeset v(xdut.xloop.xfb.ri2p)={rin2_guess} v(xdut.xloop.xfb.ri2n)={rin2_guess}
+.nodeset v(xdut.xloop.xfb.rf4p)={rf4_guess} v(xdut.xloop.xfb.rf4n)={rf4_guess}
+.nodeset v(xdut.xloop.xfb.rf8p)={rf8_guess} v(xdut.xloop.xfb.rf8n)={rf8_guess}

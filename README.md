@@ -54,8 +54,8 @@ inn --/\/\/--x--+ in   | folded    | g2n | CS stage | drvn --o-- outn --+-- 5 pF
                             vcmc |  | vcms                | fast pair   |
                                  +--+---------------------+ slow pair   |
                                                           +-------------+
-      jda_bias: constant-gm core, start-up; vbf, vbp, vbpc, vbn, vbnc to the OTA, the CM
-      amplifier and the level shifters
+      jda_bias: constant-gm core, start-up; vbf, vbp, vbpc, vbnc to the OTA and the CM
+      amplifier, vbp to the level shifters' pull-ups
       jda_levelshift: rin2_on, rin1_off, rf8_on, rf4_off (0/vddl) to the switch gates (0/vdd)
       x: a branch switch of jda_fbnet at the summing node, one for each branch
       o: where the stability bench breaks the loop (jackdiffamp_loop)

@@ -78,4 +78,10 @@ xrelease_hold release vss cap_cmim w=10u l=10u
 xvbp_decouple vbp vdd cap_cmim w=50u l=50u
 xvbn_decouple vbn vss cap_cmim w=50u l=50u
 
+* ESTIMATED WIRE LOADS
+* Until the bias is drawn: the lines to the OTA and the CM amplifier that have no decoupling
+cwire_vbf vbf vss 50f
+cwire_vbpc vbpc vss 50f
+cwire_vbnc vbnc vss 50f
+
 .ends

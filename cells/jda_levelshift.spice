@@ -73,4 +73,12 @@ xrf4_pullup_level rf4_level_p rf4_inverse_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xrf4_out_p sw_rf4 rf4_level_p vdd vdd sg13_hv_pmos w=4u l=0.5u
 xrf4_out_n sw_rf4 rf4_off vss vss sg13_hv_nmos w=6u l=0.45u
 
+* ESTIMATED WIRE LOADS
+* Until the cell is drawn: the slow nodes, whose edges the weak pull-ups set
+cwire_rin2 rin2_inverse vss 3f
+cwire_rf8 rf8_inverse vss 3f
+cwire_rin1 rin1_inverse vss 3f
+cwire_rf4 rf4_inverse vss 3f
+cwire_rin1_level rin1_level vss 3f
+cwire_rf4_level rf4_level vss 3f
 .ends jda_levelshift

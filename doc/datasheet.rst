@@ -187,8 +187,7 @@ Performance
 
 .. results: made by tools/datasheet.py
 
-The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict OPEN), whose report.json is dated 2026-12-25. When this section was made, the project stood at commit bbe8159 with uncommitted changes.
-Of the 24 input files that the run read, 1 has changed since: ``benches/function.sp``.
+The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict OPEN), whose report.json is dated 2026-12-25. When this section was made, the project stood at commit 0c7f142 with uncommitted changes.
 
 The benches of the whole amplifier simulate jda_ota and jda_cmfb from their extracted layout (capacitance only) and jda_bias, jda_levelshift and jda_fbnet as schematics. signoff's own netlist column reads 'schematic' while any cell of a run is one, so the Source column below says 'extracted core' for such a bench's figure and 'model' for a figure of the Python model.
 The levelshift bench simulates schematics alone, so its rows say 'schematic'.
@@ -332,22 +331,22 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at most 5
      - mV
-     - 1.0024
+     - 1.0025
      - 1.0129
-     - 1.1668
+     - 1.167
      - 0.82265
      - 0.89007
      - 0.82265
-     - 1.1668
+     - 1.167
      - extracted core
      - met
    * - opposite output common-mode excursion after a 200 mV input common-mode step, as a share of the first (``cm_step_rebound``)
      -
      - at most 20
      - \%
-     - 7.3143
+     - 7.3112
      - 6.8992
-     - 7.4804
+     - 7.4751
      - 7.2289
      - 7.6992
      - 6.8992
@@ -397,13 +396,13 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at least -1, at most 1
      - dB
-     - -0.0020802
+     - -0.0020885
      - -0.0049771
-     - -0.0047418
-     - -0.003699
-     - -0.0033143
+     - -0.0047461
+     - -0.0037008
+     - -0.003314
      - -0.0049771
-     - -0.0020802
+     - -0.0020885
      - model
      - met
    * - differential gain at the gain-2 setting, input pins to output pins, 100 kHz (``gain2_typical``)
@@ -609,7 +608,7 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - 384.38
      - 597.97
      - 235.6
-     - 263.59
+     - 263.58
      - 235.6
      - 597.97
      - extracted core
@@ -657,12 +656,12 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at least -10, at most 10
      - mV
-     - 2.0485
+     - 2.0471
      - 0.97004
-     - 0.24418
+     - 0.24239
      - 4.3298
      - 3.6892
-     - 0.24418
+     - 0.24239
      - 4.3298
      - extracted core
      - met
@@ -670,13 +669,13 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at least -10, at most 10
      - mV
-     - -5.3488 to 8.9557 (3sigma of 40 samples)
+     - -5.3491 to 8.9554 (3sigma of 40 samples)
      -
      -
      -
      -
-     - -5.3488
-     - 8.9557
+     - -5.3491
+     - 8.9554
      - extracted core
      - met
    * - error 20 us after the supply ramp, with vddl at 0 V and so every gain control at 0 V (``startup_logic_absent``)

@@ -230,3 +230,33 @@ same run gave 68.6 degrees at gain 2 and 82.3 at gain 4 at fast_hot, and the gai
 slow_cold grew from 174 to 184 ns against 300 (``signoff sim signoff/jackdiffamp.toml settle
 --corner slow_cold``). A full 1.5 pF gave 72.6 degrees at gain 2 but 195 ns of settling. The
 8-unit branch keeps 0.38 pF, since only the 1 k input branch is used with it.
+
+Level shifter current at skew_hot
+---------------------------------
+
+The first cut of jda_levelshift gave each shifter about 3 uA of first-stage pull-up at tt. The
+current follows the bias unit, which is largest at 125 C with bcs passives, and two controls
+high drew 9.8 uA at skew_hot against the budget of 10 uA (levelshift bench, schematic). Fix:
+the pull-ups were halved. The bench now reads 6.3 uA at skew_hot with two controls high, and
+the slowest edge at slow_cold, an rin2 branch turning off, took 15.6 ns. With the estimated
+wire loads added later (30 fF on each gate line) it takes 26 ns, against two clock cycles of
+40 ns.
+
+Working point at gain 2
+-----------------------
+
+With the level shifters in place, the stability bench at tt and gain 2 and one mismatch sample
+of the function bench at gain 2 (tt, sample 24) found no operating point. Gmin and source
+stepping failed, and so did ngspice's transient fallback ("timestep too small"), with a
+singular matrix reported at the inner nodes of an idle branch (``signoff sim
+signoff/jackdiffamp.toml stability --corner tt``, core extracted). The idle branches hang from
+the pins and outputs through up to eight rppd units and an off switch, and the level shifters'
+nodes start anywhere. Working-point guesses for the switch gates, the level shifters' first
+stages and the network's inner nodes, each at its level for the gain in gain_setting, cut the
+fallbacks among the function bench's 120 mismatch samples at tt from 32 to 21, but with the
+estimated wire loads added another sample at gain 2 (sample 21) failed the same way.
+
+Fix: the guesses stay, and the configuration allows 1000 Newton iterations for the DC solution
+(itl1, 100 by default), so that it converges before gmin and source stepping are tried. Every
+one of the 123 runs of ``signoff sim signoff/jackdiffamp.toml function --corner tt --samples
+40`` then converged directly, with the same figures as before to the digits printed.

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/jackdiffamp_crossings.toml"
 BENCHES = "function noise stability settle cmstep offset startup overdrive levelshift"
-COMMAND = f"signoff sim {CONFIG} {BENCHES} --corner {{corner}} --samples 0 -j 4"
+COMMAND = f"signoff sim {CONFIG} {BENCHES} --corner {{corner}} --samples 0 -j 6"
 INTRO_LINES = 14  # title and the paragraph on how the record was made
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 

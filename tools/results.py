@@ -14,6 +14,11 @@ from jackdiffamp.results import (LOOP_FIGURES, ResultsError, cell_views, figure_
 
 CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
 START, END = "<!-- results: made by tools/results.py -->", "<!-- end of results -->"
+SCHEMATIC_BENCHES = ("levelshift.",)  # benches whose cells are all schematics
+
+
+def names(cells):
+    return " and ".join(cells) if len(cells) < 3 else ", ".join(cells[:-1]) + " and " + cells[-1]
 
 
 def rows_table(rows, values, bench_source):
@@ -36,7 +41,12 @@ def rows_table(rows, values, bench_source):
         else:
             worst = max(found, key=lambda entry: entry[1])
         where, value, netlist = worst
-        source = "model" if row["figure"].startswith("model.") else bench_source or netlist
+        if row["figure"].startswith("model."):
+            source = "model"
+        elif row["figure"].startswith(SCHEMATIC_BENCHES):
+            source = "schematic"
+        else:
+            source = bench_source or netlist
         status = "met" if all(within(row, entry[1]) for entry in found) else "missed"
         if row.get("stretch"):
             status += " (stretch)"
@@ -108,7 +118,7 @@ def main(argv=None):
 
     extracted = [cell for cell, view in views.items() if view == "extracted"]
     schematic = [cell for cell, view in views.items() if view == "schematic"]
-    where = (f"with {' and '.join(extracted)} extracted (capacitance only) and {' and '.join(schematic)} "
+    where = (f"with {names(extracted)} extracted (capacitance only) and {names(schematic)} "
              "as schematics" if extracted else "from the schematic netlists")
     text = [START, "",
             f"Made by `signoff run signoff/jackdiffamp.toml` on {day}, {where}, at the five corners of "
@@ -118,12 +128,13 @@ def main(argv=None):
     if extracted and schematic:
         bench_source = "extracted core"
         text += [f"The Source column says 'extracted core' for a bench figure, simulated with "
-                 f"{' and '.join(extracted)} extracted, and 'model' for a figure of the Python model. "
+                 f"{names(extracted)} extracted, 'schematic' for the level shifters' own bench, "
+                 f"and 'model' for a figure of the Python model. "
                  f"signoff's own label for these runs is {' and '.join(netlists)}, because "
-                 f"{' and '.join(schematic)} stay schematics.", ""]
+                 f"{names(schematic)} stay schematics.", ""]
     text += rows_table(rows, values, bench_source)
-    text += ["", "Both loops, from the stability bench of the same run (two injections at the output-stage "
-             f"drains, the same netlists):", ""]
+    text += ["", "Both loops at gain 4, from the stability bench of the same run (two injections at the "
+             "output-stage drains, the same netlists). The datasheet gives them at gains 2 and 8 as well.", ""]
     text += loops_table(loops)
     lc_excess = [found["cm_pm_lc_deg"] - found["cm_pm_deg"] for found in loops.values()]
     text += ["", f"The inductor-and-capacitor break reads the CM margin {min(lc_excess):.1f} to "

@@ -68,53 +68,98 @@ corner, both loops' margins and the main curves, for a designer who integrates t
 
 <!-- results: made by tools/results.py -->
 
-Made by `signoff run signoff/jackdiffamp.toml` on 2026-12-25, with jda_ota and jda_cmfb extracted (capacitance only) and jda_bias and jda_fbnet as schematics, at the five corners of the locked limits. Worst is the figure furthest from its limit over all corners and, for start-up, both supply ramps. Rows below the locked ones are the project's own.
+Made by `signoff run signoff/jackdiffamp.toml` on 2026-12-25, with jda_ota and jda_cmfb extracted (capacitance only) and jda_bias, jda_levelshift and jda_fbnet as schematics, at the five corners of the locked limits. Worst is the figure furthest from its limit over all corners and, for start-up, both supply ramps. Rows below the locked ones are the project's own.
 
-The Source column says 'extracted core' for a bench figure, simulated with jda_ota and jda_cmfb extracted, and 'model' for a figure of the Python model. signoff's own label for these runs is schematic, because jda_bias and jda_fbnet stay schematics.
+The Source column says 'extracted core' for a bench figure, simulated with jda_ota and jda_cmfb extracted, 'schematic' for the level shifters' own bench, and 'model' for a figure of the Python model. signoff's own label for these runs is schematic, because jda_bias, jda_levelshift and jda_fbnet stay schematics.
 
 | Row | Limit | Unit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
 | gain_typical | at least 3.98, at most 4.02 | V/V | 3.9996 | 3.9996 | tt | extracted core | met |
-| gain | at least 3.96, at most 4.04 | V/V | 3.9996 | 3.9993 | slow_hot | extracted core | met |
+| gain | at least 3.96, at most 4.04 | V/V | 3.9996 | 3.9982 | slow_cold | extracted core | met |
 | supply_current | at most 2 | mA | 1.5774 | 1.5774 | tt | extracted core | met |
-| noise_100k | at most 15 | nV/rtHz | 9.9905 | 12.523 | slow_hot | extracted core | met |
-| noise_10k | at most 25 | nV/rtHz | 15.446 | 19.763 | slow_hot | extracted core | met (stretch) |
-| dm_phase_margin | at least 60 | deg | 82.7 | 79.65 | fast_hot | extracted core | met |
-| cm_phase_margin | at least 55 | deg | 69.92 | 68.77 | fast_hot | extracted core | met |
-| cm_phase_margin_stretch | at least 65 | deg | 69.92 | 68.77 | fast_hot | extracted core | met (stretch) |
-| settling | at most 300 | ns | 128.14 | 174.61 | slow_cold | extracted core | met |
-| cm_step_error | at most 5 | mV | 1.0349 | 1.1974 | slow_cold | extracted core | met |
-| cm_step_rebound | at most 20 | % | 9.1808 | 9.6316 | skew_hot | extracted core | met |
-| startup | at most 10 | mV | 2.0468 | 4.3286 | fast_hot tramp=0.001 | extracted core | met |
-| offset_sigma | at most 2 | mV | 0.46646 | 0.46646 | tt, sigma of 40 samples | extracted core | met |
-| model_noise | at least -1, at most 1 | dB | -0.0014754 | -0.0044186 | slow_cold | model | met |
-| overdrive_recovery | at most 1000 | ns | 318.6 | 616.12 | slow_cold | extracted core | met |
-| gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9861 | 3.9861 | tt, 3sigma of 40 samples | extracted core | met |
-| model_noise_100k | at most 15 | nV/rtHz | 9.9903 | 12.52 | slow_hot | model | met |
+| noise_100k | at most 15 | nV/rtHz | 10.046 | 12.621 | slow_hot | extracted core | met |
+| noise_10k | at most 25 | nV/rtHz | 15.489 | 19.839 | slow_hot | extracted core | met (stretch) |
+| dm_phase_margin | at least 60 | deg | 85.68 | 82.32 | fast_hot | extracted core | met |
+| cm_phase_margin | at least 55 | deg | 69.75 | 68.59 | fast_hot | extracted core | met |
+| cm_phase_margin_stretch | at least 65 | deg | 69.75 | 68.59 | fast_hot | extracted core | met (stretch) |
+| settling | at most 300 | ns | 136.36 | 183.7 | slow_cold | extracted core | met |
+| cm_step_error | at most 5 | mV | 1.0025 | 1.167 | slow_cold | extracted core | met |
+| cm_step_rebound | at most 20 | % | 7.3112 | 7.6992 | skew_hot | extracted core | met |
+| startup | at most 10 | mV | 2.0468 | 4.329 | fast_hot tramp=0.001 | extracted core | met |
+| offset_sigma | at most 2 | mV | 0.42004 | 0.42004 | tt, sigma of 40 samples | extracted core | met |
+| model_noise | at least -1, at most 1 | dB | -0.0020885 | -0.0049771 | slow_hot | model | met |
+| gain2_typical | at least 1.99, at most 2.01 | V/V | 1.9999 | 1.9999 | tt gain_setting=2 | extracted core | met |
+| gain2 | at least 1.98, at most 2.02 | V/V | 1.9999 | 1.9993 | slow_cold gain_setting=2 | extracted core | met |
+| gain8_typical | at least 7.96, at most 8.04 | V/V | 7.9983 | 7.9983 | tt gain_setting=8 | extracted core | met |
+| gain8 | at least 7.92, at most 8.08 | V/V | 7.9983 | 7.9949 | slow_cold gain_setting=8 | extracted core | met |
+| dm_phase_margin_modes | at least 60 | deg | 73.79 | 68.62 | fast_hot gain_setting=2 | extracted core | met |
+| cm_phase_margin_modes | at least 55 | deg | 69.82 | 68.58 | skew_hot gain_setting=8 | extracted core | met |
+| logic_bench | at most 0 | count | | | | | not measured |
+| logic_reset | at most 0 | count | | | | | not measured |
+| flow_setup_slow | at least 0 | ns | | | | | not measured |
+| flow_setup_fast | at least 0 | ns | | | | | not measured |
+| flow_hold_slow | at least 0 | ns | | | | | not measured |
+| flow_hold_fast | at least 0 | ns | | | | | not measured |
+| flow_violations | at most 0 | count | | | | | not measured |
+| overdrive_recovery | at most 1000 | ns | 317.53 | 597.97 | slow_cold | extracted core | met |
+| gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9824 | 3.9824 | tt, 3sigma of 40 samples | extracted core | met |
+| gain2_mismatch | at least 1.99, at most 2.01 | V/V | 1.9924 | 1.9924 | tt gain_setting=2, 3sigma of 40 samples | extracted core | met |
+| gain8_mismatch | at least 7.96, at most 8.04 | V/V | 7.9648 | 7.9648 | tt gain_setting=8, 3sigma of 40 samples | extracted core | met |
+| ocm_error | at least -10, at most 10 | mV | 2.0471 | 4.3298 | fast_hot | extracted core | met |
+| ocm_error_mismatch | at least -10, at most 10 | mV | -5.3491 | -5.3491 | tt, 3sigma of 40 samples | extracted core | met |
+| startup_logic_absent | at most 10 | mV | 2.0468 | 4.329 | fast_hot tramp=0.001 vddl=0 | extracted core | met |
+| noise_100k_modes | at most 15 | nV/rtHz | 13.831 | 17.267 | slow_hot gain_setting=2 | extracted core | missed (stretch) |
+| settling_modes | at most 300 | ns | 92.392 | 260.94 | slow_cold gain_setting=8 | extracted core | met (stretch) |
+| levelshift_current | at most 10 | uA | 4.2095 | 6.2799 | skew_hot | schematic | met |
+| levelshift_current_gain4 | at most 0.1 | uA | 0.0012081 | 0.0081267 | fast_hot | schematic | met |
+| levelshift_on_delay | at most 20 | ns | 6.061 | 8.587 | slow_cold | schematic | met |
+| levelshift_off_delay | at most 40 | ns | 12.867 | 15.602 | slow_cold | schematic | met |
+| levelshift_reset_order | at least 0 | ns | 5.601 | 4.411 | skew_hot | schematic | met |
+| model_noise_100k | at most 15 | nV/rtHz | 10.045 | 12.616 | slow_hot | model | met |
 
-Both loops, from the stability bench of the same run (two injections at the output-stage drains, the same netlists):
+Both loops at gain 4, from the stability bench of the same run (two injections at the output-stage drains, the same netlists). The datasheet gives them at gains 2 and 8 as well.
 
 | Corner | DM margin (deg) | DM crossover (MHz) | DM gain margin (dB) | CM margin (deg) | CM crossover (MHz) | CM gain margin (dB) | CM margin, inductor and capacitor break (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 82.7 | 9.43 | 32.9 | 69.9 | 3.70 | 28.3 | 72.4 |
-| slow_hot | 83.8 | 7.46 | 33.8 | 69.8 | 3.00 | 28.9 | 72.2 |
-| slow_cold | 84.7 | 7.86 | 33.2 | 70.4 | 3.12 | 29.4 | 72.7 |
-| fast_hot | 79.7 | 11.27 | 31.6 | 68.8 | 4.32 | 26.6 | 71.5 |
-| skew_hot | 80.5 | 11.18 | 32.0 | 68.8 | 4.23 | 27.1 | 71.4 |
+| tt | 85.7 | 9.56 | 30.2 | 69.8 | 3.70 | 27.9 | 72.4 |
+| slow_hot | 86.7 | 7.57 | 30.6 | 69.6 | 3.00 | 28.6 | 72.2 |
+| slow_cold | 87.8 | 7.98 | 30.1 | 70.2 | 3.12 | 29.1 | 72.7 |
+| fast_hot | 82.3 | 11.41 | 29.3 | 68.6 | 4.33 | 26.3 | 71.5 |
+| skew_hot | 83.0 | 11.32 | 29.2 | 68.7 | 4.24 | 26.7 | 71.4 |
 
-The inductor-and-capacitor break reads the CM margin 2.3 to 2.7 degrees higher than the two injections, because it opens the drive side from the output-side load and ignores reverse transmission through the break.
+The inductor-and-capacitor break reads the CM margin 2.5 to 2.9 degrees higher than the two injections, because it opens the drive side from the output-side load and ignores reverse transmission through the break.
 
-The model against the transistors, from the model bench of the same run. Noise is input-referred, in nV/rtHz at the spot frequencies. The model's parameters come from block decks on the same netlists, so it sees the extracted core. The transistors' gain is the function bench's, at 100 kHz.
+The model against the transistors at each gain setting, from the model bench of the same run. The model's parameters come from block decks on the same netlists, so it sees the extracted core. The transistors' gain is the function bench's at 100 kHz and their noise is the noise bench's, each run at that gain setting. Noise is input-referred, in nV/rtHz.
 
-| Corner | Gain, model | Gain, transistors | 10 kHz, model | 10 kHz, transistors | 100 kHz, model | 100 kHz, transistors | 1 kHz to 1 MHz, model (uV) | 1 kHz to 1 MHz, transistors (uV) | Difference (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.9998 | 3.9996 | 15.45 | 15.45 | 9.99 | 9.99 | 9.851 | 9.853 | -0.001 |
-| slow_hot | 3.9996 | 3.9993 | 19.75 | 19.76 | 12.52 | 12.52 | 12.34 | 12.34 | -0.004 |
-| slow_cold | 3.9998 | 3.9995 | 13.57 | 13.59 | 9.096 | 9.1 | 8.984 | 8.988 | -0.004 |
-| fast_hot | 3.9996 | 3.9994 | 18.15 | 18.17 | 11.2 | 11.2 | 11.02 | 11.02 | -0.003 |
-| skew_hot | 3.9996 | 3.9995 | 19.01 | 19.03 | 11.36 | 11.36 | 11.16 | 11.17 | -0.003 |
+| Corner | Gain setting | Gain, model | Gain, transistors | 100 kHz, model | 100 kHz, transistors | Difference (dB) |
+|---|---|---|---|---|---|---|
+| tt | 2 | 1.9999 | 1.9999 | 13.83 | 13.83 | -0.001 |
+| tt | 4 | 3.9998 | 3.9996 | 10.04 | 10.05 | -0.001 |
+| tt | 8 | 7.9991 | 7.9983 | 9.194 | 9.195 | -0.001 |
+| slow_hot | 2 | 2.0004 | 2.0004 | 17.26 | 17.27 | -0.004 |
+| slow_hot | 4 | 4.0005 | 4.0002 | 12.62 | 12.62 | -0.003 |
+| slow_hot | 8 | 8.0003 | 7.9989 | 11.54 | 11.55 | -0.002 |
+| slow_cold | 2 | 1.9993 | 1.9993 | 12.63 | 12.63 | -0.004 |
+| slow_cold | 4 | 3.9984 | 3.9982 | 9.162 | 9.166 | -0.004 |
+| slow_cold | 8 | 7.9963 | 7.9949 | 8.397 | 8.399 | -0.002 |
+| fast_hot | 2 | 2 | 2 | 15.48 | 15.49 | -0.003 |
+| fast_hot | 4 | 3.9998 | 3.9996 | 11.26 | 11.27 | -0.003 |
+| fast_hot | 8 | 7.9989 | 7.9987 | 10.3 | 10.3 | -0.002 |
+| skew_hot | 2 | 1.9995 | 1.9995 | 15.7 | 15.71 | -0.003 |
+| skew_hot | 4 | 3.9989 | 3.9988 | 11.45 | 11.46 | -0.003 |
+| skew_hot | 8 | 7.997 | 7.9969 | 10.47 | 10.47 | -0.002 |
 
-The model's offset sigma is 0.391 to 0.401 mV over the corners, against 0.466 mV from the offset bench's mismatch run (tt, sigma of 40 samples). The model leaves out the cascodes, the output stage and the tail, and 40 samples fix a sigma only to about 11% (one standard error).
+At gain 4 the model bench runs the noise bench's deck itself, and the model_noise row judges the two over the band:
+
+| Corner | 10 kHz, model | 10 kHz, transistors | 100 kHz, model | 100 kHz, transistors | 1 kHz to 1 MHz, model (uV) | 1 kHz to 1 MHz, transistors (uV) | Difference (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 15.49 | 15.49 | 10.04 | 10.05 | 9.906 | 9.909 | -0.002 |
+| slow_hot | 19.82 | 19.84 | 12.62 | 12.62 | 12.43 | 12.44 | -0.005 |
+| slow_cold | 13.62 | 13.65 | 9.162 | 9.166 | 9.051 | 9.056 | -0.005 |
+| fast_hot | 18.2 | 18.22 | 11.26 | 11.27 | 11.09 | 11.09 | -0.004 |
+| skew_hot | 19.08 | 19.1 | 11.45 | 11.46 | 11.26 | 11.26 | -0.003 |
+
+The model's offset sigma is 0.391 to 0.401 mV over the corners, against 0.42 mV from the offset bench's mismatch run (tt, sigma of 40 samples). The model leaves out the cascodes, the output stage and the tail, and 40 samples fix a sigma only to about 11% (one standard error).
 
 <!-- end of results -->
 

@@ -187,7 +187,7 @@ Performance
 
 .. results: made by tools/datasheet.py
 
-The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict OPEN), whose report.json is dated 2026-12-25. When this section was made, the project stood at commit 0c7f142 with uncommitted changes.
+The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict OPEN), whose report.json is dated 2026-12-25. When this section was made, the project stood at commit 94ff6a6 with uncommitted changes.
 
 The benches of the whole amplifier simulate jda_ota and jda_cmfb from their extracted layout (capacitance only) and jda_bias, jda_levelshift and jda_fbnet as schematics. signoff's own netlist column reads 'schematic' while any cell of a run is one, so the Source column below says 'extracted core' for such a bench's figure and 'model' for a figure of the Python model.
 The levelshift bench simulates schematics alone, so its rows say 'schematic'.
@@ -279,13 +279,13 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at least 60
      - deg
-     - 85.68
-     - 86.68
-     - 87.79
-     - 82.32
-     - 83.01
-     - 82.32
-     - 87.79
+     - 85.56
+     - 86.58
+     - 87.68
+     - 82.2
+     - 82.88
+     - 82.2
+     - 87.68
      - extracted core
      - met
    * - common-mode loop phase margin, two-injection method (``cm_phase_margin``)
@@ -318,39 +318,39 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at most 300
      - ns
-     - 136.36
-     - 163.45
-     - 183.7
-     - 99.233
-     - 100.89
-     - 99.233
-     - 183.7
+     - 136.11
+     - 163.17
+     - 183.46
+     - 98.958
+     - 100.62
+     - 98.958
+     - 183.46
      - extracted core
      - met
    * - output common-mode error from 200 ns after a 200 mV input common-mode step (``cm_step_error``)
      -
      - at most 5
      - mV
-     - 1.0025
-     - 1.0129
-     - 1.167
-     - 0.82265
-     - 0.89007
-     - 0.82265
-     - 1.167
+     - 1.0031
+     - 1.0135
+     - 1.1674
+     - 0.82342
+     - 0.89088
+     - 0.82342
+     - 1.1674
      - extracted core
      - met
    * - opposite output common-mode excursion after a 200 mV input common-mode step, as a share of the first (``cm_step_rebound``)
      -
      - at most 20
      - \%
-     - 7.3112
-     - 6.8992
-     - 7.4751
-     - 7.2289
-     - 7.6992
-     - 6.8992
-     - 7.6992
+     - 7.3607
+     - 6.9547
+     - 7.5129
+     - 7.2814
+     - 7.7516
+     - 6.9547
+     - 7.7516
      - extracted core
      - met
    * - output error with 100 mV differential input, 20 us after a supply ramp of 10 us and of 1 ms (``startup``)
@@ -396,13 +396,13 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at least -1, at most 1
      - dB
-     - -0.0020885
-     - -0.0049771
-     - -0.0047461
-     - -0.0037008
-     - -0.003314
-     - -0.0049771
-     - -0.0020885
+     - -0.0020947
+     - -0.0049851
+     - -0.0047534
+     - -0.0037061
+     - -0.0033218
+     - -0.0049851
+     - -0.0020947
      - model
      - met
    * - differential gain at the gain-2 setting, input pins to output pins, 100 kHz (``gain2_typical``)
@@ -461,26 +461,26 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - gain 2
      - at least 60
      - deg
-     - 73.79
-     - 75.83
-     - 77.2
-     - 68.62
-     - 69.55
-     - 68.62
-     - 77.2
+     - 73.57
+     - 75.63
+     - 76.99
+     - 68.4
+     - 69.33
+     - 68.4
+     - 76.99
      - extracted core
      - met
    * - differential loop phase margin at the gain-2 and gain-8 settings, two-injection method (``dm_phase_margin_modes``)
      - gain 8
      - at least 60
      - deg
-     - 85.53
-     - 86.37
-     - 86.65
-     - 83.59
-     - 83.81
-     - 83.59
-     - 86.65
+     - 85.46
+     - 86.3
+     - 86.59
+     - 83.51
+     - 83.73
+     - 83.51
+     - 86.59
      - extracted core
      - met
    * - common-mode loop phase margin at the gain-2 and gain-8 settings, two-injection method (``cm_phase_margin_modes``)
@@ -489,11 +489,11 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - deg
      - 69.82
      - 69.74
-     - 70.23
+     - 70.22
      - 68.68
      - 68.69
      - 68.68
-     - 70.23
+     - 70.22
      - extracted core
      - met
    * - common-mode loop phase margin at the gain-2 and gain-8 settings, two-injection method (``cm_phase_margin_modes``)
@@ -604,13 +604,13 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at most 1000
      - ns
-     - 317.53
-     - 384.38
-     - 597.97
-     - 235.6
-     - 263.58
-     - 235.6
-     - 597.97
+     - 317.43
+     - 383.65
+     - 597.37
+     - 235.55
+     - 263.39
+     - 235.55
+     - 597.37
      - extracted core
      - met
    * - differential gain under mismatch, 3 sigma about the mean (``gain_mismatch``)
@@ -669,13 +669,13 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at least -10, at most 10
      - mV
-     - -5.3491 to 8.9554 (3sigma of 40 samples)
+     - -5.3495 to 8.9551 (3sigma of 40 samples)
      -
      -
      -
      -
-     - -5.3491
-     - 8.9554
+     - -5.3495
+     - 8.9551
      - extracted core
      - met
    * - error 20 us after the supply ramp, with vddl at 0 V and so every gain control at 0 V (``startup_logic_absent``)
@@ -734,26 +734,26 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - gain 2
      - at most 300
      - ns
-     - 92.392
-     - 87.502
-     - 120.35
-     - 70.215
-     - 69.191
-     - 69.191
-     - 120.35
+     - 93.366
+     - 86.448
+     - 119.51
+     - 70.318
+     - 69.343
+     - 69.343
+     - 119.51
      - extracted core
      - met (stretch)
    * - settling to 0.1% after a step that moves the differential output by 2 V, gain-2 and gain-8 settings (``settling_modes``)
      - gain 8
      - at most 300
      - ns
-     - 203.86
-     - 254.45
-     - 260.94
-     - 158.48
-     - 160.78
-     - 158.48
-     - 260.94
+     - 203.59
+     - 254.16
+     - 260.67
+     - 158.21
+     - 160.51
+     - 158.21
+     - 260.67
      - extracted core
      - met (stretch)
    * - level shifters' supply current in the worst static state of the controls (``levelshift_current``)
@@ -773,52 +773,52 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at most 0.1
      - uA
-     - 0.0012081
-     - 0.0020382
-     - 0.00091917
-     - 0.0081267
-     - 0.0021249
-     - 0.00091917
-     - 0.0081267
+     - 0.0012316
+     - 0.002063
+     - 0.00094077
+     - 0.0081507
+     - 0.0021474
+     - 0.00094077
+     - 0.0081507
      - schematic
      - met
    * - slowest switch turn-on after its control's edge (``levelshift_on_delay``)
      -
      - at most 20
      - ns
-     - 6.061
-     - 6.403
-     - 8.587
-     - 4.617
-     - 4.795
-     - 4.617
-     - 8.587
+     - 10.093
+     - 10.245
+     - 14.679
+     - 7.202
+     - 7.756
+     - 7.202
+     - 14.679
      - schematic
      - met
    * - slowest switch turn-off after its control's edge (``levelshift_off_delay``)
      -
      - at most 40
      - ns
-     - 12.867
-     - 12.233
-     - 15.602
-     - 10.694
-     - 10.083
-     - 10.083
-     - 15.602
+     - 20.174
+     - 19.557
+     - 26.001
+     - 15.885
+     - 15.735
+     - 15.735
+     - 26.001
      - schematic
      - met
    * - when both controls of gain 2 or gain 8 fall at once, time from the new branch on to the old one off (``levelshift_reset_order``)
      -
      - at least 0
      - ns
-     - 5.601
-     - 5.416
-     - 6.293
-     - 4.634
-     - 4.411
-     - 4.411
-     - 6.293
+     - 9.744
+     - 9.312
+     - 10.918
+     - 8.163
+     - 7.784
+     - 7.784
+     - 10.918
      - schematic
      - met
    * - input-referred noise at 100 kHz from the model (``model_noise_100k``)
@@ -849,44 +849,44 @@ Both loops are broken at the output-stage drains and measured by two injections,
      - CM gain margin (dB)
      - CM phase margin, inductor-and-capacitor break (deg)
    * - tt
-     - 85.68
-     - 9.561
-     - 30.21
+     - 85.56
+     - 9.557
+     - 30.27
      - 69.75
      - 3.702
-     - 27.94
+     - 28.14
      - 72.4
    * - slow_hot
-     - 86.68
-     - 7.574
-     - 30.62
+     - 86.58
+     - 7.572
+     - 30.67
      - 69.64
      - 3.003
-     - 28.62
+     - 28.82
      - 72.24
    * - slow_cold
-     - 87.79
-     - 7.982
-     - 30.15
+     - 87.68
+     - 7.979
+     - 30.2
      - 70.2
      - 3.121
-     - 29.08
+     - 29.29
      - 72.66
    * - fast_hot
-     - 82.32
-     - 11.41
-     - 29.34
+     - 82.2
+     - 11.4
+     - 29.39
      - 68.59
      - 4.325
-     - 26.31
+     - 26.5
      - 71.45
    * - skew_hot
-     - 83.01
-     - 11.32
-     - 29.25
+     - 82.88
+     - 11.31
+     - 29.3
      - 68.66
      - 4.239
-     - 26.73
+     - 26.93
      - 71.44
 
 Gain modes
@@ -926,16 +926,16 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - at most 15 (stretch)
      - ``noise/slow_hot_gain_setting_2`` (``noise_100k_modes``), extracted core
    * - DM phase margin
-     - 68.62 (fast_hot)
-     - 73.79
+     - 68.4 (fast_hot)
+     - 73.57
      -
      - deg
      - at least 60
      - ``stability/fast_hot_gain_setting_2`` (``dm_phase_margin_modes``), extracted core
    * - DM crossover
-     - 11.95 (slow_hot)
-     - 14.83
-     - 17.33 (fast_hot)
+     - 11.93 (slow_hot)
+     - 14.81
+     - 17.29 (fast_hot)
      - MHz
      -
      - stability bench, post.log, extracted core
@@ -948,8 +948,8 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - ``stability/fast_hot_gain_setting_2`` (``cm_phase_margin_modes``), extracted core
    * - Settling to 0.1%, 2 V differential output step
      -
-     - 92.392
-     - 120.35 (slow_cold)
+     - 93.366
+     - 119.51 (slow_cold)
      - ns
      - at most 300 (stretch)
      - ``settle/slow_cold_gain_setting_2`` (``settling_modes``), extracted core
@@ -986,16 +986,16 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - at most 15
      - ``noise/slow_hot`` (``noise_100k``), extracted core
    * - DM phase margin
-     - 82.32 (fast_hot)
-     - 85.68
+     - 82.2 (fast_hot)
+     - 85.56
      -
      - deg
      - at least 60
      - ``stability/fast_hot`` (``dm_phase_margin``), extracted core
    * - DM crossover
-     - 7.574 (slow_hot)
-     - 9.561
-     - 11.41 (fast_hot)
+     - 7.572 (slow_hot)
+     - 9.557
+     - 11.4 (fast_hot)
      - MHz
      -
      - stability bench, post.log, extracted core
@@ -1008,8 +1008,8 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - ``stability/fast_hot`` (``cm_phase_margin``, ``cm_phase_margin_stretch``), extracted core
    * - Settling to 0.1%, 2 V differential output step
      -
-     - 136.36
-     - 183.7 (slow_cold)
+     - 136.11
+     - 183.46 (slow_cold)
      - ns
      - at most 300
      - ``settle/slow_cold`` (``settling``), extracted core
@@ -1046,16 +1046,16 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - at most 15 (stretch)
      - ``noise/slow_hot_gain_setting_8`` (``noise_100k_modes``), extracted core
    * - DM phase margin
-     - 83.59 (fast_hot)
-     - 85.53
+     - 83.51 (fast_hot)
+     - 85.46
      -
      - deg
      - at least 60
      - ``stability/fast_hot_gain_setting_8`` (``dm_phase_margin_modes``), extracted core
    * - DM crossover
-     - 4.307 (slow_hot)
-     - 5.44
-     - 6.545 (fast_hot)
+     - 4.306 (slow_hot)
+     - 5.439
+     - 6.543 (fast_hot)
      - MHz
      -
      - stability bench, post.log, extracted core
@@ -1068,8 +1068,8 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - ``stability/skew_hot_gain_setting_8`` (``cm_phase_margin_modes``), extracted core
    * - Settling to 0.1%, 2 V differential output step
      -
-     - 203.86
-     - 260.94 (slow_cold)
+     - 203.59
+     - 260.67 (slow_cold)
      - ns
      - at most 300 (stretch)
      - ``settle/slow_cold_gain_setting_8`` (``settling_modes``), extracted core
@@ -1191,12 +1191,13 @@ Crossings
 
 The crossings that the ranges allow and CI does not run are simulated by ``make crossings`` with
 every bench once and no mismatch samples, and recorded in the crossings record
-(doc/crossings.rst). That record was made before the gain modes, at gain 4 with the earlier
-feedback network, at four crossings (ff at 3.6 V and -40 C, ff at 3.0 V and 125 C, ff with wcs
-passives at 27 C, ss at 3.0 V and -40 C with vicm 1.0 V). Every row was met at all four, with the
-core extracted. The crossings configuration now also holds ss at 3.0 V and 125 C with vicm
-1.4 V, where the gain switches' resistance is largest, and it has not been run with the gain
-modes yet.
+(doc/crossings.rst), with the core extracted. Six crossings were run: ff at 3.6 V and -40 C, ff at
+3.0 V and 125 C, ff with wcs passives at 27 C, ss at 3.0 V and -40 C with vicm 1.0 V (where the
+gain-2 function bench swings each output to 0.7 and 1.7 V), and ss at 3.0 V and 125 C with
+vicm 1.4 V (where the gain switches' resistance is largest). Every row that holds at these
+corners was met at all six, at every gain, except the gain-2 noise at 100 kHz, a stretch row,
+which reads 15.6 nV/rtHz at ff, 3.0 V and 125 C and 17.3 nV/rtHz at ss, 3.0 V, 125 C and
+vicm 1.4 V.
 
 Layout
 ------

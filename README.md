@@ -79,20 +79,20 @@ The Source column says 'extracted core' for a bench figure, simulated with jda_o
 | supply_current | at most 2 | mA | 1.5774 | 1.5774 | tt | extracted core | met |
 | noise_100k | at most 15 | nV/rtHz | 10.046 | 12.621 | slow_hot | extracted core | met |
 | noise_10k | at most 25 | nV/rtHz | 15.489 | 19.839 | slow_hot | extracted core | met (stretch) |
-| dm_phase_margin | at least 60 | deg | 85.68 | 82.32 | fast_hot | extracted core | met |
+| dm_phase_margin | at least 60 | deg | 85.56 | 82.2 | fast_hot | extracted core | met |
 | cm_phase_margin | at least 55 | deg | 69.75 | 68.59 | fast_hot | extracted core | met |
 | cm_phase_margin_stretch | at least 65 | deg | 69.75 | 68.59 | fast_hot | extracted core | met (stretch) |
-| settling | at most 300 | ns | 136.36 | 183.7 | slow_cold | extracted core | met |
-| cm_step_error | at most 5 | mV | 1.0025 | 1.167 | slow_cold | extracted core | met |
-| cm_step_rebound | at most 20 | % | 7.3112 | 7.6992 | skew_hot | extracted core | met |
+| settling | at most 300 | ns | 136.11 | 183.46 | slow_cold | extracted core | met |
+| cm_step_error | at most 5 | mV | 1.0031 | 1.1674 | slow_cold | extracted core | met |
+| cm_step_rebound | at most 20 | % | 7.3607 | 7.7516 | skew_hot | extracted core | met |
 | startup | at most 10 | mV | 2.0468 | 4.329 | fast_hot tramp=0.001 | extracted core | met |
 | offset_sigma | at most 2 | mV | 0.42004 | 0.42004 | tt, sigma of 40 samples | extracted core | met |
-| model_noise | at least -1, at most 1 | dB | -0.0020885 | -0.0049771 | slow_hot | model | met |
+| model_noise | at least -1, at most 1 | dB | -0.0020947 | -0.0049851 | slow_hot | model | met |
 | gain2_typical | at least 1.99, at most 2.01 | V/V | 1.9999 | 1.9999 | tt gain_setting=2 | extracted core | met |
 | gain2 | at least 1.98, at most 2.02 | V/V | 1.9999 | 1.9993 | slow_cold gain_setting=2 | extracted core | met |
 | gain8_typical | at least 7.96, at most 8.04 | V/V | 7.9983 | 7.9983 | tt gain_setting=8 | extracted core | met |
 | gain8 | at least 7.92, at most 8.08 | V/V | 7.9983 | 7.9949 | slow_cold gain_setting=8 | extracted core | met |
-| dm_phase_margin_modes | at least 60 | deg | 73.79 | 68.62 | fast_hot gain_setting=2 | extracted core | met |
+| dm_phase_margin_modes | at least 60 | deg | 73.57 | 68.4 | fast_hot gain_setting=2 | extracted core | met |
 | cm_phase_margin_modes | at least 55 | deg | 69.82 | 68.58 | skew_hot gain_setting=8 | extracted core | met |
 | logic_bench | at most 0 | count | | | | | not measured |
 | logic_reset | at most 0 | count | | | | | not measured |
@@ -101,31 +101,31 @@ The Source column says 'extracted core' for a bench figure, simulated with jda_o
 | flow_hold_slow | at least 0 | ns | | | | | not measured |
 | flow_hold_fast | at least 0 | ns | | | | | not measured |
 | flow_violations | at most 0 | count | | | | | not measured |
-| overdrive_recovery | at most 1000 | ns | 317.53 | 597.97 | slow_cold | extracted core | met |
+| overdrive_recovery | at most 1000 | ns | 317.43 | 597.37 | slow_cold | extracted core | met |
 | gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9824 | 3.9824 | tt, 3sigma of 40 samples | extracted core | met |
 | gain2_mismatch | at least 1.99, at most 2.01 | V/V | 1.9924 | 1.9924 | tt gain_setting=2, 3sigma of 40 samples | extracted core | met |
 | gain8_mismatch | at least 7.96, at most 8.04 | V/V | 7.9648 | 7.9648 | tt gain_setting=8, 3sigma of 40 samples | extracted core | met |
 | ocm_error | at least -10, at most 10 | mV | 2.0471 | 4.3298 | fast_hot | extracted core | met |
-| ocm_error_mismatch | at least -10, at most 10 | mV | -5.3491 | -5.3491 | tt, 3sigma of 40 samples | extracted core | met |
+| ocm_error_mismatch | at least -10, at most 10 | mV | -5.3495 | -5.3495 | tt, 3sigma of 40 samples | extracted core | met |
 | startup_logic_absent | at most 10 | mV | 2.0468 | 4.329 | fast_hot tramp=0.001 vddl=0 | extracted core | met |
 | noise_100k_modes | at most 15 | nV/rtHz | 13.831 | 17.267 | slow_hot gain_setting=2 | extracted core | missed (stretch) |
-| settling_modes | at most 300 | ns | 92.392 | 260.94 | slow_cold gain_setting=8 | extracted core | met (stretch) |
+| settling_modes | at most 300 | ns | 93.366 | 260.67 | slow_cold gain_setting=8 | extracted core | met (stretch) |
 | levelshift_current | at most 10 | uA | 4.2095 | 6.2799 | skew_hot | schematic | met |
-| levelshift_current_gain4 | at most 0.1 | uA | 0.0012081 | 0.0081267 | fast_hot | schematic | met |
-| levelshift_on_delay | at most 20 | ns | 6.061 | 8.587 | slow_cold | schematic | met |
-| levelshift_off_delay | at most 40 | ns | 12.867 | 15.602 | slow_cold | schematic | met |
-| levelshift_reset_order | at least 0 | ns | 5.601 | 4.411 | skew_hot | schematic | met |
+| levelshift_current_gain4 | at most 0.1 | uA | 0.0012316 | 0.0081507 | fast_hot | schematic | met |
+| levelshift_on_delay | at most 20 | ns | 10.093 | 14.679 | slow_cold | schematic | met |
+| levelshift_off_delay | at most 40 | ns | 20.174 | 26.001 | slow_cold | schematic | met |
+| levelshift_reset_order | at least 0 | ns | 9.744 | 7.784 | skew_hot | schematic | met |
 | model_noise_100k | at most 15 | nV/rtHz | 10.045 | 12.616 | slow_hot | model | met |
 
 Both loops at gain 4, from the stability bench of the same run (two injections at the output-stage drains, the same netlists). The datasheet gives them at gains 2 and 8 as well.
 
 | Corner | DM margin (deg) | DM crossover (MHz) | DM gain margin (dB) | CM margin (deg) | CM crossover (MHz) | CM gain margin (dB) | CM margin, inductor and capacitor break (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 85.7 | 9.56 | 30.2 | 69.8 | 3.70 | 27.9 | 72.4 |
-| slow_hot | 86.7 | 7.57 | 30.6 | 69.6 | 3.00 | 28.6 | 72.2 |
-| slow_cold | 87.8 | 7.98 | 30.1 | 70.2 | 3.12 | 29.1 | 72.7 |
-| fast_hot | 82.3 | 11.41 | 29.3 | 68.6 | 4.33 | 26.3 | 71.5 |
-| skew_hot | 83.0 | 11.32 | 29.2 | 68.7 | 4.24 | 26.7 | 71.4 |
+| tt | 85.6 | 9.56 | 30.3 | 69.8 | 3.70 | 28.1 | 72.4 |
+| slow_hot | 86.6 | 7.57 | 30.7 | 69.6 | 3.00 | 28.8 | 72.2 |
+| slow_cold | 87.7 | 7.98 | 30.2 | 70.2 | 3.12 | 29.3 | 72.7 |
+| fast_hot | 82.2 | 11.40 | 29.4 | 68.6 | 4.33 | 26.5 | 71.5 |
+| skew_hot | 82.9 | 11.31 | 29.3 | 68.7 | 4.24 | 26.9 | 71.4 |
 
 The inductor-and-capacitor break reads the CM margin 2.5 to 2.9 degrees higher than the two injections, because it opens the drive side from the output-side load and ignores reverse transmission through the break.
 

@@ -246,3 +246,7 @@ states it, so the project writes no second check of it. The gain control logic i
 yet: its bench and flow rows, the cell, its planted fault, the gain-step bench and the three
 review findings that they cover stand in the list until it is. Until then every bench drives
 the four controls from static 0/vddl sources.
+
+One stretch row is not met and is listed as well: at gain 2 the noise at 100 kHz reads up to
+17.3 nV/rtHz (slow_hot) against 15. The specification holds 15 nV/rtHz at gain 4, where it is
+met at every corner, and the stretch row gates nothing.

@@ -21,6 +21,8 @@ TABLE_INDENT = "  "
 
 # Input and feedback branch of each gain setting, by their names in the model_fbnet deck
 GAIN_BRANCHES = {2: ("rin2", "rf4"), 4: ("rin1", "rf4"), 8: ("rin1", "rf8")}
+GAIN_SETTINGS = tuple(GAIN_BRANCHES)
+MAIN_GAIN = 4  # the benches' own gain_setting, whose figures keep their plain names
 BRANCH_UNITS = {"rin1": 1, "rin2": 2, "rf4": 4, "rf8": 8}
 
 

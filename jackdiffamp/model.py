@@ -8,7 +8,6 @@ from jackdiffamp import blocks
 
 BOLTZMANN = 1.380649e-23
 SOURCE_OHM = 50.0  # in series with each pin, noiseless, as in the noise bench
-MAIN_GAIN = 4  # the setting whose figures keep their plain names
 BAND = (1e3, 1e6)  # integrated noise
 
 # Devices whose mismatch reaches the input, by their side-A instances in jda_fc. The
@@ -46,17 +45,24 @@ def closed_loop_gain(rin, rf, a0):
 
 # NOISE AT THE PINS
 
-def input_noise(en_ota, rin, rf, temp_c, rs=SOURCE_OHM):
-    """Noise density at the pins from the OTA's own input density and the resistors."""
+def noise_parts(en_ota, rin, rf, temp_c, rs=SOURCE_OHM):
+    """Each source's noise density at the pins: the OTA's, both input resistors' and both
+    feedback resistors', and the factor that takes the OTA's own density to the pins."""
     four_kt = 4 * BOLTZMANN * (temp_c + 273.15)
     noise_gain = 1 + rf / (rin + rs)
     rin_gain = rf / (rin + rs)
     pin_gain = rf / rin
 
-    output = ((en_ota * noise_gain) ** 2
-              + 2 * four_kt * rin * rin_gain ** 2
-              + 2 * four_kt * rf)
-    return np.sqrt(output) / pin_gain
+    return {"ota": en_ota * noise_gain / pin_gain,
+            "input": np.sqrt(2 * four_kt * rin) * rin_gain / pin_gain,
+            "feedback": np.sqrt(2 * four_kt * rf) / pin_gain,
+            "factor": noise_gain / pin_gain}
+
+
+def input_noise(en_ota, rin, rf, temp_c, rs=SOURCE_OHM):
+    """Noise density at the pins from the OTA's own input density and the resistors."""
+    parts = noise_parts(en_ota, rin, rf, temp_c, rs)
+    return np.sqrt(parts["ota"] ** 2 + parts["input"] ** 2 + parts["feedback"] ** 2)
 
 
 def integrated(frequency, density, band=BAND):
@@ -141,9 +147,9 @@ def model_figures(env, corner):
         mismatch = corner.mismatch[kind]
         sigmas.append(group_offset(mismatch["avt"], mismatch["abeta"], group["unit_area"], group["units"],
                                    group["gm"] / corner.groups["pair"]["gm"], group["id"] / p["gm1"]))
-    vos = offset_sigma(sigmas, *network_resistances(corner.networks[MAIN_GAIN]))
+    vos = offset_sigma(sigmas, *network_resistances(corner.networks[blocks.MAIN_GAIN]))
 
-    main = settings[MAIN_GAIN]
+    main = settings[blocks.MAIN_GAIN]
     transistor_uv = integrated(frequency, corner.transistor_density) * 1e6
     blocks.print_table(env, corner, OFFSET_GROUPS, sigmas)
     blocks.write_density(os.path.join(env.folder, "model_density.dat"), frequency, main["density"],
@@ -158,7 +164,7 @@ def model_figures(env, corner):
         "noise_err_db": 20 * math.log10(main["vn_1k_1m_uv"] / transistor_uv),
     })
     for setting, found in settings.items():
-        if setting != MAIN_GAIN:
+        if setting != blocks.MAIN_GAIN:
             figures[f"gain{setting}"] = found["gain"]
             figures[f"gain{setting}_err_pct"] = found["gain_err_pct"]
             for name in ("vn_10k_nv", "vn_100k_nv", "vn_1k_1m_uv"):

@@ -4,14 +4,12 @@ import re
 import tomllib
 from pathlib import Path
 
-from jackdiffamp.blocks import TABLE_INDENT, TABLE_TITLE
+from jackdiffamp.blocks import GAIN_SETTINGS, MAIN_GAIN, TABLE_INDENT, TABLE_TITLE
 
 LOOP_FIGURES = ("dm_pm_deg", "dm_fc_hz", "dm_gm_db", "cm_pm_deg", "cm_fc_hz", "cm_gm_db", "cm_pm_lc_deg")
 MODEL_FIGURES = ("gain", "vn_10k_nv", "vn_100k_nv", "vn_1k_1m_uv", "vos_mv", "ref_vn_10k_nv",
                  "ref_vn_100k_nv", "ref_vn_1k_1m_uv", "noise_err_db", "gain2", "gain8", "vn_100k_nv_gain2",
                  "vn_100k_nv_gain8")
-GAIN_SETTINGS = (2, 4, 8)
-MAIN_GAIN = 4  # the benches' own gain_setting, run where a row has no at
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 

@@ -898,14 +898,9 @@ def feedback_factor(setting):
 def noise_parts(table, setting):
     """The model's noise at 100 kHz at the pins, split into the OTA's part and each branch's, in nV/rtHz."""
     branches = network(table, setting)
-    rin, rf = branches["Rin"], branches["Rf"]
-    four_kt = 4 * model.BOLTZMANN * (table["temp_c"] + 273.15)
-    pin_gain = rf / rin
-    rin_gain = rf / (rin + model.SOURCE_OHM)
-    ota = table_value(table, "en_ota 100 kHz") * (1 + rin_gain) / pin_gain
-    return {"ota": ota, "factor": (1 + rin_gain) / pin_gain,
-            "input": 1e9 * math.sqrt(2 * four_kt * rin) * rin_gain / pin_gain,
-            "feedback": 1e9 * math.sqrt(2 * four_kt * rf) / pin_gain}
+    parts = model.noise_parts(1e-9 * table_value(table, "en_ota 100 kHz"), branches["Rin"], branches["Rf"],
+                              table["temp_c"])
+    return {name: value if name == "factor" else 1e9 * value for name, value in parts.items()}
 
 
 def collect_modes(folder, corners, rows, values):

@@ -187,7 +187,7 @@ Performance
 
 .. results: made by tools/datasheet.py
 
-The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict OPEN), whose report.json is dated 2026-12-25. When this section was made, the project stood at commit 94ff6a6 with uncommitted changes.
+The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict OPEN), whose report.json is dated 2026-12-25. When this section was made, the project stood at commit 2638221 with uncommitted changes.
 
 The benches of the whole amplifier simulate jda_ota and jda_cmfb from their extracted layout (capacitance only) and jda_bias, jda_levelshift and jda_fbnet as schematics. signoff's own netlist column reads 'schematic' while any cell of a run is one, so the Source column below says 'extracted core' for such a bench's figure and 'model' for a figure of the Python model.
 The levelshift bench simulates schematics alone, so its rows say 'schematic'.
@@ -1102,6 +1102,8 @@ Items that are not met or not built yet stand in ``signoff/pending``:
      - tool: the kit's LU.b flags an N+ transistor only when none of its active lies within 20 um of a substrate tie, while the specification holds every part of every N+ area outside a well to 20 um; the kit's run_drc.py --table=latchup passed a made-up layout whose N+ area has its near edge 12 um and its far edge 27 um from a tie. tools/latchup.py (make latchup) checks every part on each drawn cell in CI and stands in
    * - ``wide_spacing``
      - the specification asks for the wide-line spacing of Metal1 to Metal5 and TopMetal2 to be measured by a script of the project's own as well; signoff's DRC runs those rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) as the specification states them, so the project writes no second check of what signoff checks
+   * - ``noise_100k_gain2``
+     - stretch row noise_100k_modes, which gates nothing: at gain 2 the noise at 100 kHz reads 17.27 nV/rtHz at slow_hot, 15.71 at skew_hot and 15.49 at fast_hot against 15 (met at gain 8 and at every corner at tt and slow_cold). The model bench puts 12.2 of the 17.27 on the OTA, whose input noise reaches the pins 1.48 times at gain 2 against 1.21 at gain 4, and 9.9 on the 2 k input branches; the specification holds 15 nV/rtHz at gain 4 only
    * - ``jackdiffamp:spec:logic_bench``
      - the gain control logic (jda_gain_control) and its testbench are not built yet; the switch controls come from static 0/vddl sources in every bench
    * - ``jackdiffamp:spec:logic_reset``

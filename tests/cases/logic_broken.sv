@@ -1,0 +1,3 @@
+module gain_control_broken;
+    initial $display("cycles = 5")
+endmodule

@@ -3,20 +3,31 @@
 # CI's virtual environment, where it has been made, holds matplotlib for the datasheet
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function noise stability settle cmstep offset startup overdrive levelshift
+BENCHES := function noise stability settle cmstep offset startup overdrive levelshift logic
 space := $(subst ,, )
 CORNER ?= tt
 JOBS ?= 2
 CELLS_DRAWN := jda_ota jda_cmfb
 GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
 
-.PHONY: all sim check test signoff headroom layout latchup crossings extraction datasheet
+.PHONY: all sim check test signoff headroom layout latchup crossings extraction datasheet logic flow gainstep
 
 all: sim
 
-sim:
+# Every bench of the amplifier simulates the drawn cells extracted, so the layouts come first.
+sim: $(GDS)
 	signoff sim signoff/jackdiffamp.toml $(BENCHES) --corner $(CORNER) -j $(JOBS)
 	@cat build/signoff/jackdiffamp.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
+
+# The gain control logic: its testbench and reset test in Icarus, the OpenROAD flow, and the
+# whole amplifier with the logic in d_cosim (about 5 minutes a corner)
+logic flow:
+	signoff sim signoff/jackdiffamp.toml $@
+	@cat build/signoff/jackdiffamp.sim.$@/spec/table.md
+
+gainstep: $(GDS)
+	signoff sim signoff/jackdiffamp.toml $@ --corner $(CORNER)
+	@cat build/signoff/jackdiffamp.sim.$@/spec/table.md
 
 check: test layout latchup signoff
 

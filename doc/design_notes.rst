@@ -260,3 +260,24 @@ Fix: the guesses stay, and the configuration allows 1000 Newton iterations for t
 (itl1, 100 by default), so that it converges before gmin and source stepping are tried. Every
 one of the 123 runs of ``signoff sim signoff/jackdiffamp.toml function --corner tt --samples
 40`` then converged directly, with the same figures as before to the digits printed.
+
+Logic clocked twice a cycle in d_cosim
+--------------------------------------
+
+The first gain-step deck passed the clock to Icarus through an adc_bridge with in_low 0.4 V and
+in_high 0.8 V. A short deck with START_CYCLES of 8 raised ready after about 80 ns instead of
+160 ns. The bridge gives an unknown value while its input lies between the two thresholds, and
+Verilog counts both 0 to x and x to 1 as rising edges, so every flop was clocked twice a cycle.
+Fix: the deck's input bridge has one threshold, vddl/2, for both in_low and in_high, and every
+code and reset edge of the deck lies 10 ns from a clock edge. The same deck then counted the
+cycles as the RTL testbench does.
+
+Settle count sized on the gain-step bench
+-----------------------------------------
+
+The RTL first held ready low for 32 cycles after the overlap, a guess. The gain-step bench then
+ran at the five corners (``signoff sim signoff/jackdiffamp.toml gainstep``, jda_ota and jda_cmfb
+extracted). Its slowest change was 4 to 8 at slow_hot, 273.6 ns from the taking edge to 0.1%,
+slightly slower than 2 to 8 (257.1 ns), which the plan's review had named. Fix: SETTLE_CYCLES is
+14, the least count that leaves ready two cycles behind that settling at 50 MHz, since ready
+rises 2 + SETTLE_CYCLES cycles after the taking edge.

@@ -256,8 +256,9 @@ Review of the plan for the gain modes
 Before the gains of 2, 4 and 8 were designed, the new part of the plan was reviewed by reading
 and hand calculation with the kit's model cards, given only the specification, the plan, the
 locked limits and the as-built netlists. Three serious and five minor faults were shown, none
-fatal, and the plan was changed for each. Findings 20, 21 and 25 concern the gain control logic
-and its gain-step bench, which are not built yet. They stand in ``signoff/pending`` until then.
+fatal, and the plan was changed for each. Findings 20, 21, 24 and 25 are covered by the gain
+control logic's testbench and by the gain-step bench, which runs the logic in d_cosim inside the
+whole amplifier.
 
 .. list-table::
    :header-rows: 1
@@ -284,15 +285,17 @@ and its gain-step bench, which are not built yet. They stand in ``signoff/pendin
        slow_hot), so a settle count sized on it lets ready rise with the output 0.3% off.
      - The code steps through all six changes at every corner, SETTLE_CYCLES is sized on the
        worst with two cycles of margin, and ready's margin is a row.
-     - The gain-step bench (settle_ns, ready_margin_ns), which comes with the logic; listed in
-       ``signoff/pending`` until then.
+     - Rows gainstep_settling and gainstep_ready_margin (gain-step bench, the code stepped 4,
+       2, 8, 4, 8, 2, 4, every corner). The bench's slowest change is 4 to 8 at slow_hot, a
+       little slower than 2 to 8, and SETTLE_CYCLES is sized on it.
    * - 21
      - serious
      - ready rises about 0.3 us after the reset's release while vdd may still be ramping.
      - ready stays low for a start-up count of at least 1024 cycles after the release; rst_n
        must stay low until vdd is in range.
-     - The logic testbench and a start-up case of the gain-step bench, which come with the
-       logic; listed in ``signoff/pending`` until then.
+     - Row logic_bench (the testbench fails any ready before the start-up count after a
+       release) and row gainstep_ready_margin, whose start-up case ramps the supply, releases
+       rst_n once vdd is in range and compares ready's rise with the output's settling.
    * - 22
      - minor
      - Switch resistance is worst hot, not cold: a switch sized for 5% at slow_cold gives
@@ -315,15 +318,15 @@ and its gain-step bench, which are not built yet. They stand in ``signoff/pendin
        the first-stage pull-up, and the non-inverting ones hold their output PMOS on until
        their first stage is near vdd.
      - Row levelshift_reset_order (levelshift bench, both controls of gain 2 and of gain 8
-       falling at once, every corner); the output excursion is the gain-step bench's, which
-       comes with the logic.
+       falling at once, every corner) and row gainstep_reset_excursion (gain-step bench, a
+       reset at gain 2 and one at gain 8 with the logic running, every corner).
    * - 25
      - minor
      - A quick return to the gain in force during a change asks for the old branch both on
        and off in the same edge.
      - A request during a change is held until the change is complete.
-     - A directed case of the logic testbench, which comes with the logic; listed in
-       ``signoff/pending`` until then.
+     - Row logic_bench: directed returns to the gain in force 1 to 5 cycles after a new code,
+       from every gain, and the held requests of the seeded random sequence.
    * - 26
      - minor
      - Cf planned from the pair's 2.5 pF alone, while the switches add 0.4 to 0.5 pF at the

@@ -1,0 +1,139 @@
+import sys
+
+from jackdiffamp import waveform
+
+FINAL_WINDOW = 200e-9  # output level taken as the average over this
+TOLERANCE = 1e-3  # share of the new output level
+MIN_OUTPUT_STEP = 0.02  # V, least move of the differential output at a change
+TAKE_DELAY = 10e-9
+SAME_EDGE = 5e-9  # code bits' edges closer than this are one change  # longest time from the taking clock edge to the first control's edge
+CONTROLS = ["rin2_drive", "rin1_drive", "rf8_drive", "rf4_drive"]
+COLUMNS = ["vod", "outp", "outn", "clk", "rst_n", "gain0", "gain1", "ready"] + CONTROLS
+
+
+def crossings(time, values, level, rising):
+    """Interpolated times at which values passes level in one direction."""
+    moments = []
+    for index in range(len(time) - 1):
+        low, high = values[index], values[index + 1]
+        if (low < level <= high) if rising else (low > level >= high):
+            moments.append(time[index] + (level - low) / (high - low) * (time[index + 1] - time[index]))
+    return moments
+
+
+def edges(time, values, level):
+    return sorted(crossings(time, values, level, True) + crossings(time, values, level, False))
+
+
+def first_after(moments, start, stop=float("inf")):
+    for moment in moments:
+        if start < moment < stop:
+            return moment
+    return None
+
+
+def final_level(time, vod, end):
+    return waveform.window_mean(time, vod, end - FINAL_WINDOW, end)
+
+
+def settled_at(time, vod, start, end, final):
+    """Time at which vod enters, for good, the band about final, between start and the final window."""
+    band = TOLERANCE * abs(final)
+    inside = waveform.between(time, start, end - FINAL_WINDOW)
+    outside = [index for index in inside if abs(vod[index] - final) > band]
+    if not outside or outside[-1] == inside[-1]:
+        raise waveform.WaveformError(f"the output is not settled within {start:.4g} to {end:.4g} s")
+    last = outside[-1]
+    boundary = final + band if vod[last] > final else final - band
+    return waveform.crossing(time, vod, boundary, last, last + 1)
+
+
+def excursion(time, values, start, end):
+    """Largest distance of values outside the span of its levels before start and before end."""
+    before = waveform.window_mean(time, values, start - FINAL_WINDOW, start)
+    after = waveform.window_mean(time, values, end - FINAL_WINDOW, end)
+    low, high = min(before, after), max(before, after)
+    return max(max(low - values[index], values[index] - high, 0.0) for index in waveform.between(time, start, end))
+
+
+def analyse(data):
+    time = data["time"]
+    logic_high = max(data["clk"])
+    if logic_high < 0.5:
+        raise waveform.WaveformError("the clock never rises")
+    threshold = logic_high / 2
+
+    clock = crossings(time, data["clk"], threshold, True)
+    releases = crossings(time, data["rst_n"], threshold, True)
+    resets = crossings(time, data["rst_n"], threshold, False)
+    ready_rises = crossings(time, data["ready"], threshold, True)
+    codes = sorted(edges(time, data["gain0"], threshold) + edges(time, data["gain1"], threshold))
+    controls = sorted(moment for name in CONTROLS for moment in edges(time, data[name], threshold))
+    if not releases:
+        raise waveform.WaveformError("rst_n is never released")
+    release = releases[0]
+    resets = [moment for moment in resets if moment > release]
+    if len(resets) < 2:
+        raise waveform.WaveformError(f"{len(resets)} resets after the release, expected 2")
+    # The two code bits may switch together: one change.
+    codes = [moment for number, moment in enumerate(codes) if number == 0 or moment - codes[number - 1] > SAME_EDGE]
+    changes = [moment for moment in codes if release < moment < resets[0]]
+    if not changes:
+        raise waveform.WaveformError("no code change between the release and the first reset")
+
+    # START-UP
+    # The output's level before the first change, against ready's first rise
+    previous = final_level(time, data["vod"], changes[0])
+    entered = settled_at(time, data["vod"], time[0], changes[0], previous)
+    ready = first_after(ready_rises, release, changes[0])
+    if ready is None:
+        raise waveform.WaveformError("ready does not rise after the release")
+    results = {"start-up": (None, ready - entered)}
+
+    # GAIN CHANGES
+    for number, (change, end) in enumerate(zip(changes, changes[1:] + [resets[0]]), start=1):
+        moved = first_after(controls, change, end)
+        if moved is None:
+            raise waveform.WaveformError(f"no control moves after the code change at {change:.4g} s")
+        taken = max((edge for edge in clock if edge < moved), default=None)
+        if taken is None or moved - taken > TAKE_DELAY:
+            raise waveform.WaveformError(f"the controls move at {moved:.4g} s, away from a clock edge")
+        final = final_level(time, data["vod"], end)
+        if abs(final - previous) < MIN_OUTPUT_STEP:
+            raise waveform.WaveformError(f"the output does not follow the change at {change:.4g} s")
+        entered = settled_at(time, data["vod"], taken, end, final)
+        ready = first_after(ready_rises, taken, end)
+        if ready is None:
+            raise waveform.WaveformError(f"ready does not rise after the change at {change:.4g} s")
+        results[f"change {number}"] = (entered - taken, ready - entered)
+        previous = final
+
+    # RESETS
+    ends = [first_after(releases, reset) or time[-1] for reset in resets]
+    peak = max(excursion(time, data[name], reset, end)
+               for reset, end in zip(resets, ends) for name in ("outp", "outn"))
+
+    return {
+        "settle_ns": 1e9 * max(settle for settle, _ in results.values() if settle is not None),
+        "ready_margin_ns": 1e9 * min(margin for _, margin in results.values()),
+        "reset_excursion_mv": 1e3 * peak,
+    }, results
+
+
+def main():
+    try:
+        data = waveform.read_wrdata(waveform.run_file("gainstep.dat"), COLUMNS)
+        figures, results = analyse(data)
+        with open(waveform.run_file("gainstep_events.txt"), "w") as stream:
+            for name, (settle, margin) in results.items():
+                settle_text = "-" if settle is None else f"{1e9 * settle:.1f}"
+                stream.write(f"{name}: settle_ns {settle_text} ready_margin_ns {1e9 * margin:.1f}\n")
+        waveform.report(figures)
+    except waveform.WaveformError as error:
+        print(f"gainstep: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

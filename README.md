@@ -30,8 +30,11 @@ turns on faster than it turns off.
 | 4 | 1 k | 4 k | 0 | 0 | 0 | 0 |
 | 8 | 1 k | 8 k | 0 | 0 | vddl | vddl |
 
-When the gain changes, the logic must switch the new branch of a pair on before the old one off,
-so that neither pair is ever without a branch.
+The gain control logic, jda_gain_control (`rtl/jda_gain_control.sv`), drives the four controls
+from the chip's 2-bit gain code in the 1.2 V core domain. When the gain changes it switches the
+new branch of each changing pair on at once and the old one off two clock cycles later, so that
+neither pair is ever without a branch, and it holds ready low until the output has settled. It is
+laid out by the kit's stock OpenROAD flow (`flow/`).
 
 The common-mode loop is designed and measured as carefully as the differential one. Both are
 measured at the same break by the two-injection method of Tian et al. ("Striving for Small-Signal
@@ -57,6 +60,8 @@ inn --/\/\/--x--+ in   | folded    | g2n | CS stage | drvn --o-- outn --+-- 5 pF
       jda_bias: constant-gm core, start-up; vbf, vbp, vbpc, vbnc to the OTA and the CM
       amplifier, vbp to the level shifters' pull-ups
       jda_levelshift: rin2_on, rin1_off, rf8_on, rf4_off (0/vddl) to the switch gates (0/vdd)
+      jda_gain_control (logic, vddl domain): clk, rst_n, gain[1:0] to the four controls, ready
+      and gain_error
       x: a branch switch of jda_fbnet at the summing node, one for each branch
       o: where the stability bench breaks the loop (jackdiffamp_loop)
 ```
@@ -177,6 +182,34 @@ The model's offset sigma is 0.391 to 0.401 mV over the corners, against 0.42 mV 
 The controls are MOS gates and draw no current. The level shifters take nothing from vddl and draw
 from vdd only for a control at vddl.
 
+## Gain control logic
+
+jda_gain_control runs from the chip's clock in the vddl domain. Its outputs are the four control
+pins above.
+
+| Pin | Direction | Notes |
+|---|---|---|
+| clk | input | up to 50 MHz |
+| rst_n | input | asynchronous assert, released through two flops; hold it low until vdd is in range |
+| gain[1:0] | input | 00 gain 2, 01 gain 4, 10 gain 8, 11 refused |
+| rin2_on, rin1_off, rf8_on, rf4_off | output | the amplifier's switch controls; all 0 in reset (gain 4) |
+| ready | output | high once the amplifier has started and settled at the gain in force |
+| gain_error | output | high while the code 11 is held; the gain in force is kept |
+
+The code passes a two-flop synchroniser and is taken once it has held for two cycles, at the third
+or fourth rising edge after the pins change. At that edge the new branch of each changing pair
+turns on, and the old branch turns off exactly two cycles later. A code that arrives during a
+change waits until the change is complete. ready falls at the taking edge and rises
+2 + SETTLE_CYCLES cycles after it (SETTLE_CYCLES = 14, 320 ns at 50 MHz). SETTLE_CYCLES is sized
+on the gain-step bench's slowest change at any corner, with two cycles of margin. After a reset,
+ready stays low for START_CYCLES = 1024 cycles, 20.5 us at 50 MHz. A slower clock only adds
+margin.
+
+The logic is verified by a self-checking testbench around a reference model of the sequence, by
+a reset test of the RTL and of a gate-level netlist that checks every output for unknown values,
+and inside the whole amplifier by the gain-step bench, which runs the RTL in ngspice's d_cosim
+with Icarus.
+
 ## Layout
 
 jda_ota and jda_cmfb are drawn by the KLayout scripts in `layout/`, which place the kit's own
@@ -205,10 +238,13 @@ remakes `doc/extraction.rst`, the extracted capacitance of the nets that set the
 | Path | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: jda_bias, jda_fc, jda_out, jda_ota, jda_cmfb, jda_fbnet, jda_levelshift, and the top levels jackdiffamp_loop and jackdiffamp |
-| benches/ | plain ngspice testbenches, the gain controls that every bench of the amplifier includes (`gain_controls.inc`, set by `.param gain_setting`), and the block decks of the model bench |
+| rtl/ | jda_gain_control, the gain control logic (SystemVerilog) |
+| flow/ | the logic's OpenROAD configuration, constraints and the script that runs the kit's stock flow and OpenSTA at the slow and fast libraries (the flow bench) |
+| benches/ | plain ngspice testbenches, the gain controls that every bench of the amplifier includes (`gain_controls.inc`, set by `.param gain_setting`), the block decks of the model bench, the logic's testbench and reset test, and the d_cosim wrapper of the gain-step bench |
 | layout/ | KLayout scripts that draw jda_ota and jda_cmfb |
 | jackdiffamp/loopgain.py | return ratio from the two injections, phase margin, gain margin and gain-reduction margin over the whole sweep, crossover |
-| jackdiffamp/settle.py, cmstep.py, overdrive.py, waveform.py | the post scripts of the settling, CM step and overdrive benches, and their waveform reader |
+| jackdiffamp/settle.py, cmstep.py, overdrive.py, gainstep.py, waveform.py | the post scripts of the settling, CM step, overdrive and gain-step benches, and their waveform reader |
+| jackdiffamp/logic.py | the logic bench: the testbench and the reset test in Icarus, with the gate-level netlist synthesised by yosys |
 | jackdiffamp/model.py, blocks.py | the model of gain, noise and offset, and the block decks that give its parameters (the model bench) |
 | jackdiffamp/results.py | readers of a signoff run for the README's results and the datasheet |
 | signoff/ | the sign-off configurations (the amplifier, and one for each drawn cell), the locked limits, and the pending list |
@@ -219,8 +255,10 @@ remakes `doc/extraction.rst`, the extracted capacitance of the nets that set the
 
 ## Use
 
-`make` runs every bench at the typical corner with `signoff sim` and prints the results table
-(`make CORNER=slow_cold` for another corner). Every bench of the amplifier runs at gain 4 unless told
+`make` builds the layouts, runs every bench at the typical corner with `signoff sim` and prints
+the results table (`make CORNER=slow_cold` for another corner). The gain-step bench takes about
+five minutes a corner and the flow about one, so they have targets of their own: `make
+gainstep`, `make flow`, and `make logic` for the logic bench alone. Every bench of the amplifier runs at gain 4 unless told
 otherwise (`signoff sim signoff/jackdiffamp.toml function --at gain_setting=2`). `make check` is the CI check: the Python tests, the
 layouts, the latch-up check, then `signoff run` on each configuration in `signoff/`. `make
 headroom`, `make extraction` and `make crossings` remake their records in `doc/`, and
@@ -228,8 +266,9 @@ headroom`, `make extraction` and `make crossings` remake their records in `doc/`
 `signoff run`. `make datasheet` remakes the plots and tables of the datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) from the same run.
 
-The project needs these tools on the machine: ngspice 45 or later, the IHP SG13G2 kit under
-`$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (CI installs them into a virtual
+The project needs these tools on the machine: ngspice 45 or later with d_cosim and its Icarus
+library, Icarus Verilog, yosys with read_slang, OpenROAD and OpenSTA, the OpenROAD flow scripts
+under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (CI installs them into a virtual
 environment under `build/`), a Python with KLayout's module in `$PYTHON_EXE` for the layout
 scripts, and the sign-off command `signoff`.
 signoff judges every row of the specification at every corner and prints a verdict as its last line.
@@ -242,10 +281,8 @@ The list in `signoff/pending` is printed by CI and holds everything that is not 
 built yet. Two checks are left to others. The kit's LU.b is weaker than the specification's
 latch-up rule, so `tools/latchup.py` stands in for it (a 'tool:' row), and the wide-line spacing
 that the specification asks us to measure as well is run by signoff's DRC as the specification
-states it, so the project writes no second check of it. The gain control logic is not built
-yet: its bench and flow rows, the cell, its planted fault, the gain-step bench and the three
-review findings that they cover stand in the list until it is. Until then every bench drives
-the four controls from static 0/vddl sources.
+states it, so the project writes no second check of it. Every bench but the gain-step bench
+drives the four controls from static 0/vddl sources.
 
 One stretch row is not met and is listed as well: at gain 2 the noise at 100 kHz reads up to
 17.3 nV/rtHz (slow_hot) against 15. The specification holds 15 nV/rtHz at gain 4, where it is

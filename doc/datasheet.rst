@@ -1133,6 +1133,81 @@ Items that are not met or not built yet stand in ``signoff/pending``:
 
 .. end of results
 
+Gain control
+------------
+
+jda_gain_control sets the four switch controls from a 2-bit gain code and sequences every change
+so that the new branch of a pair is on before the old one is switched off. It is placed in the
+1.2 V core domain (vddl), and its control outputs connect directly to the amplifier's pins of the
+same names.
+
+.. list-table:: jda_gain_control pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Notes
+   * - clk
+     - input
+     - up to 50 MHz
+   * - rst_n
+     - input
+     - asserted low asynchronously, released synchronously through two flops inside; must be held
+       low for two clock cycles or more, and until vdd is in range
+   * - gain[1:0]
+     - input
+     - 00 gain 2, 01 gain 4, 10 gain 8, 11 refused; synchronised inside, so it can change at any time
+   * - rin2_on, rin1_off, rf8_on, rf4_off
+     - output
+     - 0 or vddl, to the amplifier's controls as the pin table above gives
+   * - ready
+     - output
+     - high while the output has settled at the gain in force
+   * - gain_error
+     - output
+     - high while code 11 is refused
+
+Timing
+~~~~~~
+
+Every time below is an exact number of cycles, counted at the rising edges of clk. The times in
+parentheses are at 50 MHz and leave out the flops' clock-to-output delay. A slower clock only adds
+margin to each of them.
+
+- The gain pins pass a two-flop synchroniser and a third flop. A code is taken when the
+  synchronised code has held for two cycles, so the controls move at the fourth rising edge after
+  the pins change (60 to 80 ns). We call this edge the taking edge. A change that meets an edge
+  inside its setup time can be caught one edge later, which still falls about 80 ns after it.
+- At the taking edge the new branch of each pair that changes is switched on. Exactly two cycles
+  later the old branch is switched off, so the two overlap for 40 ns.
+- ready falls at the taking edge and rises 2 + SETTLE_CYCLES = 16 cycles after it (320 ns).
+  SETTLE_CYCLES = 14 is sized on the slowest change of the gain-step bench, with two cycles of
+  margin. The margin at every corner is in the table below.
+- A code that arrives during a change is held until the change is complete and is then taken as a
+  new change. A return to the gain in force is then no change.
+
+While both branches of a pair conduct, the gain is set by the two in parallel, about 6 for a
+change between gains 2 and 4, 2.67 between 4 and 8 and 4 between 2 and 8. In a change between 2
+and 4 or between 4 and 8 the output therefore moves outside both of its levels for the overlap, as
+the plot below shows. ready is low throughout, so the ADC must not sample until ready is high
+again.
+
+After reset the logic holds gain 4, with every control at 0 V, and keeps ready low for
+START_CYCLES = 1024 cycles after the internal release (20.5 us), the time the amplifier needs once
+its supply is in range. A reset at gain 2 or 8 drops both controls of a pair at once. The level
+shifters switch a branch on faster than off, so the pair keeps a branch, and the output moves to
+its gain-4 level with the excursion given below.
+
+Code 11 raises gain_error at the edge that would take a code. The gain in force is kept and ready
+is left as it is. gain_error falls when another code has held for two cycles, at the edge that
+takes that code if it differs from the gain in force.
+
+Measured
+~~~~~~~~
+
+.. gain control: made by tools/datasheet.py
+.. end of gain control
+
 Curves
 ------
 
@@ -1224,6 +1299,8 @@ Not covered
   common-mode error, 40 samples each).
 - Extraction is capacitance only. No RC extraction was run.
 - jda_bias, jda_fbnet and jda_levelshift are simulated as schematics with estimated wire loads.
-- The gain control logic is not built yet. Every bench drives the four controls from static
-  0/vddl sources, so no gain change or reset is simulated with the amplifier running.
+- The gain-step bench runs the gain control logic as RTL, with 1 ns edges through 1 k into each
+  control. The synthesised netlist is simulated only by the logic bench, without the amplifier,
+  and the routed logic is checked by static timing alone.
+- Every other bench of the amplifier drives the four controls from static 0/vddl sources.
 - ngspice has no periodic noise analysis, and none is needed, because nothing is clocked.

@@ -5,8 +5,8 @@ from jackdiffamp import waveform
 FINAL_WINDOW = 200e-9  # output level taken as the average over this
 TOLERANCE = 1e-3  # share of the new output level
 MIN_OUTPUT_STEP = 0.02  # V, least move of the differential output at a change
-TAKE_DELAY = 10e-9
-SAME_EDGE = 5e-9  # code bits' edges closer than this are one change  # longest time from the taking clock edge to the first control's edge
+TAKE_DELAY = 10e-9  # longest time from the taking clock edge to the first control's edge
+SAME_EDGE = 5e-9  # code bits' edges closer than this are one change
 CONTROLS = ["rin2_drive", "rin1_drive", "rf8_drive", "rf4_drive"]
 COLUMNS = ["vod", "outp", "outn", "clk", "rst_n", "gain0", "gain1", "ready"] + CONTROLS
 

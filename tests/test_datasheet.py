@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jackdiffamp import blocks, loopgain, model
+from jackdiffamp import blocks, gainstep, loopgain, model
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("datasheet", ROOT / "tools" / "datasheet.py")
@@ -17,11 +17,22 @@ spec.loader.exec_module(datasheet)
 
 CORNERS = ("tt", "slow_hot", "fast_cold")
 PLOTS = ("dm_loop.png", "cm_loop.png", "noise.png", "step.png", "cmstep.png", "overdrive.png",
-         "dm_loop_gains.png", "cm_loop_gains.png")
+         "dm_loop_gains.png", "cm_loop_gains.png", "gain_changes.png")
 TEMPERATURES = {"tt": 27, "slow_hot": 125, "fast_cold": -40}
 LOOP_SHIFT = {2: 1.5, 8: 0.5}  # index offset of each setting's two-pole loop
 BEFORE = "Test datasheet\n==============\n\nWritten by hand.\n\n"
+MIDDLE = "\nGain control\n------------\n\nWritten by hand as well.\n\n"
 AFTER = "\nAlso written by hand.\n"
+GAIN_SEQUENCE = (2, 8, 4, 8, 2, 4, 2)  # from gain 4, as the gain-step bench steps
+GAIN_CODES = {2: (0, 0), 4: (1, 0), 8: (0, 1)}  # gain0, gain1
+GAIN_CONTROLS = {2: (1, 1, 0, 0), 4: (0, 0, 0, 0), 8: (0, 0, 1, 1)}
+VDDL = 1.2
+FIRST_CHANGE_NS, CHANGE_SPACING_NS = 2000, 1300
+FLOW_LOG = {"setup_slack_slow_ns": 14.9, "setup_slack_fast_ns": 15.4, "hold_slack_slow_ns": 0.17,
+            "hold_slack_fast_ns": 0.13, "violations": 0, "clock_period_ns": 20.0, "cell_count": 169,
+            "area_um2": 2960.95}
+LOGIC_LOG = ("testbench: 0 failures in 1000 cycles\nreset test: 0 unknowns in the RTL, 0 at gate level, "
+             "600 cycles each\nfailures = 0\nunknowns = 0\n")
 LIMITS = """
 [[corner]]
 name = "tt"
@@ -106,6 +117,38 @@ figure = "model.noise_err_db"
 min = -1
 max = 1
 unit = "dB"
+
+[[spec]]
+name = "logic_bench"
+about = "testbench failures"
+figure = "logic.failures"
+max = 0
+unit = "count"
+corners = ["tt"]
+
+[[spec]]
+name = "logic_reset"
+about = "unknowns after reset"
+figure = "logic.unknowns"
+max = 0
+unit = "count"
+corners = ["tt"]
+
+[[spec]]
+name = "flow_setup_slow"
+about = "setup slack, slow library"
+figure = "flow.setup_slack_slow_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
+
+[[spec]]
+name = "flow_hold_fast"
+about = "hold slack, fast library"
+figure = "flow.hold_slack_fast_ns"
+min = 0
+unit = "ns"
+corners = ["tt"]
 """
 OWN_ROWS = """
 [[spec]]
@@ -178,6 +221,35 @@ max = 300
 unit = "ns"
 at = {gain_setting = [2, 8]}
 stretch = true
+
+[[spec]]
+name = "gainstep_settling"
+about = "settling from the taking edge"
+figure = "gainstep.settle_ns"
+max = 1000
+unit = "ns"
+
+[[spec]]
+name = "gainstep_ready_margin"
+about = "ready after settling"
+figure = "gainstep.ready_margin_ns"
+min = 0
+unit = "ns"
+
+[[spec]]
+name = "gainstep_reset_excursion"
+about = "excursion at a reset"
+figure = "gainstep.reset_excursion_mv"
+max = 300
+unit = "mV"
+
+[[spec]]
+name = "flow_clock_period"
+about = "clock period"
+figure = "flow.clock_period_ns"
+max = 20
+unit = "ns"
+corners = ["tt"]
 """
 PENDING = """# ROWS NOT MET
 jackdiffamp:spec:model_noise    not measured: the model is not built
@@ -263,6 +335,53 @@ def write_waveforms(spec_folder, corner, tau):
     write_columns(folder / "overdrive.dat", ["time", "vod", "voc", "vsrc"], [time, vod, voc, vsrc])
 
 
+def gainstep_events(index):
+    """Settling and ready margin of the start-up and of each change in ns, as the event list prints them."""
+    settle = [round((100 + 10 * number) * (1 + 0.3 * index), 1) for number in range(len(GAIN_SEQUENCE))]
+    return 1000.0 + index, [(value, round(322 - value, 1)) for value in settle]
+
+
+def write_gainstep(folder, index):
+    """Gain-step waveforms: the code changes 10 ns before a clock edge and is taken three edges later."""
+    nanoseconds = np.arange(0, FIRST_CHANGE_NS + len(GAIN_SEQUENCE) * CHANGE_SPACING_NS + 400, 2)
+    time = nanoseconds * 1e-9
+    clk = np.where((nanoseconds >= 10) & ((nanoseconds - 10) % 20 >= 2) & ((nanoseconds - 10) % 20 <= 10), VDDL, 0.0)
+    reset_ns = FIRST_CHANGE_NS + len(GAIN_SEQUENCE) * CHANGE_SPACING_NS
+    rst_n = np.where((nanoseconds >= 500) & (nanoseconds < reset_ns), VDDL, 0.0)
+    codes = np.zeros((len(time), 2))
+    controls = np.zeros((len(time), 4))
+    ready = np.where(nanoseconds >= 1500, VDDL, 0.0)
+    vod = np.full(len(time), 0.4)
+    old = 4
+    codes[:] = GAIN_CODES[4]
+    for number, new in enumerate(GAIN_SEQUENCE):
+        change = FIRST_CHANGE_NS + number * CHANGE_SPACING_NS
+        taken = change + 71  # the fourth rising edge, which crosses at 11 ns past each 20 ns
+        codes[nanoseconds >= change + 2] = GAIN_CODES[new]
+        controls[nanoseconds >= taken + 3] = GAIN_CONTROLS[new]
+        ready[(nanoseconds > taken) & (nanoseconds <= taken + 321)] = 0.0
+        after = nanoseconds >= taken
+        vod[after] = 0.1 * new + 0.1 * (old - new) * np.exp(-(time[after] - taken * 1e-9) / (30e-9 * (1 + 0.3 * index)))
+        old = new
+    columns = [time, vod, 1.2 + vod / 2, 1.2 - vod / 2, clk, rst_n, VDDL * codes[:, 0], VDDL * codes[:, 1],
+               ready] + [VDDL * controls[:, column] for column in range(4)]
+    write_columns(folder / "gainstep.dat", ["time"] + gainstep.COLUMNS, columns)
+
+    start_up, changes = gainstep_events(index)
+    lines = [f"start-up: settle_ns - ready_margin_ns {start_up:.1f}"]
+    lines += [f"change {number}: settle_ns {value:.1f} ready_margin_ns {margin:.1f}"
+              for number, (value, margin) in enumerate(changes, start=1)]
+    (folder / "gainstep_events.txt").write_text("\n".join(lines) + "\n")
+    (folder / "run.sp").write_text('* gain steps\n.model gain_control d_cosim simulation="ivlng" '
+                                   'sim_args=["gain_control.vvp"]\n'
+                                   '.control\nshell iverilog -o gain_control.vvp $ROOT/rtl/jda_gain_control.sv\n'
+                                   '.endc\n.end\n')
+    figures = {"settle_ns": max(value for value, _ in changes),
+               "ready_margin_ns": min([start_up] + [margin for _, margin in changes]),
+               "reset_excursion_mv": 10.0 + index}
+    return figures
+
+
 def branch(setting, role, index):
     """String and switch of a branch in the made-up model table, in ohm."""
     units = blocks.BRANCH_UNITS[blocks.GAIN_BRANCHES[setting][0 if role == "Rin" else 1]]
@@ -331,6 +450,12 @@ def write_run(base):
                    ("overdrive_recovery", corner, [300.0, 500.0, 1200.0][index])]
         values += [("startup", f"{corner} tramp={tramp}", 2.0 + index) for tramp in ("1e-05", "0.001")]
         write_model_log(spec_folder / "model" / corner, corner, index)
+        folder = spec_folder / "gainstep" / corner
+        folder.mkdir(parents=True)
+        figures = write_gainstep(folder, index)
+        values += [("gainstep_settling", corner, figures["settle_ns"]),
+                   ("gainstep_ready_margin", corner, figures["ready_margin_ns"]),
+                   ("gainstep_reset_excursion", corner, figures["reset_excursion_mv"])]
 
         # gains 2 and 8
         for setting in (2, 8):
@@ -345,6 +470,14 @@ def write_run(base):
                        ("settling_modes", where, {2: 120.0, 8: 200.0}[setting] + 10 * index)]
     values += [("gain_typical", "tt", 4.0), ("offset_sigma", "tt, sigma of 40 samples", 0.47)]
     values += [("gain2_mismatch", "tt gain_setting=2, 3sigma of 40 samples", value) for value in (1.995, 2.004)]
+    for bench, log in (("flow", "".join(f"{name} = {value}\n" for name, value in FLOW_LOG.items())),
+                       ("logic", LOGIC_LOG)):
+        (spec_folder / bench / "tt").mkdir(parents=True)
+        (spec_folder / bench / "tt" / "command.log").write_text(log)
+    values += [("flow_setup_slow", "tt", FLOW_LOG["setup_slack_slow_ns"]),
+               ("flow_hold_fast", "tt", FLOW_LOG["hold_slack_fast_ns"]),
+               ("flow_clock_period", "tt", FLOW_LOG["clock_period_ns"]),
+               ("logic_bench", "tt", 0.0), ("logic_reset", "tt", 0.0)]
 
     with (spec_folder / "values.csv").open("w", newline="") as stream:
         writer = csv.writer(stream)
@@ -363,7 +496,8 @@ def write_run(base):
     doc.mkdir()
     for name in datasheet.LAYOUT_PICTURES:
         (doc / name).write_bytes(b"picture")
-    (doc / "datasheet.rst").write_text(f"{BEFORE}{datasheet.START}\nstale results\n{datasheet.END}\n{AFTER}")
+    (doc / "datasheet.rst").write_text(f"{BEFORE}{datasheet.START}\nstale results\n{datasheet.END}\n{MIDDLE}"
+                                       f"{datasheet.GAIN_START}\nstale gain control\n{datasheet.GAIN_END}\n{AFTER}")
     return base
 
 
@@ -422,10 +556,12 @@ def test_table_holds_every_row_and_corner(made):
     assert rows[0][1] == "Condition"
     assert rows[0][4:7] == ["tt (typical)", "slow_hot", "fast_cold"]
     names = ["gain_typical", "gain", "noise_100k", "dm_phase_margin", "cm_phase_margin", "settling",
-             "cm_step_error", "startup", "startup", "offset_sigma", "model_noise", "overdrive_recovery",
+             "cm_step_error", "startup", "startup", "offset_sigma", "model_noise", "logic_bench", "logic_reset",
+             "flow_setup_slow", "flow_hold_fast", "overdrive_recovery",
              "gain2", "gain8", "gain2_mismatch"] + [name for name in ("dm_phase_margin_modes", "cm_phase_margin_modes",
                                                                       "noise_100k_modes", "settling_modes")
                                                     for _ in range(2)]
+    names += ["gainstep_settling", "gainstep_ready_margin", "gainstep_reset_excursion", "flow_clock_period"]
     assert [cells[0].split("(``")[1].rstrip("`)") for cells in rows[1:]] == names
     assert all(len(cells) == len(rows[0]) for cells in rows)
     assert row_named(text, "gain")[4:7] == ["4", "3.999", "3.998"]
@@ -528,7 +664,9 @@ def test_run_sentence_and_pending(made):
 def test_only_the_results_are_replaced(made):
     _, text = made
     assert text.startswith(BEFORE + datasheet.START + "\n")
-    assert text.endswith(datasheet.END + "\n" + AFTER)
+    assert datasheet.END + "\n" + MIDDLE + datasheet.GAIN_START + "\n" in text
+    assert text.endswith(datasheet.GAIN_END + "\n" + AFTER)
+    assert "stale gain control" not in text
     assert "stale results" not in text
 
 
@@ -537,6 +675,34 @@ def test_plots_are_written_and_small(made):
     for name in PLOTS:
         size = (base / "out" / name).stat().st_size
         assert 0 < size <= datasheet.MAX_PNG_BYTES
+
+
+def test_gain_control_tables(made):
+    _, text = made
+    steps = {cells[0].split(",")[0]: cells[3:] for cells in table_rows(text, "Gain steps")[1:]}
+    assert steps["Settling to 0.1% from the taking edge"] == ["160", "208", "256", "``gainstep_settling``"]
+    assert steps["ready's rise after the output has settled"] == ["162", "114", "66", "``gainstep_ready_margin``"]
+    changes = table_rows(text, "Gain changes")
+    assert changes[0][4:] == ["Settling at tt (ns)", "Settling at fast_cold (ns)", "ready margin at tt (ns)",
+                              "ready margin at fast_cold (ns)"]
+    assert changes[1] == ["start-up", "4", "", "", "", "", "1000.0", "1002.0"]
+    assert [cells[1] for cells in changes[2:]] == ["4 to 2", "2 to 8", "8 to 4", "4 to 8", "8 to 2", "2 to 4", "4 to 2"]
+    assert changes[2][2:] == ["2.0710", "70.0", "100.0", "160.0", "222.0", "162.0"]
+    assert changes[8][2:4] == ["9.8710", "70.0"]
+    assert "The slowest change is change 7, from gain 4 to gain 2, which settles in 256 ns at fast_cold." in text
+    assert "ready rose 322.0 ns after every taking edge (16.10 clock cycles) at tt and fast_cold." in text
+    assert "clocked at 50 MHz" in text and "with jda_ota extracted and jda_bias as schematics" in text
+    logic = {cells[0]: cells[1:] for cells in table_rows(text, "Gain control logic")[1:]}
+    assert logic["Clock period of the constraints"] == ["20", "ns", "at most 20", "``flow_clock_period``"]
+    assert logic["Worst hold slack, fast library"] == ["0.13", "ns", "at least 0", "``flow_hold_fast``"]
+    assert logic["Standard-cell area"] == ["2960.95", "um2", "", ""]
+    assert logic["Testbench cycles that disagree with the reference model"][0] == "0 (of 1000 cycles)"
+    assert logic["Unknown outputs after reset"][0] == "0 (0 in the RTL and 0 at gate level, 600 cycles each)"
+    assert "run ``flow/tt``" in text and "run ``logic/tt``" in text
+    assert row_named(text, "flow_setup_slow")[-2:] == ["routed logic", "met"]
+    assert row_named(text, "logic_bench")[-2] == "RTL and gate-level netlist"
+    assert row_named(text, "gainstep_settling")[-2] == "extracted core, logic as RTL"
+    assert "The logic bench simulates the RTL and the synthesised netlist in Icarus, so its rows say " in text
 
 
 # FAILURES
@@ -668,3 +834,79 @@ def test_bench_without_netlist_fails(copy, capsys):
     for netlist in (copy / "run" / "spec" / "startup").glob("*/cells.spice"):
         netlist.unlink()
     fails(copy, capsys, ["startup", "cells.spice"])
+
+
+def edit_events(base, corner, change):
+    path = base / "run" / "spec" / "gainstep" / corner / "gainstep_events.txt"
+    path.write_text(change(path.read_text()))
+    return path
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("change 3: settle_ns", "change 3: settle"), ["gainstep_events.txt", "line 4"]),
+    (lambda text: text.replace("change 3:", "change 4:"), ["gainstep_events.txt", "expected change 3"]),
+    (lambda text: text + "change 8: settle_ns 100.0 ready_margin_ns 222.0\n", ["8 in gainstep_events.txt"]),
+    (lambda text: text.replace("settle_ns 256.0", "settle_ns 128.0"), ["settle_ns 240", "values.csv 256"]),
+    (lambda text: "", ["gainstep_events.txt", "no start-up"]),
+])
+def test_bad_event_list_fails(copy, capsys, change, words):
+    edit_events(copy, "fast_cold", change)
+    fails(copy, capsys, words)
+
+
+def test_events_of_a_corner_not_shown_are_not_needed(copy):
+    (copy / "run" / "spec" / "gainstep" / "slow_hot" / "gainstep_events.txt").unlink()
+    assert run_tool(copy) == 0
+
+
+@pytest.mark.parametrize("name", ["gainstep_events.txt", "gainstep.dat", "run.sp", "cells.spice"])
+def test_missing_gainstep_file_fails(copy, capsys, name):
+    corner = "fast_cold" if name in ("gainstep_events.txt", "gainstep.dat") else "tt"
+    (copy / "run" / "spec" / "gainstep" / corner / name).unlink()
+    fails(copy, capsys, [name])
+
+
+def test_logic_not_in_icarus_fails(copy, capsys):
+    path = copy / "run" / "spec" / "gainstep" / "tt" / "run.sp"
+    path.write_text(path.read_text().replace('"ivlng"', '"none"'))
+    fails(copy, capsys, ["run.sp", "ivlng"])
+
+
+def test_missing_gainstep_figure_fails(copy, capsys):
+    path = copy / "run" / "spec" / "values.csv"
+    lines = [line for line in path.read_text().splitlines()
+             if not line.startswith("gainstep_reset_excursion,slow_hot,")]
+    path.write_text("\n".join(lines) + "\n")
+    fails(copy, capsys, ["gainstep_reset_excursion", "slow_hot"])
+
+
+@pytest.mark.parametrize("bench, change, words", [
+    ("flow", lambda text: text.replace("area_um2 = 2960.95\n", ""), ["command.log", "area_um2"]),
+    ("flow", lambda text: text.replace("hold_slack_fast_ns = 0.13", "hold_slack_fast_ns = 0.26"),
+     ["hold_slack_fast_ns", "values.csv"]),
+    ("flow", lambda text: text + "routing finished\n", ["command.log", "cannot parse"]),
+    ("logic", lambda text: text.replace("testbench: 0 failures in 1000 cycles\n", ""), ["command.log", "cycles"]),
+    ("logic", lambda text: text.replace("unknowns = 0", "unknowns = 1"), ["command.log", "summary"]),
+])
+def test_bad_logic_log_fails(copy, capsys, bench, change, words):
+    path = copy / "run" / "spec" / bench / "tt" / "command.log"
+    path.write_text(change(path.read_text()))
+    fails(copy, capsys, words)
+
+
+def test_missing_gain_control_markers_fail(copy, capsys):
+    rst = copy / "doc" / "datasheet.rst"
+    rst.write_text(rst.read_text().replace(datasheet.GAIN_START, "start"))
+    fails(copy, capsys, ["datasheet.rst", datasheet.GAIN_START])
+
+
+def test_code_11_in_the_changes_fails(copy, capsys):
+    path = copy / "run" / "spec" / "gainstep" / "tt" / "gainstep.dat"
+    data = np.loadtxt(path, skiprows=1)
+    header = ["time"] + gainstep.COLUMNS
+    gain0, gain1 = header.index("gain0"), header.index("gain1")
+    # the code goes to 11 instead of 10 for change 2
+    during = (data[:, 0] > 3.301e-6) & (data[:, 0] < 4.6e-6)
+    data[during, gain0] = VDDL
+    write_columns(path, header, data.T)
+    fails(copy, capsys, ["gainstep.dat", "code 11"])

@@ -23,16 +23,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jackdiffamp import blocks, cmstep, loopgain, model, overdrive, settle, waveform
+from jackdiffamp import blocks, cmstep, gainstep, loopgain, model, overdrive, settle, waveform
 from jackdiffamp.results import (GAIN_SETTINGS, MAIN_GAIN, ResultsError, cell_views, limit_text,
-                                 read_figures, read_loops, read_model, read_specification, read_toml,
-                                 read_values, within)
+                                 read_figures, read_figures_from, read_loops, read_model, read_specification,
+                                 read_toml, read_values, within)
 
 CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
 PENDING = ROOT / "signoff" / "pending"
 OUT = ROOT / "doc" / "datasheet"
 RST = ROOT / "doc" / "datasheet.rst"
 START, END = ".. results: made by tools/datasheet.py", ".. end of results"
+GAIN_START, GAIN_END = ".. gain control: made by tools/datasheet.py", ".. end of gain control"
 LAYOUT_PICTURES = ("jda_ota.png", "jda_cmfb.png")  # made by tools/layout_png.py, next to the rst
 LOOP_NAMES = ("dm_pm_deg", "dm_fc_hz", "dm_gm_db", "dm_gm_bound",
               "cm_pm_deg", "cm_fc_hz", "cm_gm_db", "cm_gm_bound", "cm_pm_lc_deg")
@@ -51,6 +52,35 @@ CONDITION_NAMES = {"gain_setting": "gain", "tramp": "supply ramp"}
 CONDITION_UNITS = {"tramp": "s", "vddl": "V", "vdd": "V", "temp": "C"}
 SWITCH_BUDGET = 0.05  # of the 1-unit string, at every corner
 COUNTS = {2: "two", 3: "three", 4: "four", 5: "five", 6: "six"}
+
+# GAIN CONTROL
+GAINSTEP_FIGURES = {
+    "settle_ns": "Settling to 0.1% from the taking edge, slowest change",
+    "ready_margin_ns": "ready's rise after the output has settled, least",
+    "reset_excursion_mv": "Excursion of either output at a reset at gain 2 or 8",
+}
+FLOW_FIGURES = {
+    "clock_period_ns": ("Clock period of the constraints", "ns"),
+    "setup_slack_slow_ns": ("Worst setup slack, slow library", "ns"),
+    "setup_slack_fast_ns": ("Worst setup slack, fast library", "ns"),
+    "hold_slack_slow_ns": ("Worst hold slack, slow library", "ns"),
+    "hold_slack_fast_ns": ("Worst hold slack, fast library", "ns"),
+    "violations": ("Routing and antenna violations", "count"),
+    "cell_count": ("Standard cells", "count"),
+    "area_um2": ("Standard-cell area", "um2"),
+}
+LOGIC_FIGURES = ("failures", "unknowns")
+LOGIC_SOURCES = {"logic": "RTL and gate-level netlist", "flow": "routed logic"}  # benches that simulate no cell
+LOGIC_RUNNING = ("gainstep",)  # benches of the amplifier with the logic in d_cosim
+LOGIC_DOES = {"logic": "simulates the RTL and the synthesised netlist in Icarus",
+              "flow": "places and routes the logic and times it with OpenSTA"}
+LOGIC_LINES = (r"testbench: (?P<failures>\d+) failures in (?P<cycles>\d+) cycles",
+               r"reset test: (?P<rtl>\d+) unknowns in the RTL, (?P<gates>\d+) at gate level, "
+               r"(?P<reset_cycles>\d+) cycles each")
+CODE_GAINS = {(False, False): 2, (True, False): 4, (False, True): 8}  # by gain0 and gain1 high
+COSIM_MARKS = ('simulation="ivlng"', "rtl/jda_gain_control.sv")  # in the gain-step deck
+GAINSTEP_LEAD = 300e-9  # plotted ahead of the first change
+EVENT_ROUNDING = 0.051  # ns, the event list gives one decimal
 
 
 class DatasheetError(Exception):
@@ -288,6 +318,121 @@ def waveform_window(path, names, window, rising, bench):
             **{name: np.array(data[name])[keep] for name in names}, "final": finals}
 
 
+def read_events(path):
+    """Settling and ready margin in ns of the start-up and of each gain change, from the gain-step event list."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+    start_up, changes = None, []
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"(start-up|change (\d+)): settle_ns (-|\d+(?:\.\d+)?) ready_margin_ns (-?\d+(?:\.\d+)?)",
+                             line.strip())
+        if not match:
+            raise DatasheetError(f"{path}: line {number}: cannot parse {line.strip()!r}")
+        name, index, settle_text, margin = match.groups()
+        if name == "start-up":
+            if start_up is not None or changes or settle_text != "-":
+                raise DatasheetError(f"{path}: line {number}: the start-up must come first, once, "
+                                     "without a settling time")
+            start_up = float(margin)
+        elif start_up is None or int(index) != len(changes) + 1 or settle_text == "-":
+            raise DatasheetError(f"{path}: line {number}: expected change {len(changes) + 1} with its settling time")
+        else:
+            changes.append((float(settle_text), float(margin)))
+    if start_up is None or not changes:
+        raise DatasheetError(f"{path}: no start-up line and gain changes")
+    return {"start-up": start_up, "changes": changes}
+
+
+def code_gain(data, moment, threshold, path):
+    high = tuple(waveform.value_at(data["time"], data[name], moment) > threshold for name in ("gain0", "gain1"))
+    if high not in CODE_GAINS:
+        raise DatasheetError(f"{path}: code 11 on the gain pins at {moment * 1e6:.4g} us")
+    return CODE_GAINS[high]
+
+
+def read_gain_changes(path):
+    """Waveforms of the gain-step bench with every change between the release and the first reset:
+    when the pins change, the clock edge that takes the code, and the gains before and after.
+
+    Changes are found as the bench's post script finds them, so they pair with its event list.
+    """
+    data = waveform.read_wrdata(str(path), gainstep.COLUMNS)
+    time = data["time"]
+    threshold = max(data["clk"]) / 2
+    if threshold < 0.25:
+        raise DatasheetError(f"{path}: the clock never rises")
+    clock = gainstep.crossings(time, data["clk"], threshold, True)
+    releases = gainstep.crossings(time, data["rst_n"], threshold, True)
+    if len(clock) < 2 or not releases:
+        raise DatasheetError(f"{path}: no clock or no release of rst_n")
+    resets = [moment for moment in gainstep.crossings(time, data["rst_n"], threshold, False) if moment > releases[0]]
+    if not resets:
+        raise DatasheetError(f"{path}: no reset after the release")
+
+    codes = sorted(gainstep.edges(time, data["gain0"], threshold) + gainstep.edges(time, data["gain1"], threshold))
+    codes = [moment for number, moment in enumerate(codes)
+             if number == 0 or moment - codes[number - 1] > gainstep.SAME_EDGE]
+    pins = [moment for moment in codes if releases[0] < moment < resets[0]]
+    controls = sorted(moment for name in gainstep.CONTROLS for moment in gainstep.edges(time, data[name], threshold))
+    changes = []
+    for moment, end in zip(pins, pins[1:] + [resets[0]]):
+        moved = gainstep.first_after(controls, moment, end)
+        taken = max((edge for edge in clock if edge < moved), default=None) if moved is not None else None
+        if taken is None or moved - taken > gainstep.TAKE_DELAY:
+            raise DatasheetError(f"{path}: no control moves on a clock edge after the pins change at "
+                                 f"{moment * 1e6:.4g} us")
+        changes.append({"pins": moment, "taken": taken,
+                        "from": code_gain(data, moment - gainstep.SAME_EDGE, threshold, path),
+                        "to": code_gain(data, end - gainstep.SAME_EDGE, threshold, path)})
+    if not changes:
+        raise DatasheetError(f"{path}: no gain change between the release and the first reset")
+    return {"time": np.array(time), "vod": np.array(data["vod"]), "ready": np.array(data["ready"]),
+            "changes": changes, "reset": resets[0], "period": float(np.median(np.diff(clock)))}
+
+
+def run_views(path):
+    """Cells of one run's netlist, each as extracted or schematic."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+    views = {}
+    for line in lines[1:]:
+        match = re.match(r"^\* (\w+)(, extracted by Magic)?$", line)
+        if match:
+            views[match.group(1)] = "extracted" if match.group(2) else "schematic"
+    if not views:
+        raise DatasheetError(f"{path}: no cell headers")
+    return views
+
+
+def read_logic_log(path):
+    """The logic bench's counts: its two summary lines and the figures below them."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
+    found, rest = {}, []
+    for line in lines:
+        match = next((match for match in (re.fullmatch(pattern, line.strip()) for pattern in LOGIC_LINES) if match),
+                     None)
+        if match:
+            found.update({name: int(value) for name, value in match.groupdict().items()})
+        rest.append("" if match else line)
+    figures = read_figures_from(path, rest)
+    missing = [name for name in ("failures", "cycles", "rtl", "gates", "reset_cycles") if name not in found]
+    missing += [name for name in LOGIC_FIGURES if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing)}")
+    if figures["failures"] != found["failures"] or figures["unknowns"] != found["rtl"] + found["gates"]:
+        raise DatasheetError(f"{path}: the figures disagree with the summary lines")
+    return dict(found, **figures)
+
+
 # PLOTS
 
 def new_figure(rows=1):
@@ -429,6 +574,39 @@ def plot_overdrive(releases, colours):
                     title=f"back within {band_mv:g} mV (shaded) after", title_fontsize="small")
     common.set_xlabel("time from the release (ns)")
     differential.set_title("Recovery after 20 us of 0.75 V differential overdrive")
+    return render(figure)
+
+
+def plot_gain_changes(runs, colours):
+    figure, (output, ready) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True, layout="constrained",
+                                           height_ratios=(3, 1))
+    first = next(iter(runs.values()))
+    start, stop = first["changes"][0]["pins"] - GAINSTEP_LEAD, first["reset"]
+    for number, (corner, run) in enumerate(runs.items()):
+        keep = (run["time"] >= start) & (run["time"] <= stop)
+        style = "--" if number else "-"
+        slowest = max(settle_time for settle_time, _ in run["events"])
+        output.plot(run["time"][keep] * 1e6, run["vod"][keep], style, color=colours[corner],
+                    label=f"{corner}: slowest change settled in {slowest:.4g} ns")
+        ready.plot(run["time"][keep] * 1e6, run["ready"][keep], style, color=colours[corner])
+
+    # taking edges, with the gains on either side
+    for change in first["changes"]:
+        for axis in (output, ready):
+            axis.axvline(change["taken"] * 1e6, color="0.45", linestyle=":", linewidth=1)
+        output.annotate(f"{change['from']}\u2192{change['to']}", (change["taken"] * 1e6, 1),
+                        xycoords=("data", "axes fraction"), xytext=(3, -12), textcoords="offset points",
+                        fontsize="small")
+    top = max(np.max(run["vod"][(run["time"] >= start) & (run["time"] <= stop)]) for run in runs.values())
+    output.set_ylim(0, 1.45 * top)
+    output.set_xlim(start * 1e6, stop * 1e6)
+    output.set_ylabel("vod (V)")
+    ready.set_ylabel("ready (V)")
+    ready.set_xlabel("time from the bench's start (us)")
+    output.set_title("Gain changes with the logic running; dotted lines at the taking edges")
+    output.legend(fontsize="small", loc="upper center", bbox_to_anchor=(0.5, 0.9), ncols=2)
+    for axis in (output, ready):
+        axis.grid(True, alpha=0.5)
     return render(figure)
 
 
@@ -699,6 +877,10 @@ def results_block(facts, figure_folder):
         text.append("")
     else:
         text += ["Every bench simulates the schematics, and no cell of the run is extracted.", ""]
+    logic = [bench for bench in LOGIC_SOURCES if bench in facts["sources"]]
+    if logic:
+        text += [" ".join(f"The {bench} bench {LOGIC_DOES[bench]}, so its rows say '{LOGIC_SOURCES[bench]}'."
+                          for bench in logic), ""]
     text += ["The typical figure is the one at tt. A row run under more than one condition (a gain "
              "setting, a supply ramp) has a line for each, named in the Condition column. A row judged "
              "on mismatch samples has its single figure at tt, with the statistic in parentheses. A "
@@ -737,12 +919,99 @@ def results_block(facts, figure_folder):
     return text
 
 
-def replace_block(text, block, path):
+def cell(row, value):
+    return number(value) if within(row, value) else f"**{number(value)}**"
+
+
+def gain_control_block(facts, figure_folder):
+    corners, gain = facts["corners"], facts["gain_control"]
+    runs, slowest = gain["runs"], gain["slowest"]
+    extracted = [name for name, view in gain["views"].items() if view == "extracted"]
+    schematic = [name for name, view in gain["views"].items() if view == "schematic"]
+    period = runs["tt"]["period"]
+    text = [GAIN_START, "",
+            "The gain-step bench of the run named under Performance (folders ``gainstep/CORNER``) simulates the "
+            f"whole amplifier, with {words(extracted) if extracted else 'no cell'} extracted and "
+            f"{words(schematic) if schematic else 'no cell'} as schematics, and runs jda_gain_control as RTL "
+            f"in Icarus through ngspice's d_cosim, clocked at {1e-6 / period:.4g} MHz. Settling and ready are "
+            "timed from the taking edge.", ""]
+
+    header = ["Parameter", "Limit", "Unit", "tt (typical)"] + corners[1:] + ["Row"]
+    lines = []
+    for name, parameter in GAINSTEP_FIGURES.items():
+        row = gain["rows"][name]
+        lines.append([escape(parameter), limit_text(row), escape(row.get("unit", ""))]
+                     + [cell(row, gain["figures"][name][corner]) for corner in corners] + [f"``{row['name']}``"])
+    text += list_table("Gain steps", header, lines) + [""]
+
+    # each change at tt and at the slowest corner
+    compared = list(runs)
+    first = runs["tt"]
+    worst = max(range(len(runs[slowest]["events"])), key=lambda index: runs[slowest]["events"][index][0])
+    change = runs[slowest]["changes"][worst]
+    delays = [settle_time + margin for run in runs.values() for settle_time, margin in run["events"]]
+    delay_text, cycles_text = f"{min(delays):.1f}", f"{min(delays) * 1e-9 / period:.2f}"
+    if f"{max(delays):.1f}" != delay_text:
+        delay_text += f" to {max(delays):.1f}"
+        cycles_text += f" to {max(delays) * 1e-9 / period:.2f}"
+    text += [f"The slowest change is change {worst + 1}, from gain {change['from']} to gain {change['to']}, which "
+             f"settles in {number(runs[slowest]['events'][worst][0])} ns at {slowest}. ready rose "
+             f"{delay_text} ns after every taking edge ({cycles_text} clock cycles) at "
+             f"{words(compared)}. The table gives each change at these corners (runs "
+             f"{words(f'``gainstep/{corner}``' for corner in compared)}), and its start-up line gives the time "
+             "from the output's settling after the supply ramp to ready's first rise.", ""]
+    header = ["Change", "Gain", "Taking edge (us)", "Taking edge after the pins (ns)"]
+    header += [f"Settling at {corner} (ns)" for corner in compared]
+    header += [f"ready margin at {corner} (ns)" for corner in compared]
+    lines = [["start-up", "4", "", ""] + [""] * len(compared)
+             + [f"{runs[corner]['start_up']:.1f}" for corner in compared]]
+    for index, change in enumerate(first["changes"]):
+        lines.append([str(index + 1), f"{change['from']} to {change['to']}", f"{change['taken'] * 1e6:.4f}",
+                      f"{(change['taken'] - change['pins']) * 1e9:.1f}"]
+                     + [f"{runs[corner]['events'][index][0]:.1f}" for corner in compared]
+                     + [f"{runs[corner]['events'][index][1]:.1f}" for corner in compared])
+    text += list_table("Gain changes", header, lines) + [""]
+
+    text += [f".. figure:: {figure_folder}/gain_changes.png", "",
+             f"   Differential output and ready over the gain changes at {words(compared)}, from just before the "
+             f"first change to the first reset (runs {words(f'``gainstep/{corner}``' for corner in compared)}).", ""]
+
+    # the logic's own benches
+    flow, logic = gain["flow"], gain["logic"]
+    rows = facts["rows"]
+
+    def judged(bench, name):
+        judging = rows_of(rows, f"{bench}.{name}")
+        return ", ".join(limit_text(row) for row in judging), ", ".join(f"``{row['name']}``" for row in judging)
+
+    def shown(bench, name, value):
+        text = f"{value:.6g}"
+        return text if all(within(row, value) for row in rows_of(rows, f"{bench}.{name}")) else f"**{text}**"
+
+    lines = []
+    for name, (parameter, unit) in FLOW_FIGURES.items():
+        lines.append([parameter, shown("flow", name, flow[name]), unit, *judged("flow", name)])
+    for name, parameter, detail in (
+            ("failures", "Testbench cycles that disagree with the reference model",
+             f"of {logic['cycles']} cycles"),
+            ("unknowns", "Unknown outputs after reset",
+             f"{logic['rtl']} in the RTL and {logic['gates']} at gate level, {logic['reset_cycles']} cycles each")):
+        lines.append([parameter, f"{shown('logic', name, logic[name])} ({detail})", "count", *judged("logic", name)])
+    text += [f"The flow bench (run ``flow/{gain['flow_run']}``) places and routes jda_gain_control with the "
+             "kit's standard cells and times it at the slow and fast libraries. The logic bench (run "
+             f"``logic/{gain['logic_run']}``) runs the self-checking testbench on the RTL and the reset test on the "
+             "RTL and on the synthesised netlist, in Icarus.", ""]
+    text += list_table("Gain control logic", ["Parameter", "Value", "Unit", "Limit", "Row"], lines)
+    text += ["", GAIN_END]
+    return text
+
+
+def replace_block(text, block, path, start=START, end=END):
     lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.rstrip() == START]
-    ends = [index for index, line in enumerate(lines) if line.rstrip() == END]
+    starts = [index for index, line in enumerate(lines) if line.rstrip() == start]
+    ends = [index for index, line in enumerate(lines) if line.rstrip() == end]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise DatasheetError(f"{path}: needs one line '{START}' followed by one line '{END}'")
+        raise DatasheetError(f"{path}: needs one line '{start}' followed by one line '{end}'")
     lines = lines[:starts[0]] + block + lines[ends[0] + 1:]
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
@@ -787,6 +1056,7 @@ def collect(folder, config, pending_path):
         "views": cell_views(folder), "corners": corners, "rows": rows, "values": values,
         "loops": read_loops(folder, corners, LOOP_NAMES), "pending": read_pending(pending_path),
         "modes": collect_modes(folder, corners, rows, values), "sources": bench_sources(folder, rows, values),
+        "gain_control": collect_gain_control(folder, corners, rows, values),
     }
 
 
@@ -800,11 +1070,16 @@ def bench_sources(folder, rows, values):
         if bench == "model":
             sources[bench] = "model"
             continue
+        if bench in LOGIC_SOURCES:
+            sources[bench] = LOGIC_SOURCES[bench]
+            continue
         netlists = sorted((folder / "spec" / bench).glob("*/cells.spice"))
         if not netlists:
             raise DatasheetError(f"{folder / 'spec' / bench}: no run with a cells.spice")
         extracted = re.search(r"(?m)^\* \w+, extracted by Magic$", netlists[0].read_text())
         sources[bench] = "extracted core" if extracted else "schematic"
+        if bench in LOGIC_RUNNING:
+            sources[bench] += ", logic as RTL"
     return sources
 
 
@@ -942,6 +1217,98 @@ def collect_modes(folder, corners, rows, values):
     return modes
 
 
+def rows_of(rows, figure):
+    return [row for row in rows if row.get("figure") == figure]
+
+
+def command_run(rows, values, bench):
+    """Single run folder of a bench without corners, from the 'where' of its rows' figures."""
+    wheres = {where for row in rows if row["figure"].split(".")[0] == bench
+              for where, _, _ in values.get(row["name"], [])}
+    if not wheres:
+        raise DatasheetError(f"values.csv: no figure of the {bench} bench")
+    if len(wheres) != 1:
+        raise DatasheetError(f"values.csv: the {bench} bench has figures at {', '.join(sorted(wheres))}, "
+                             f"expected one run")
+    return run_name(wheres.pop())
+
+
+def checked_figures(bench, run, figures, rows, values):
+    """A bench's printed figures, each judged one checked against values.csv."""
+    for row in rows:
+        prefix, _, name = row["figure"].partition(".")
+        if prefix != bench:
+            continue
+        found = values.get(row["name"])
+        if not found:
+            raise DatasheetError(f"values.csv: no figure for row {row['name']}, which the gain control section needs")
+        if name not in figures:
+            raise DatasheetError(f"{bench}/{run}: command.log has no {name}, which row {row['name']} judges")
+        if not all(math.isclose(value, figures[name], rel_tol=1e-6, abs_tol=1e-9) for _, value, _ in found):
+            raise DatasheetError(f"{bench}/{run}: {name} is {figures[name]:g} in command.log but "
+                                 f"{found[0][1]:g} in values.csv")
+    return figures
+
+
+def collect_gain_control(folder, corners, rows, values):
+    spec = folder / "spec"
+    gain = {"rows": {}, "figures": {}}
+    for name in GAINSTEP_FIGURES:
+        row = row_by_figure(rows, f"gainstep.{name}")
+        found = values.get(row["name"])
+        if not found:
+            raise DatasheetError(f"values.csv: no figure for row {row['name']}")
+        by_point = figures_by_point(row, found, corners)
+        gain["rows"][name] = row
+        gain["figures"][name] = {corner: by_point[(corner, ())][0][0] for corner in corners}
+
+    # the runs behind the table and the plot
+    gain["slowest"] = worst_corner(gain["rows"]["settle_ns"], values, corners)
+    gain["runs"] = {}
+    for corner in dict.fromkeys(["tt", gain["slowest"]]):
+        run = spec / "gainstep" / corner
+        events = read_events(run / "gainstep_events.txt")
+        waves = read_gain_changes(run / "gainstep.dat")
+        if len(waves["changes"]) != len(events["changes"]):
+            raise DatasheetError(f"{run}: {len(waves['changes'])} gain changes in gainstep.dat but "
+                                 f"{len(events['changes'])} in gainstep_events.txt")
+        slowest = max(settle_time for settle_time, _ in events["changes"])
+        least = min([events["start-up"]] + [margin for _, margin in events["changes"]])
+        for name, value in (("settle_ns", slowest), ("ready_margin_ns", least)):
+            if abs(value - gain["figures"][name][corner]) > EVENT_ROUNDING:
+                raise DatasheetError(f"{run}: gainstep_events.txt gives {name} {value:g} but values.csv "
+                                     f"{gain['figures'][name][corner]:g}")
+        gain["runs"][corner] = dict(waves, start_up=events["start-up"], events=events["changes"])
+    steps = {corner: [(change["from"], change["to"], round(change["taken"] * 1e9)) for change in run["changes"]]
+             for corner, run in gain["runs"].items()}
+    if steps[gain["slowest"]] != steps["tt"]:
+        raise DatasheetError(f"gainstep/{gain['slowest']}: its gain changes or taking edges differ from those at tt")
+
+    # what the gain-step bench simulated
+    tt_run = spec / "gainstep" / "tt"
+    try:
+        deck = (tt_run / "run.sp").read_text()
+    except OSError as error:
+        raise DatasheetError(f"{tt_run / 'run.sp'}: cannot read ({error.strerror})") from None
+    missing = [mark for mark in COSIM_MARKS if mark not in deck]
+    if missing:
+        raise DatasheetError(f"{tt_run / 'run.sp'}: no {', '.join(missing)}, so the logic did not run as RTL")
+    gain["views"] = run_views(tt_run / "cells.spice")
+
+    # the logic's own benches
+    gain["flow_run"] = command_run(rows, values, "flow")
+    log = spec / "flow" / gain["flow_run"] / "command.log"
+    printed = read_figures(log)
+    missing = [name for name in FLOW_FIGURES if name not in printed]
+    if missing:
+        raise DatasheetError(f"{log}: no {', '.join(missing)}")
+    gain["flow"] = checked_figures("flow", gain["flow_run"], printed, rows, values)
+    gain["logic_run"] = command_run(rows, values, "logic")
+    gain["logic"] = checked_figures("logic", gain["logic_run"],
+                                    read_logic_log(spec / "logic" / gain["logic_run"] / "command.log"), rows, values)
+    return gain
+
+
 def limit_of(rows, figure, key):
     row = row_by_figure(rows, figure)
     if key not in row:
@@ -1034,6 +1401,7 @@ def read_plot_data(folder, facts):
                                                           data["vsrc"])
         releases[corner] = release
     plots["overdrive"] = releases
+    plots["gain_changes"] = facts["gain_control"]["runs"]
     return plots
 
 
@@ -1050,6 +1418,7 @@ def render_plots(plots):
         ("step.png", lambda: plot_step(plots["step"], colours)),
         ("cmstep.png", lambda: plot_cmstep(plots["cmstep"][0], colours, plots["cmstep"][1])),
         ("overdrive.png", lambda: plot_overdrive(plots["overdrive"], colours)),
+        ("gain_changes.png", lambda: plot_gain_changes(plots["gain_changes"], colours)),
     ]
     pictures = {}
     for name, draw in drawings:
@@ -1078,6 +1447,7 @@ def main(argv=None):
         except OSError as error:
             raise DatasheetError(f"{rst}: cannot read ({error.strerror})") from None
         replace_block(original, [], rst)
+        replace_block(original, [], rst, GAIN_START, GAIN_END)
         for name in LAYOUT_PICTURES:
             if not (rst.parent / name).is_file():
                 raise DatasheetError(f"{rst.parent / name}: missing (made by tools/layout_png.py)")
@@ -1086,6 +1456,7 @@ def main(argv=None):
         plots = read_plot_data(folder, facts)
         figure_folder = Path(os.path.relpath(out.resolve(), rst.resolve().parent)).as_posix()
         updated = replace_block(original, results_block(facts, figure_folder), rst)
+        updated = replace_block(updated, gain_control_block(facts, figure_folder), rst, GAIN_START, GAIN_END)
         pictures = render_plots(plots)
 
         out.mkdir(parents=True, exist_ok=True)

@@ -15,6 +15,8 @@ from jackdiffamp.results import (LOOP_FIGURES, ResultsError, cell_views, figure_
 CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
 START, END = "<!-- results: made by tools/results.py -->", "<!-- end of results -->"
 SCHEMATIC_BENCHES = ("levelshift.",)  # benches whose cells are all schematics
+LOGIC_BENCHES = {"logic.": "RTL and gate-level netlist", "flow.": "routed logic"}
+LOGIC_RUNNING = ("gainstep.",)  # benches of the amplifier with the logic in d_cosim
 
 
 def names(cells):
@@ -31,9 +33,7 @@ def rows_table(rows, values, bench_source):
             lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | | | | | not measured |")
             continue
         typical = next((value for where, value, _ in found if re.match(r"tt\b", where)), None)
-        if row.get("statistic"):
-            worst = found[0]
-        elif "min" in row and "max" in row:
+        if "min" in row and "max" in row:
             middle = (row["min"] + row["max"]) / 2
             worst = max(found, key=lambda entry: abs(entry[1] - middle))
         elif "min" in row:
@@ -45,12 +45,19 @@ def rows_table(rows, values, bench_source):
             source = "model"
         elif row["figure"].startswith(SCHEMATIC_BENCHES):
             source = "schematic"
+        elif row["figure"].startswith(tuple(LOGIC_BENCHES)):
+            source = LOGIC_BENCHES[row["figure"].split(".")[0] + "."]
+        elif row["figure"].startswith(LOGIC_RUNNING):
+            source = f"{bench_source or netlist}, logic as RTL"
         else:
             source = bench_source or netlist
         status = "met" if all(within(row, entry[1]) for entry in found) else "missed"
         if row.get("stretch"):
             status += " (stretch)"
         shown = "" if typical is None else f"{typical:.5g}"
+        # A 3-sigma row has two figures, the ends of its range, and the worse one is judged.
+        if row.get("statistic") and len(found) > 1:
+            shown = " to ".join(f"{entry[1]:.5g}" for entry in sorted(found, key=lambda entry: entry[1]))
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {shown} | {value:.5g} | "
                      f"{where} | {source} | {status} |")
     return lines
@@ -129,7 +136,9 @@ def main(argv=None):
         bench_source = "extracted core"
         text += [f"The Source column says 'extracted core' for a bench figure, simulated with "
                  f"{names(extracted)} extracted, 'schematic' for the level shifters' own bench, "
-                 f"and 'model' for a figure of the Python model. "
+                 f"and 'model' for a figure of the Python model. The gain-step bench runs the "
+                 f"gain control logic's RTL in Icarus through d_cosim, the logic bench simulates the "
+                 f"RTL and a gate-level netlist, and the flow's figures come from the routed logic. "
                  f"signoff's own label for these runs is {' and '.join(netlists)}, because "
                  f"{names(schematic)} stay schematics.", ""]
     text += rows_table(rows, values, bench_source)

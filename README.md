@@ -190,14 +190,14 @@ pins above.
 | Pin | Direction | Notes |
 |---|---|---|
 | clk | input | up to 50 MHz |
-| rst_n | input | asynchronous assert, released through two flops; hold it low until vdd is in range |
+| rst_n | input | asynchronous assert, released through two flops; hold it low for two clock cycles or more, and until vdd is in range |
 | gain[1:0] | input | 00 gain 2, 01 gain 4, 10 gain 8, 11 refused |
 | rin2_on, rin1_off, rf8_on, rf4_off | output | the amplifier's switch controls; all 0 in reset (gain 4) |
 | ready | output | high once the amplifier has started and settled at the gain in force |
 | gain_error | output | high while the code 11 is held; the gain in force is kept |
 
-The code passes a two-flop synchroniser and is taken once it has held for two cycles, at the third
-or fourth rising edge after the pins change. At that edge the new branch of each changing pair
+The code passes a two-flop synchroniser and is taken once it has held for two cycles, at the
+fourth rising edge after the pins change (60 to 80 ns at 50 MHz). At that edge the new branch of each changing pair
 turns on, and the old branch turns off exactly two cycles later. A code that arrives during a
 change waits until the change is complete. ready falls at the taking edge and rises
 2 + SETTLE_CYCLES cycles after it (SETTLE_CYCLES = 14, 320 ns at 50 MHz). SETTLE_CYCLES is sized

@@ -187,10 +187,12 @@ Performance
 
 .. results: made by tools/datasheet.py
 
-The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict OPEN), whose report.json is dated 2026-12-25. When this section was made, the project stood at commit 2638221 with uncommitted changes.
+The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict PASS), whose report.json is dated 2026-12-26. When this section was made, the project stood at commit f681fd9 with uncommitted changes.
 
 The benches of the whole amplifier simulate jda_ota and jda_cmfb from their extracted layout (capacitance only) and jda_bias, jda_levelshift and jda_fbnet as schematics. signoff's own netlist column reads 'schematic' while any cell of a run is one, so the Source column below says 'extracted core' for such a bench's figure and 'model' for a figure of the Python model.
 The levelshift bench simulates schematics alone, so its rows say 'schematic'.
+
+The logic bench simulates the RTL and the synthesised netlist in Icarus, so its rows say 'RTL and gate-level netlist'. The flow bench places and routes the logic and times it with OpenSTA, so its rows say 'routed logic'.
 
 The typical figure is the one at tt. A row run under more than one condition (a gain setting, a supply ramp) has a line for each, named in the Condition column. A row judged on mismatch samples has its single figure at tt, with the statistic in parentheses. A corner cell is empty where the row is not judged, and a figure outside its limit is set in bold. Stretch rows gate nothing.
 
@@ -513,93 +515,93 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at most 0
      - count
-     - not measured
+     - 0
      -
      -
      -
      -
-     -
-     -
-     -
-     - not measured, pending
+     - 0
+     - 0
+     - RTL and gate-level netlist
+     - met
    * - gain control logic, unknown output values after reset, RTL and gate level (``logic_reset``)
      -
      - at most 0
      - count
-     - not measured
+     - 0
      -
      -
      -
      -
-     -
-     -
-     -
-     - not measured, pending
+     - 0
+     - 0
+     - RTL and gate-level netlist
+     - met
    * - gain control logic, worst setup slack after routing, slow library, 5% derate (``flow_setup_slow``)
      -
      - at least 0
      - ns
-     - not measured
+     - 14.909
      -
      -
      -
      -
-     -
-     -
-     -
-     - not measured, pending
+     - 14.909
+     - 14.909
+     - routed logic
+     - met
    * - gain control logic, worst setup slack after routing, fast library, 5% derate (``flow_setup_fast``)
      -
      - at least 0
      - ns
-     - not measured
+     - 15.428
      -
      -
      -
      -
-     -
-     -
-     -
-     - not measured, pending
+     - 15.428
+     - 15.428
+     - routed logic
+     - met
    * - gain control logic, worst hold slack after routing, slow library, 5% derate (``flow_hold_slow``)
      -
      - at least 0
      - ns
-     - not measured
+     - 0.1669
      -
      -
      -
      -
-     -
-     -
-     -
-     - not measured, pending
+     - 0.1669
+     - 0.1669
+     - routed logic
+     - met
    * - gain control logic, worst hold slack after routing, fast library, 5% derate (``flow_hold_fast``)
      -
      - at least 0
      - ns
-     - not measured
+     - 0.129
      -
      -
      -
      -
-     -
-     -
-     -
-     - not measured, pending
+     - 0.129
+     - 0.129
+     - routed logic
+     - met
    * - gain control logic, routing and antenna violations after detailed routing (``flow_violations``)
      -
      - at most 0
      - count
-     - not measured
+     - 0
      -
      -
      -
      -
-     -
-     -
-     -
-     - not measured, pending
+     - 0
+     - 0
+     - routed logic
+     - met
    * - after 20 us of 0.75 V differential at the pins, back within 1 mV differential and 5 mV common mode (``overdrive_recovery``)
      -
      - at most 1000
@@ -820,6 +822,58 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - 7.784
      - 10.918
      - schematic
+     - met
+   * - from the clock edge that takes a new code to the output within 0.1% of its new value, worst change (``gainstep_settling``)
+     -
+     - at most 1000
+     - ns
+     - 222.14
+     - 273.58
+     - 263.88
+     - 185.96
+     - 189.48
+     - 185.96
+     - 273.58
+     - extracted core, logic as RTL
+     - met
+   * - ready's rise less the output's settling, least over the start-up and every change (``gainstep_ready_margin``)
+     -
+     - at least 0
+     - ns
+     - 100.66
+     - 49.216
+     - 58.921
+     - 136.84
+     - 133.32
+     - 49.216
+     - 136.84
+     - extracted core, logic as RTL
+     - met
+   * - largest output excursion beyond its old and new levels when a reset at gain 2 or 8 turns both branches of a pair at once (``gainstep_reset_excursion``)
+     -
+     - at most 300
+     - mV
+     - 10.48
+     - 4.8504
+     - 9.121
+     - 10.949
+     - 11.672
+     - 4.8504
+     - 11.672
+     - extracted core, logic as RTL
+     - met
+   * - clock period of the flow's constraints (``flow_clock_period``)
+     -
+     - at most 20
+     - ns
+     - 20
+     -
+     -
+     -
+     -
+     - 20
+     - 20
+     - routed logic
      - met
    * - input-referred noise at 100 kHz from the model (``model_noise_100k``)
      -
@@ -1104,32 +1158,6 @@ Items that are not met or not built yet stand in ``signoff/pending``:
      - the specification asks for the wide-line spacing of Metal1 to Metal5 and TopMetal2 to be measured by a script of the project's own as well; signoff's DRC runs those rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) as the specification states them, so the project writes no second check of what signoff checks
    * - ``noise_100k_gain2``
      - stretch row noise_100k_modes, which gates nothing: at gain 2 the noise at 100 kHz reads 17.27 nV/rtHz at slow_hot, 15.71 at skew_hot and 15.49 at fast_hot against 15 (met at gain 8 and at every corner at tt and slow_cold). The model bench puts 12.2 of the 17.27 on the OTA, whose input noise reaches the pins 1.48 times at gain 2 against 1.21 at gain 4, and 9.9 on the 2 k input branches; the specification holds 15 nV/rtHz at gain 4 only
-   * - ``jackdiffamp:spec:logic_bench``
-     - the gain control logic (jda_gain_control) and its testbench are not built yet; the switch controls come from static 0/vddl sources in every bench
-   * - ``jackdiffamp:spec:logic_reset``
-     - the gain control logic and its reset test are not built yet
-   * - ``jackdiffamp:spec:flow_setup_slow``
-     - the gain control logic and its OpenROAD flow are not built yet
-   * - ``jackdiffamp:spec:flow_setup_fast``
-     - the gain control logic and its OpenROAD flow are not built yet
-   * - ``jackdiffamp:spec:flow_hold_slow``
-     - the gain control logic and its OpenROAD flow are not built yet
-   * - ``jackdiffamp:spec:flow_hold_fast``
-     - the gain control logic and its OpenROAD flow are not built yet
-   * - ``jackdiffamp:spec:flow_violations``
-     - the gain control logic and its OpenROAD flow are not built yet
-   * - ``jda_gain_control``
-     - the logic cell itself (synthesisable SystemVerilog, run in d_cosim by the gain-step bench) is not built yet
-   * - ``logic_fault``
-     - the planted logic fault (the old branch switched off in the same cycle as the new one on) comes with the logic
-   * - ``gainstep``
-     - the gain-step bench of the whole amplifier with the logic running (settle_ns, ready_margin_ns, reset_excursion_mv) comes with the logic
-   * - ``finding_20``
-     - the slowest gain change at any corner sizes SETTLE_CYCLES; covered by the gain-step bench, which comes with the logic
-   * - ``finding_21``
-     - ready held low for a start-up count after reset; covered by the logic testbench and the gain-step bench, which come with the logic
-   * - ``finding_25``
-     - a request during a change held until the change is complete; covered by a directed case of the logic testbench, which comes with the logic
 
 .. end of results
 
@@ -1206,6 +1234,192 @@ Measured
 ~~~~~~~~
 
 .. gain control: made by tools/datasheet.py
+
+The gain-step bench of the run named under Performance (folders ``gainstep/CORNER``) simulates the whole amplifier, with jda_ota and jda_cmfb extracted and jda_bias, jda_levelshift and jda_fbnet as schematics, and runs jda_gain_control as RTL in Icarus through ngspice's d_cosim, clocked at 50 MHz. Settling and ready are timed from the taking edge.
+
+.. list-table:: Gain steps
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Unit
+     - tt (typical)
+     - slow_hot
+     - slow_cold
+     - fast_hot
+     - skew_hot
+     - Row
+   * - Settling to 0.1% from the taking edge, slowest change
+     - at most 1000
+     - ns
+     - 222.14
+     - 273.58
+     - 263.88
+     - 185.96
+     - 189.48
+     - ``gainstep_settling``
+   * - ready's rise after the output has settled, least
+     - at least 0
+     - ns
+     - 100.66
+     - 49.216
+     - 58.921
+     - 136.84
+     - 133.32
+     - ``gainstep_ready_margin``
+   * - Excursion of either output at a reset at gain 2 or 8
+     - at most 300
+     - mV
+     - 10.48
+     - 4.8504
+     - 9.121
+     - 10.949
+     - 11.672
+     - ``gainstep_reset_excursion``
+
+The slowest change is change 4, from gain 4 to gain 8, which settles in 273.6 ns at slow_hot. ready rose 322.8 ns after every taking edge (16.14 clock cycles) at tt and slow_hot. The table gives each change at these corners (runs ``gainstep/tt`` and ``gainstep/slow_hot``), and its start-up line gives the time from the output's settling after the supply ramp to ready's first rise.
+
+.. list-table:: Gain changes
+   :header-rows: 1
+
+   * - Change
+     - Gain
+     - Taking edge (us)
+     - Taking edge after the pins (ns)
+     - Settling at tt (ns)
+     - Settling at slow_hot (ns)
+     - ready margin at tt (ns)
+     - ready margin at slow_hot (ns)
+   * - start-up
+     - 4
+     -
+     -
+     -
+     -
+     - 19254.0
+     - 18894.9
+   * - 1
+     - 4 to 2
+     - 24.0705
+     - 70.0
+     - 112.0
+     - 107.6
+     - 210.8
+     - 215.2
+   * - 2
+     - 2 to 8
+     - 25.3705
+     - 70.0
+     - 200.5
+     - 257.1
+     - 122.3
+     - 65.7
+   * - 3
+     - 8 to 4
+     - 26.6705
+     - 70.0
+     - 156.4
+     - 181.4
+     - 166.4
+     - 141.4
+   * - 4
+     - 4 to 8
+     - 27.9705
+     - 70.0
+     - 222.1
+     - 273.6
+     - 100.7
+     - 49.2
+   * - 5
+     - 8 to 2
+     - 29.2705
+     - 70.0
+     - 104.1
+     - 120.9
+     - 218.7
+     - 201.9
+   * - 6
+     - 2 to 4
+     - 30.5705
+     - 70.0
+     - 160.5
+     - 183.9
+     - 162.3
+     - 138.9
+   * - 7
+     - 4 to 2
+     - 31.8705
+     - 70.0
+     - 112.0
+     - 107.5
+     - 210.8
+     - 215.3
+
+.. figure:: datasheet/gain_changes.png
+
+   Differential output and ready over the gain changes at tt and slow_hot, from just before the first change to the first reset (runs ``gainstep/tt`` and ``gainstep/slow_hot``).
+
+The flow bench (run ``flow/tt``) places and routes jda_gain_control with the kit's standard cells and times it at the slow and fast libraries. The logic bench (run ``logic/tt``) runs the self-checking testbench on the RTL and the reset test on the RTL and on the synthesised netlist, in Icarus.
+
+.. list-table:: Gain control logic
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Unit
+     - Limit
+     - Row
+   * - Clock period of the constraints
+     - 20
+     - ns
+     - at most 20
+     - ``flow_clock_period``
+   * - Worst setup slack, slow library
+     - 14.909
+     - ns
+     - at least 0
+     - ``flow_setup_slow``
+   * - Worst setup slack, fast library
+     - 15.428
+     - ns
+     - at least 0
+     - ``flow_setup_fast``
+   * - Worst hold slack, slow library
+     - 0.1669
+     - ns
+     - at least 0
+     - ``flow_hold_slow``
+   * - Worst hold slack, fast library
+     - 0.129
+     - ns
+     - at least 0
+     - ``flow_hold_fast``
+   * - Routing and antenna violations
+     - 0
+     - count
+     - at most 0
+     - ``flow_violations``
+   * - Standard cells
+     - 169
+     - count
+     -
+     -
+   * - Standard-cell area
+     - 2960.95
+     - um2
+     -
+     -
+   * - Testbench cycles that disagree with the reference model
+     - 0 (of 74879 cycles)
+     - count
+     - at most 0
+     - ``logic_bench``
+   * - Unknown outputs after reset
+     - 0 (0 in the RTL and 0 at gate level, 1606 cycles each)
+     - count
+     - at most 0
+     - ``logic_reset``
+
 .. end of gain control
 
 Curves

@@ -11,6 +11,8 @@ MODEL_FIGURES = ("gain", "vn_10k_nv", "vn_100k_nv", "vn_1k_1m_uv", "vos_mv", "re
                  "ref_vn_100k_nv", "ref_vn_1k_1m_uv", "noise_err_db", "gain2", "gain8", "vn_100k_nv_gain2",
                  "vn_100k_nv_gain8")
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
+LOGIC_SOURCES = {"logic": "RTL and gate-level netlist", "flow": "routed logic"}  # benches that simulate no cell
+LOGIC_RUNNING = ("gainstep",)  # benches of the amplifier with the logic in d_cosim
 
 
 class ResultsError(Exception):

@@ -24,9 +24,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jackdiffamp import blocks, cmstep, gainstep, loopgain, model, overdrive, settle, waveform
-from jackdiffamp.results import (GAIN_SETTINGS, MAIN_GAIN, ResultsError, cell_views, limit_text,
-                                 read_figures, read_figures_from, read_loops, read_model, read_specification,
-                                 read_toml, read_values, within)
+from jackdiffamp.results import (GAIN_SETTINGS, LOGIC_RUNNING, LOGIC_SOURCES, MAIN_GAIN, ResultsError,
+                                 cell_views, limit_text, read_figures, read_figures_from, read_loops, read_model,
+                                 read_specification, read_toml, read_values, within)
 
 CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
 PENDING = ROOT / "signoff" / "pending"
@@ -70,8 +70,6 @@ FLOW_FIGURES = {
     "area_um2": ("Standard-cell area", "um2"),
 }
 LOGIC_FIGURES = ("failures", "unknowns")
-LOGIC_SOURCES = {"logic": "RTL and gate-level netlist", "flow": "routed logic"}  # benches that simulate no cell
-LOGIC_RUNNING = ("gainstep",)  # benches of the amplifier with the logic in d_cosim
 LOGIC_DOES = {"logic": "simulates the RTL and the synthesised netlist in Icarus",
               "flow": "places and routes the logic and times it with OpenSTA"}
 LOGIC_LINES = (r"testbench: (?P<failures>\d+) failures in (?P<cycles>\d+) cycles",

@@ -8,15 +8,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jackdiffamp.results import (LOOP_FIGURES, ResultsError, cell_views, figure_by_gain, limit_text,
-                                 model_by_gain, read_loops, read_model, read_specification, read_values,
-                                 within)
+from jackdiffamp.results import (LOGIC_RUNNING, LOGIC_SOURCES, LOOP_FIGURES, ResultsError, cell_views,
+                                 figure_by_gain, limit_text, model_by_gain, read_loops, read_model,
+                                 read_specification, read_values, within)
 
 CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
 START, END = "<!-- results: made by tools/results.py -->", "<!-- end of results -->"
 SCHEMATIC_BENCHES = ("levelshift.",)  # benches whose cells are all schematics
-LOGIC_BENCHES = {"logic.": "RTL and gate-level netlist", "flow.": "routed logic"}
-LOGIC_RUNNING = ("gainstep.",)  # benches of the amplifier with the logic in d_cosim
 
 
 def names(cells):
@@ -41,13 +39,15 @@ def rows_table(rows, values, bench_source):
         else:
             worst = max(found, key=lambda entry: entry[1])
         where, value, netlist = worst
+        bench = row["figure"].split(".")[0]
         if row["figure"].startswith("model."):
             source = "model"
         elif row["figure"].startswith(SCHEMATIC_BENCHES):
             source = "schematic"
-        elif row["figure"].startswith(tuple(LOGIC_BENCHES)):
-            source = LOGIC_BENCHES[row["figure"].split(".")[0] + "."]
-        elif row["figure"].startswith(LOGIC_RUNNING):
+        elif bench in LOGIC_SOURCES:
+            source = LOGIC_SOURCES[bench]
+            where = "no corner"
+        elif bench in LOGIC_RUNNING:
             source = f"{bench_source or netlist}, logic as RTL"
         else:
             source = bench_source or netlist
@@ -120,7 +120,8 @@ def main(argv=None):
         noise = figure_by_gain(rows, values, "noise.vn_100k_nv")
     except ResultsError as error:
         sys.exit(str(error))
-    netlists = sorted({netlist for found in values.values() for _, _, netlist in found})
+    netlists = sorted({netlist for row in rows if row["figure"].split(".")[0] not in LOGIC_SOURCES
+                       for _, _, netlist in values.get(row["name"], [])})
     day = datetime.date.fromtimestamp((folder / "spec" / "values.csv").stat().st_mtime).isoformat()
 
     extracted = [cell for cell, view in views.items() if view == "extracted"]

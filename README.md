@@ -73,9 +73,9 @@ corner, both loops' margins and the main curves, for a designer who integrates t
 
 <!-- results: made by tools/results.py -->
 
-Made by `signoff run signoff/jackdiffamp.toml` on 2026-12-25, with jda_ota and jda_cmfb extracted (capacitance only) and jda_bias, jda_levelshift and jda_fbnet as schematics, at the five corners of the locked limits. Worst is the figure furthest from its limit over all corners and, for start-up, both supply ramps. Rows below the locked ones are the project's own.
+Made by `signoff run signoff/jackdiffamp.toml` on 2026-12-26, with jda_ota and jda_cmfb extracted (capacitance only) and jda_bias, jda_levelshift and jda_fbnet as schematics, at the five corners of the locked limits. Worst is the figure furthest from its limit over all corners and, for start-up, both supply ramps. Rows below the locked ones are the project's own.
 
-The Source column says 'extracted core' for a bench figure, simulated with jda_ota and jda_cmfb extracted, 'schematic' for the level shifters' own bench, and 'model' for a figure of the Python model. signoff's own label for these runs is schematic, because jda_bias, jda_levelshift and jda_fbnet stay schematics.
+The Source column says 'extracted core' for a bench figure, simulated with jda_ota and jda_cmfb extracted, 'schematic' for the level shifters' own bench, and 'model' for a figure of the Python model. The gain-step bench runs the gain control logic's RTL in Icarus through d_cosim, the logic bench simulates the RTL and a gate-level netlist, and the flow's figures come from the routed logic. signoff's own label for these runs is schematic, because jda_bias, jda_levelshift and jda_fbnet stay schematics.
 
 | Row | Limit | Unit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,19 +99,19 @@ The Source column says 'extracted core' for a bench figure, simulated with jda_o
 | gain8 | at least 7.92, at most 8.08 | V/V | 7.9983 | 7.9949 | slow_cold gain_setting=8 | extracted core | met |
 | dm_phase_margin_modes | at least 60 | deg | 73.57 | 68.4 | fast_hot gain_setting=2 | extracted core | met |
 | cm_phase_margin_modes | at least 55 | deg | 69.82 | 68.58 | skew_hot gain_setting=8 | extracted core | met |
-| logic_bench | at most 0 | count | | | | | not measured |
-| logic_reset | at most 0 | count | | | | | not measured |
-| flow_setup_slow | at least 0 | ns | | | | | not measured |
-| flow_setup_fast | at least 0 | ns | | | | | not measured |
-| flow_hold_slow | at least 0 | ns | | | | | not measured |
-| flow_hold_fast | at least 0 | ns | | | | | not measured |
-| flow_violations | at most 0 | count | | | | | not measured |
+| logic_bench | at most 0 | count | 0 | 0 | no corner | RTL and gate-level netlist | met |
+| logic_reset | at most 0 | count | 0 | 0 | no corner | RTL and gate-level netlist | met |
+| flow_setup_slow | at least 0 | ns | 14.909 | 14.909 | no corner | routed logic | met |
+| flow_setup_fast | at least 0 | ns | 15.428 | 15.428 | no corner | routed logic | met |
+| flow_hold_slow | at least 0 | ns | 0.1669 | 0.1669 | no corner | routed logic | met |
+| flow_hold_fast | at least 0 | ns | 0.129 | 0.129 | no corner | routed logic | met |
+| flow_violations | at most 0 | count | 0 | 0 | no corner | routed logic | met |
 | overdrive_recovery | at most 1000 | ns | 317.43 | 597.37 | slow_cold | extracted core | met |
-| gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9824 | 3.9824 | tt, 3sigma of 40 samples | extracted core | met |
-| gain2_mismatch | at least 1.99, at most 2.01 | V/V | 1.9924 | 1.9924 | tt gain_setting=2, 3sigma of 40 samples | extracted core | met |
-| gain8_mismatch | at least 7.96, at most 8.04 | V/V | 7.9648 | 7.9648 | tt gain_setting=8, 3sigma of 40 samples | extracted core | met |
+| gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9824 to 4.0147 | 3.9824 | tt, 3sigma of 40 samples | extracted core | met |
+| gain2_mismatch | at least 1.99, at most 2.01 | V/V | 1.9924 to 2.0066 | 1.9924 | tt gain_setting=2, 3sigma of 40 samples | extracted core | met |
+| gain8_mismatch | at least 7.96, at most 8.04 | V/V | 7.9648 to 8.0285 | 7.9648 | tt gain_setting=8, 3sigma of 40 samples | extracted core | met |
 | ocm_error | at least -10, at most 10 | mV | 2.0471 | 4.3298 | fast_hot | extracted core | met |
-| ocm_error_mismatch | at least -10, at most 10 | mV | -5.3495 | -5.3495 | tt, 3sigma of 40 samples | extracted core | met |
+| ocm_error_mismatch | at least -10, at most 10 | mV | -5.3495 to 8.9551 | 8.9551 | tt, 3sigma of 40 samples | extracted core | met |
 | startup_logic_absent | at most 10 | mV | 2.0468 | 4.329 | fast_hot tramp=0.001 vddl=0 | extracted core | met |
 | noise_100k_modes | at most 15 | nV/rtHz | 13.831 | 17.267 | slow_hot gain_setting=2 | extracted core | missed (stretch) |
 | settling_modes | at most 300 | ns | 93.366 | 260.67 | slow_cold gain_setting=8 | extracted core | met (stretch) |
@@ -120,6 +120,10 @@ The Source column says 'extracted core' for a bench figure, simulated with jda_o
 | levelshift_on_delay | at most 20 | ns | 10.093 | 14.679 | slow_cold | schematic | met |
 | levelshift_off_delay | at most 40 | ns | 20.174 | 26.001 | slow_cold | schematic | met |
 | levelshift_reset_order | at least 0 | ns | 9.744 | 7.784 | skew_hot | schematic | met |
+| gainstep_settling | at most 1000 | ns | 222.14 | 273.58 | slow_hot | extracted core, logic as RTL | met |
+| gainstep_ready_margin | at least 0 | ns | 100.66 | 49.216 | slow_hot | extracted core, logic as RTL | met |
+| gainstep_reset_excursion | at most 300 | mV | 10.48 | 11.672 | skew_hot | extracted core, logic as RTL | met |
+| flow_clock_period | at most 20 | ns | 20 | 20 | no corner | routed logic | met |
 | model_noise_100k | at most 15 | nV/rtHz | 10.045 | 12.616 | slow_hot | model | met |
 
 Both loops at gain 4, from the stability bench of the same run (two injections at the output-stage drains, the same netlists). The datasheet gives them at gains 2 and 8 as well.

@@ -179,9 +179,9 @@ def read_loops(folder, corners, names=LOOP_FIGURES):
     return loops
 
 
-def cell_views(folder):
-    """Cells of the run, each as extracted or schematic, from the typical function run."""
-    netlist = Path(folder) / "spec" / "function" / "tt" / "cells.spice"
+def cell_views(folder, bench="function"):
+    """Cells of the run, each as extracted or schematic, from a bench's typical run."""
+    netlist = Path(folder) / "spec" / bench / "tt" / "cells.spice"
     try:
         lines = netlist.read_text().splitlines()
     except OSError as error:

@@ -392,22 +392,6 @@ def read_gain_changes(path):
             "changes": changes, "reset": resets[0], "period": float(np.median(np.diff(clock)))}
 
 
-def run_views(path):
-    """Cells of one run's netlist, each as extracted or schematic."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
-    views = {}
-    for line in lines[1:]:
-        match = re.match(r"^\* (\w+)(, extracted by Magic)?$", line)
-        if match:
-            views[match.group(1)] = "extracted" if match.group(2) else "schematic"
-    if not views:
-        raise DatasheetError(f"{path}: no cell headers")
-    return views
-
-
 def read_logic_log(path):
     """The logic bench's counts: its two summary lines and the figures below them."""
     try:
@@ -1291,7 +1275,7 @@ def collect_gain_control(folder, corners, rows, values):
     missing = [mark for mark in COSIM_MARKS if mark not in deck]
     if missing:
         raise DatasheetError(f"{tt_run / 'run.sp'}: no {', '.join(missing)}, so the logic did not run as RTL")
-    gain["views"] = run_views(tt_run / "cells.spice")
+    gain["views"] = cell_views(folder, "gainstep")
 
     # the logic's own benches
     gain["flow_run"] = command_run(rows, values, "flow")

@@ -56,7 +56,9 @@ def excursion(time, values, start, end):
     return max(max(low - values[index], values[index] - high, 0.0) for index in waveform.between(time, start, end))
 
 
-def analyse(data):
+def gain_changes(data):
+    """The logic's events: clock edges, releases, resets after the first release, and each code
+    change between that release and the first reset, as (pins, end of its interval, taking edge)."""
     time = data["time"]
     logic_high = max(data["clk"])
     if logic_high < 0.5:
@@ -65,39 +67,53 @@ def analyse(data):
 
     clock = crossings(time, data["clk"], threshold, True)
     releases = crossings(time, data["rst_n"], threshold, True)
-    resets = crossings(time, data["rst_n"], threshold, False)
-    ready_rises = crossings(time, data["ready"], threshold, True)
-    codes = sorted(edges(time, data["gain0"], threshold) + edges(time, data["gain1"], threshold))
-    controls = sorted(moment for name in CONTROLS for moment in edges(time, data[name], threshold))
     if not releases:
         raise waveform.WaveformError("rst_n is never released")
-    release = releases[0]
-    resets = [moment for moment in resets if moment > release]
-    if len(resets) < 2:
-        raise waveform.WaveformError(f"{len(resets)} resets after the release, expected 2")
+    resets = [moment for moment in crossings(time, data["rst_n"], threshold, False) if moment > releases[0]]
+    if not resets:
+        raise waveform.WaveformError("no reset after the release")
+
     # The two code bits may switch together: one change.
+    codes = sorted(edges(time, data["gain0"], threshold) + edges(time, data["gain1"], threshold))
     codes = [moment for number, moment in enumerate(codes) if number == 0 or moment - codes[number - 1] > SAME_EDGE]
-    changes = [moment for moment in codes if release < moment < resets[0]]
-    if not changes:
+    pins = [moment for moment in codes if releases[0] < moment < resets[0]]
+    if not pins:
         raise waveform.WaveformError("no code change between the release and the first reset")
 
-    # START-UP
-    # The output's level before the first change, against ready's first rise
-    previous = final_level(time, data["vod"], changes[0])
-    entered = settled_at(time, data["vod"], time[0], changes[0], previous)
-    ready = first_after(ready_rises, release, changes[0])
-    if ready is None:
-        raise waveform.WaveformError("ready does not rise after the release")
-    results = {"start-up": (None, ready - entered)}
-
-    # GAIN CHANGES
-    for number, (change, end) in enumerate(zip(changes, changes[1:] + [resets[0]]), start=1):
+    controls = sorted(moment for name in CONTROLS for moment in edges(time, data[name], threshold))
+    changes = []
+    for change, end in zip(pins, pins[1:] + [resets[0]]):
         moved = first_after(controls, change, end)
         if moved is None:
             raise waveform.WaveformError(f"no control moves after the code change at {change:.4g} s")
         taken = max((edge for edge in clock if edge < moved), default=None)
         if taken is None or moved - taken > TAKE_DELAY:
             raise waveform.WaveformError(f"the controls move at {moved:.4g} s, away from a clock edge")
+        changes.append((change, end, taken))
+    return {"threshold": threshold, "clock": clock, "releases": releases, "resets": resets, "changes": changes}
+
+
+def analyse(data):
+    time = data["time"]
+    events = gain_changes(data)
+    release, resets = events["releases"][0], events["resets"]
+    if len(resets) < 2:
+        raise waveform.WaveformError(f"{len(resets)} resets after the release, expected 2")
+    ready_rises = crossings(time, data["ready"], events["threshold"], True)
+    changes = events["changes"]
+
+    # START-UP
+    # The output's level before the first change, against ready's first rise
+    first = changes[0][0]
+    previous = final_level(time, data["vod"], first)
+    entered = settled_at(time, data["vod"], time[0], first, previous)
+    ready = first_after(ready_rises, release, first)
+    if ready is None:
+        raise waveform.WaveformError("ready does not rise after the release")
+    results = {"start-up": (None, ready - entered)}
+
+    # GAIN CHANGES
+    for number, (change, end, taken) in enumerate(changes, start=1):
         final = final_level(time, data["vod"], end)
         if abs(final - previous) < MIN_OUTPUT_STEP:
             raise waveform.WaveformError(f"the output does not follow the change at {change:.4g} s")
@@ -109,7 +125,7 @@ def analyse(data):
         previous = final
 
     # RESETS
-    ends = [first_after(releases, reset) or time[-1] for reset in resets]
+    ends = [first_after(events["releases"], reset) or time[-1] for reset in resets]
     peak = max(excursion(time, data[name], reset, end)
                for reset, end in zip(resets, ends) for name in ("outp", "outn"))
 

@@ -356,40 +356,22 @@ def read_gain_changes(path):
     """Waveforms of the gain-step bench with every change between the release and the first reset:
     when the pins change, the clock edge that takes the code, and the gains before and after.
 
-    Changes are found as the bench's post script finds them, so they pair with its event list.
+    The bench's post script finds the changes with the same function, so they pair with its event list.
     """
-    data = waveform.read_wrdata(str(path), gainstep.COLUMNS)
-    time = data["time"]
-    threshold = max(data["clk"]) / 2
-    if threshold < 0.25:
-        raise DatasheetError(f"{path}: the clock never rises")
-    clock = gainstep.crossings(time, data["clk"], threshold, True)
-    releases = gainstep.crossings(time, data["rst_n"], threshold, True)
-    if len(clock) < 2 or not releases:
-        raise DatasheetError(f"{path}: no clock or no release of rst_n")
-    resets = [moment for moment in gainstep.crossings(time, data["rst_n"], threshold, False) if moment > releases[0]]
-    if not resets:
-        raise DatasheetError(f"{path}: no reset after the release")
-
-    codes = sorted(gainstep.edges(time, data["gain0"], threshold) + gainstep.edges(time, data["gain1"], threshold))
-    codes = [moment for number, moment in enumerate(codes)
-             if number == 0 or moment - codes[number - 1] > gainstep.SAME_EDGE]
-    pins = [moment for moment in codes if releases[0] < moment < resets[0]]
-    controls = sorted(moment for name in gainstep.CONTROLS for moment in gainstep.edges(time, data[name], threshold))
-    changes = []
-    for moment, end in zip(pins, pins[1:] + [resets[0]]):
-        moved = gainstep.first_after(controls, moment, end)
-        taken = max((edge for edge in clock if edge < moved), default=None) if moved is not None else None
-        if taken is None or moved - taken > gainstep.TAKE_DELAY:
-            raise DatasheetError(f"{path}: no control moves on a clock edge after the pins change at "
-                                 f"{moment * 1e6:.4g} us")
-        changes.append({"pins": moment, "taken": taken,
-                        "from": code_gain(data, moment - gainstep.SAME_EDGE, threshold, path),
-                        "to": code_gain(data, end - gainstep.SAME_EDGE, threshold, path)})
-    if not changes:
-        raise DatasheetError(f"{path}: no gain change between the release and the first reset")
-    return {"time": np.array(time), "vod": np.array(data["vod"]), "ready": np.array(data["ready"]),
-            "changes": changes, "reset": resets[0], "period": float(np.median(np.diff(clock)))}
+    try:
+        data = waveform.read_wrdata(str(path), gainstep.COLUMNS)
+        events = gainstep.gain_changes(data)
+    except waveform.WaveformError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if len(events["clock"]) < 2:
+        raise DatasheetError(f"{path}: fewer than two clock edges")
+    changes = [{"pins": change, "taken": taken,
+                "from": code_gain(data, change - gainstep.SAME_EDGE, events["threshold"], path),
+                "to": code_gain(data, end - gainstep.SAME_EDGE, events["threshold"], path)}
+               for change, end, taken in events["changes"]]
+    return {"time": np.array(data["time"]), "vod": np.array(data["vod"]), "ready": np.array(data["ready"]),
+            "changes": changes, "reset": events["resets"][0],
+            "period": float(np.median(np.diff(events["clock"])))}
 
 
 def read_logic_log(path):

@@ -3,7 +3,7 @@
 # CI's virtual environment, where it has been made, holds matplotlib for the datasheet
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function noise stability settle cmstep offset startup overdrive levelshift logic
+BENCHES := function noise stability settle cmstep offset startup overdrive levelshift wake logic
 space := $(subst ,, )
 CORNER ?= tt
 JOBS ?= 2

@@ -33,9 +33,10 @@ rrf8 rf8_drive rf8_on 1k
 rrf4 rf4_drive rf4_off 1k
 
 * CELLS
-xbias vbf vbp vbpc vbn vbnc vdd vss jda_bias
-xshift rin2_on rin1_off rf8_on rf4_off sw_rin2 sw_rin1 sw_rf8 sw_rf4 vbp vdd_shift vss
-+ jda_levelshift
+xbias vbf vbp vbpc vbn vbnc pd_h pd_h_n pd_h_p run_p vdd vss jda_bias
+xshift rin2_on rin1_off rf8_on rf4_off pd sw_rin2 sw_rin1 sw_rf8 sw_rf4 pd_h pd_h_n pd_h_p run_p vbp
++ vdd_shift vss jda_levelshift
+vpd pd 0 0
 
 * SWITCH LOAD
 * The feedback network with its pins held where the running amplifier keeps them

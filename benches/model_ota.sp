@@ -26,8 +26,9 @@ rloadn outn load {rf_ohm} noisy=0
 clp outp vss 5p
 cln outn vss 5p
 
-xbias vbf vbp vbpc vbn vbnc vdd vss jda_bias
-xota ip in outp outn vcmc vcms vbf vbp vbpc vbnc vdd vss jda_ota
+* Running: the power-down holds off and the start-up enabled
+xbias vbf vbp vbpc vbn vbnc vss vss vss vdd vdd vss jda_bias
+xota ip in outp outn vcmc vcms vbf vbp vbpc vbnc vss vdd vss jda_ota
 xcmfb outp outn vocm vcmc vcms vbp vdd vss jda_cmfb
 
 * WORKING POINT

@@ -7,7 +7,7 @@ jackdiffamp stability, two-injection loop gain at the output-stage drains
 * BOARD
 * Supplies reach the die through bond wires, so the loop is measured against the
 * die's own vss node (vssa) and the current injections return there.
-.subckt board vddb icm ocm outp outn drvp drvn rin2_on rin1_off rf8_on rf4_off vssa
+.subckt board vddb icm ocm outp outn drvp drvn rin2_on rin1_off rf8_on rf4_off pd vssa
 Lvdd vddb vdd_bond 1n
 Rvdd vdd_bond vdda 0.1
 Lvss 0 vss_bond 1n
@@ -18,7 +18,7 @@ Rvocm ocm vocm 50
 * The ADC's sampling capacitors return to the die's ground.
 Cloadp outp vssa 5p
 Cloadn outn vssa 5p
-xdut inp inn outp outn drvp drvn vocm rin2_on rin1_off rf8_on rf4_off vdda vssa jackdiffamp_loop
+xdut inp inn outp outn drvp drvn vocm rin2_on rin1_off rf8_on rf4_off pd vdda vssa jackdiffamp_loop
 .ends
 
 * BENCH SUPPLIES
@@ -27,7 +27,7 @@ Vicm icm 0 {vicm}
 Vocm ocm 0 {vocm}
 
 * PROBED AMPLIFIER
-xmain vddb icm ocm outp outn drvp drvn rin2_on rin1_off rf8_on rf4_off vssa board
+xmain vddb icm ocm outp outn drvp drvn rin2_on rin1_off rf8_on rf4_off pd vssa board
 vlogic vddl 0 {vddl}
 .include benches/gain_controls.inc
 
@@ -57,7 +57,7 @@ Gidn outn vssa inj_id 0 1
 * A second board holds the same operating point with the loop opened for AC
 * only. It is excited in every run, which leaves the probed board untouched
 * because the bench supplies are ideal.
-xlc vddb icm ocm lc_outp lc_outn lc_drvp lc_drvn rin2_on rin1_off rf8_on rf4_off lc_vssa board
+xlc vddb icm ocm lc_outp lc_outn lc_drvp lc_drvn rin2_on rin1_off rf8_on rf4_off pd lc_vssa board
 Llcp lc_drvp lc_outp 1G
 Llcn lc_drvn lc_outn 1G
 Vlc lc_inj lc_vssa dc 0 ac 1

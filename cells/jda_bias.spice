@@ -1,4 +1,4 @@
-.subckt jda_bias vbf vbp vbpc vbn vbnc vdd vss
+.subckt jda_bias vbf vbp vbpc vbn vbnc pd_h pd_h_n pd_h_p run_p vdd vss
 
 * CORE
 * Beta multiplier run near the input pair's density and at its length, so the pair's gm
@@ -60,8 +60,11 @@ xvbpc_follower vss vbp load_replica load_replica sg13_hv_pmos w=64u l=0.5u ng=4
 * keeps it off with no current, because both latch nodes are held by devices that the
 * running core drives. The cascodes keep the full supply off the latch gate oxides.
 xkick_release kick vbn vss vss sg13_hv_nmos w=8u l=4u
-* about 1 uA at full drive, far weaker than the release device
-xkick_pullup kick_top release vdd vdd sg13_hv_pmos w=0.3u l=40u
+* about 2 uA at full drive, far weaker than the release device; 0.1 uA with release at the
+* re-armed 1.3 V at -40 C
+xkick_pullup kick_top release kick_supply vdd sg13_hv_pmos w=0.3u l=20u
+* opens the kick's pull-up in power-down, where release is pulled low
+xkick_enable kick_supply pd_h_p vdd vdd sg13_hv_pmos w=1u l=0.5u
 xkick_cascode kick vss kick_top vdd sg13_hv_pmos w=0.5u l=0.5u
 xrelease_pullup release core_gate vdd vdd sg13_hv_pmos w=11u l=1u
 xrelease_cascode release vdd release_bottom vss sg13_hv_nmos w=0.5u l=0.6u
@@ -71,6 +74,24 @@ xrelease_pulldown release_bottom kick vss vss sg13_hv_nmos w=0.3u l=40u
 xkick core_gate kick vss vss sg13_hv_nmos w=1u l=4u
 * holds release low while a fast ramp couples it upwards
 xrelease_hold release vss cap_cmim w=10u l=10u
+
+* POWER-DOWN
+* Every line at its off rail, so no current source of the OTA or the CM amplifier conducts,
+* and the core stops with vbn. release is pulled down to two diodes above vss, so the latch is
+* armed again and kicks when pd falls, as at power-on. Pulled to 0 V it would put the whole
+* supply across the gates of the release cascode and the kick pull-up as pd falls.
+xcore_hold core_gate run_p vdd vdd sg13_hv_pmos w=1u l=0.5u
+xvbp_hold vbp run_p vdd vdd sg13_hv_pmos w=2u l=0.5u
+xvbpc_hold vbpc run_p vdd vdd sg13_hv_pmos w=1u l=0.5u
+xvbn_hold vbn pd_h_n vss vss sg13_hv_nmos w=2u l=0.6u
+xvbf_hold vbf pd_h_n vss vss sg13_hv_nmos w=1u l=0.6u
+xvbnc_hold vbnc pd_h_n vss vss sg13_hv_nmos w=1u l=0.6u
+xkick_hold kick pd_h_n vss vss sg13_hv_nmos w=1u l=0.6u
+* gate at the full-swing pd_h, since pd_h_n's vdd - Vtn leaves no drive at -40 C
+xrearm release pd_h rearm_top vss sg13_hv_nmos w=1u l=0.6u
+* two diodes that carry no current once release has fallen: 0.7 V hot, 1.3 V cold
+xrearm_diode1 rearm_top rearm_top rearm_mid vss sg13_hv_nmos w=1u l=0.6u
+xrearm_diode2 rearm_mid rearm_mid vss vss sg13_hv_nmos w=1u l=0.6u
 
 * DECOUPLING
 * Each cap ties the consumer gates to their sources. This keeps the units off during the

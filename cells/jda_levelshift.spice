@@ -1,4 +1,5 @@
-.subckt jda_levelshift rin2_on rin1_off rf8_on rf4_off sw_rin2 sw_rin1 sw_rf8 sw_rf4 vbp vdd vss
+.subckt jda_levelshift rin2_on rin1_off rf8_on rf4_off pd sw_rin2 sw_rin1 sw_rf8 sw_rf4
++ pd_h pd_h_n pd_h_p run_p vbp vdd vss
 
 * Each shifter pulls its inverse node up with a weak PMOS on vbp and down with an NMOS on the
 * control, so it draws current only while the control is high. Two followers copy that node
@@ -73,6 +74,42 @@ xrf4_pullup_level rf4_level_p rf4_inverse_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xrf4_out_p sw_rf4 rf4_level_p vdd vdd sg13_hv_pmos w=4u l=0.5u
 xrf4_out_n sw_rf4 rf4_off vss vss sg13_hv_nmos w=6u l=0.45u
 
+* POWER-DOWN SHIFTER
+* No bias of its own, since vbp sits at vdd in power-down. run_p is the P-domain copy (vdd
+* running, about 1 V down) for the PMOS holds, pd_h_n the N-domain one (about vdd - Vtn down)
+* for the NMOS holds, and pd_h_p the P-domain inverse for the start-up's enable. pd at 0 V or
+* vddl absent leaves run_p at vdd through the default pull-up and the latch, so the amplifier
+* is on. The default pull-up is the only current in power-down. pd_h swings the whole supply
+* and drives only the start-up's re-arm device, whose source stays above 0.6 V.
+* The default and the cascode take their gates from run_n, which is 0 V only once run_p has
+* fallen, so neither sees the whole supply across its oxide, and the diode keeps the
+* default's source below vdd while it conducts.
+xpd_diode pd_default pd_default vdd vdd sg13_hv_pmos w=0.5u l=2u
+* the default, 0.2 to 0.4 uA in power-down
+xpd_default run_p run_n pd_default vdd sg13_hv_pmos w=0.3u l=60u
+* holds run_p a threshold above vss, so a PMOS hold never sees the whole supply
+xpd_cascode pd_sink_top run_n run_p vdd sg13_hv_pmos w=1u l=0.5u
+xpd_sink pd_sink_top pd vss vss sg13_hv_nmos w=1u l=0.45u
+* weak, so the sink wins at vddl of 1.08 V; holds run_p at vdd once running
+xpd_latch run_p pd_h_p vdd vdd sg13_hv_pmos w=0.3u l=4u
+xpd_follower_n vdd pd_sink_top run_n vss sg13_hv_nmos w=1u l=0.6u
+xpd_sink_n run_n pd vss vss sg13_hv_nmos w=1u l=0.45u
+xpd_inverter_p pd_h run_p vdd vdd sg13_hv_pmos w=1u l=0.5u
+xpd_inverter_n pd_h run_n vss vss sg13_hv_nmos w=1u l=0.6u
+* about vdd - Vtn in power-down, for the NMOS holds
+xpd_follower_h_n vdd pd_h pd_h_n vss sg13_hv_nmos w=2u l=0.6u
+xpd_pulldown_h_n pd_h_n run_n vss vss sg13_hv_nmos w=2u l=0.6u
+xpd_follower_h_p vss pd_h pd_h_p vdd sg13_hv_pmos w=1u l=0.5u
+xpd_pullup_h_p pd_h_p run_p vdd vdd sg13_hv_pmos w=1u l=0.5u
+
+* GAIN 4 IN POWER-DOWN
+* vbp at vdd leaves the first stages without pull-ups, so run_p holds them high. The logic
+* keeps every control at 0 in power-down, so nothing pulls against them.
+xrin2_hold rin2_inverse run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xrf8_hold rf8_inverse run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xrin1_hold rin1_inverse run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xrf4_hold rf4_inverse run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+
 * ESTIMATED WIRE LOADS
 * Until the cell is drawn: the slow nodes, whose edges the weak pull-ups set
 cwire_rin2 rin2_inverse vss 3f
@@ -81,4 +118,8 @@ cwire_rin1 rin1_inverse vss 3f
 cwire_rf4 rf4_inverse vss 3f
 cwire_rin1_level rin1_level vss 3f
 cwire_rf4_level rf4_level vss 3f
+* the holds' gate lines, which run to jda_bias and jda_ota
+cwire_run_p run_p vss 20f
+cwire_pd_h_n pd_h_n vss 30f
+cwire_pd_h_p pd_h_p vss 10f
 .ends jda_levelshift

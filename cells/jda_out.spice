@@ -1,9 +1,16 @@
-.subckt jda_out g2p g2n drvp drvn vbp vdd vss
+.subckt jda_out g2p g2n drvp drvn vbp pd_h_n vdd vss
 
 * DRIVERS
 * gm2 near 3 mS at 500 uA puts the output pole past 4.5 times the crossover into 5 pF.
 xnp drvp g2p vss vss sg13_hv_nmos w=90u l=1u ng=6
 xnn drvn g2n vss vss sg13_hv_nmos w=90u l=1u ng=6
+
+* POWER-DOWN HOLDS
+* With the bias lines at their rails the first stage leaves g2p and g2n to leakage, and a
+* driver that drifts on pulls its output low and loads the sensor through the network.
+* A few fF against about 0.5 pF at each gate; at 0.6 um pd_h_n's 3 V stays within the rating.
+xholdp g2p pd_h_n vss vss sg13_hv_nmos w=1u l=0.6u
+xholdn g2n pd_h_n vss vss sg13_hv_nmos w=1u l=0.6u
 
 * LOADS
 * 50 units of 10 uA; 500 uA covers slewing 10 pF at 20 V/us plus the feedback current at 1.7 V.

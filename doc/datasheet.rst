@@ -22,6 +22,12 @@ loads the outputs more than gain 4 does. Four level shifters (jda_levelshift) tu
 controls into 0/vdd switch gates. Their weak pull-ups hold gain 4 with every control at 0 V, so
 the amplifier works at gain 4 before the logic is powered or while it is in reset.
 
+The amplifier can be powered down through its pd pin. A level shifter of its own, which needs no
+bias, takes pd to the vdd domain. In power-down every bias line is held at its off rail, the bias
+core stops, the output stages' gates are held at vss so that the outputs are not driven, and the
+switch gates are held at gain 4. The start-up is armed again, so the bias starts as at power-on
+when pd falls. With pd at 0 V, or the logic in reset or unpowered, the amplifier is on.
+
 Both feedback loops are measured by the two-injection method of Tian et al. ("Striving for
 Small-Signal Stability") at the output-stage drains, with controlled-source baluns that separate
 the differential and common-mode returns, and with every voltage referred to the amplifier's own
@@ -47,7 +53,9 @@ Block diagram
                                                               +-------------+
           jda_bias: constant-gm core, start-up; vbf, vbp, vbpc, vbnc to the OTA and the CM
           amplifier, vbp to the level shifters' pull-ups
-          jda_levelshift: rin2_on, rin1_off, rf8_on, rf4_off (0/vddl) to the switch gates (0/vdd)
+          jda_levelshift: rin2_on, rin1_off, rf8_on, rf4_off (0/vddl) to the switch gates (0/vdd),
+          pd (0/vddl) to the power-down holds of jda_bias, jda_out and the shifters
+          jda_out: a hold on g2p and on g2n, on in power-down
           x: a branch switch of jda_fbnet at the summing node, one for each branch
           o: where the stability bench breaks both loops
 
@@ -78,6 +86,11 @@ Pins
      - input
      - 0 or vddl (1.08 to 1.32 V)
      - gain controls from the gain logic, as the table below gives; all at 0 V is gain 4
+   * - pd
+     - input
+     - 0 or vddl (1.08 to 1.32 V)
+     - power-down from the gain logic; 0 V is on; the four controls must be at 0 V while pd is
+       high
    * - vdd
      - supply
      - 3.0 to 3.6 V
@@ -87,8 +100,9 @@ Pins
      -
      - the ADC's sampling capacitors return here
 
-The controls are MOS gates and draw no current. vddl is the logic's supply, and the analog cells
-draw nothing from it. The level shifters draw from vdd only while a control is at vddl.
+The controls and pd are MOS gates and draw no current. vddl is the logic's supply, and the analog
+cells draw nothing from it. The level shifters draw from vdd only while a control is at vddl, and
+in power-down, where the pd shifter's default pull-up is the only current besides leakage.
 
 .. list-table::
    :header-rows: 1
@@ -1185,12 +1199,18 @@ same names.
    * - gain[1:0]
      - input
      - 00 gain 2, 01 gain 4, 10 gain 8, 11 refused; synchronised inside, so it can change at any time
+   * - enable
+     - input
+     - high: the amplifier on; low: powered down; synchronised inside and taken with the code
    * - rin2_on, rin1_off, rf8_on, rf4_off
      - output
-     - 0 or vddl, to the amplifier's controls as the pin table above gives
+     - 0 or vddl, to the amplifier's controls as the pin table above gives; all 0 in power-down
+   * - pd
+     - output
+     - 0 or vddl, to the amplifier's pd pin; 0 in reset
    * - ready
      - output
-     - high while the output has settled at the gain in force
+     - high while the output has settled at the gain in force; low in power-down
    * - gain_error
      - output
      - high while code 11 is refused
@@ -1225,6 +1245,22 @@ START_CYCLES = 1024 cycles after the internal release (20.5 us), the time the am
 its supply is in range. A reset at gain 2 or 8 drops both controls of a pair at once. The level
 shifters switch a branch on faster than off, so the pair keeps a branch, and the output moves to
 its gain-4 level with the excursion given below.
+
+enable passes the same synchroniser as the code, and the two are taken together once both have
+held for two cycles, so an enable pulse that spans a single rising edge is ignored.
+
+- enable low changes to gain 4 as for any change and raises pd one cycle after the controls are
+  all 0: at the seventh rising edge after the pin changes from gain 2 or 8 (120 to 140 ns), at
+  the fifth from gain 4 (80 to 100 ns), and up to two edges later when a change is in progress.
+  ready falls at the taking edge.
+- In power-down the controls stay at 0. A new code is still taken, and becomes the gain in force
+  for the wake-up.
+- enable high drops pd at the taking edge (60 to 80 ns), where the change from gain 4 to the gain
+  in force starts. ready rises WAKE_CYCLES = 256 cycles after that edge (5.12 us), or
+  2 + SETTLE_CYCLES cycles after it if that is later. WAKE_CYCLES is sized on the wake bench's
+  slowest wake-up, with about 1 us of margin.
+- An enable that rises before pd is high is held back and taken at the edge after pd rises, so
+  the shortest power-down is one cycle.
 
 Code 11 raises gain_error at the edge that would take a code. The gain in force is kept and ready
 is left as it is. gain_error falls when another code has held for two cycles, at the edge that
@@ -1422,13 +1458,53 @@ The flow bench (run ``flow/tt``) places and routes jda_gain_control with the kit
 
 .. end of gain control
 
+Power-down
+----------
+
+pd high powers the amplifier down. In power-down every bias line sits at its off rail, so no
+current source of the OTA or the CM amplifier conducts, the bias core stops, and a small NMOS on
+each output stage's gate holds the output devices off, so the outputs are not driven. The switch
+gates are held at gain 4, and the logic holds the four controls at 0 V. The supply current is
+then the pd shifter's default pull-up, a fraction of a microampere, and leakage.
+
+The inputs still see the feedback network and the CM sense resistors. A differential input
+drives a current through the input branch, the feedback branch and the two 50 k sense resistors
+of each side, so the pins present a differential resistance of about 100 k. With both pins at
+the same voltage no current flows into them but leakage, since no output is driven.
+
+When pd falls the start-up fires as at power-on, because the latch was armed again in
+power-down. The wake-up is set by the bias core's start, the charge of the bias lines and their
+decoupling capacitors, and the slow CM path, whose nodes sit at 0 V after a long power-down.
+jda_gain_control holds ready low for WAKE_CYCLES = 256 cycles after pd's fall (5.12 us at
+50 MHz), which covers the slowest wake-up below.
+
+The wake bench (folders ``wake/CORNER_gain_setting_4`` and ``_8``) powers the amplifier down from
+the start of its run and again after a run, with the pins at vicm, and wakes it each time with a
+differential input applied that moves each output by 0.25 V. The wake-up time runs from pd's fall
+until the differential output is within 0.1% and the output common mode within 5 mV of their final
+values, the later of the two wake-ups of a run. The gate voltage is the largest gate-to-source
+voltage of any MOS of jda_bias and jda_levelshift and of the output-stage holds over the whole
+run, running, in power-down and through both transitions.
+
+.. power-down: made by tools/datasheet.py
+.. end of power-down
+
+.. figure:: datasheet/wake.png
+
+   Differential output, output common mode ((outp + outn)/2), pd and ready through a wake-up at
+   gain 8, from 0.5 us before pd's fall, at tt (solid) and at the corner of the longest wake-up
+   time (dashed). The curves come from the gain-step bench of ``signoff run
+   signoff/jackdiffamp.toml``, the run of the tables above (folders ``gainstep/CORNER``), and are
+   simulations of the extracted core with jda_gain_control as RTL in Icarus.
+
 Curves
 ------
 
-The plots are made by ``make datasheet`` from the same run as the tables above, at gain 4. Every
-curve is a simulation of the extracted core (jda_ota and jda_cmfb, capacitance only) with
-jda_bias, jda_fbnet and jda_levelshift as schematics, except the dashed noise curves, which are
-the model's. The loop plots at gains 2 and 8 are in the gain modes section above.
+The plots are made by ``make datasheet`` from the same run as the tables above, at gain 4 unless
+a caption names other gains. Every curve is a simulation of the extracted core (jda_ota and
+jda_cmfb, capacitance only) with jda_bias, jda_fbnet and jda_levelshift as schematics, except the
+dashed curves of the first noise plot, which are the model's. The loop plots at gains 2 and 8 are
+in the gain modes section above, and the wake-up plot is in the power-down section.
 
 .. figure:: datasheet/dm_loop.png
 
@@ -1441,8 +1517,17 @@ the model's. The loop plots at gains 2 and 8 are in the gain modes section above
 
 .. figure:: datasheet/noise.png
 
-   Input-referred noise density of the transistors (solid) and of the model (dashed) at every
-   corner, with the 50 ohm source resistance of each pin noiseless.
+   Input-referred noise density at gain 4 of the transistors (solid) and of the model (dashed) at
+   every corner, with the 50 ohm source resistance of each pin noiseless. Each marker is a limit,
+   labelled with the rows that set it and the gains they judge.
+
+.. figure:: datasheet/noise_gains.png
+
+   Input-referred noise density of the transistors at gains 2, 4 and 8, at tt (solid) and at the
+   corner of the greatest noise at 100 kHz (dashed), from the noise bench of the same run (folders
+   ``noise/CORNER`` at gain 4, ``noise/CORNER_gain_setting_2`` and ``noise/CORNER_gain_setting_8``).
+   The 50 ohm source resistance of each pin is noiseless, and each marker is a limit, labelled
+   with the rows that set it and the gains they judge.
 
 .. figure:: datasheet/step.png
 

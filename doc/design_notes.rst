@@ -281,3 +281,40 @@ extracted). Its slowest change was 4 to 8 at slow_hot, 273.6 ns from the taking 
 slightly slower than 2 to 8 (257.1 ns), which the plan's review had named. Fix: SETTLE_CYCLES is
 14, the least count that leaves ready two cycles behind that settling at 50 MHz, since ready
 rises 2 + SETTLE_CYCLES cycles after the taking edge.
+
+Power-down defaults on vbn
+--------------------------
+
+The first pd shifter took the gates of its default pull-up and its cascode from vbn, which sits
+near 0.9 V while the amplifier runs and at 0 V in power-down. The wake bench (``signoff sim
+signoff/jackdiffamp.toml wake --corner tt``, jda_ota as a schematic) read 3.26 V from gate to
+source on the default pull-up at vdd of 3.3 V. After pd falls the shifter's output run_p reaches
+vdd within about 0.3 us, while vbn stays at 0 V until the bias core has started, so the default
+saw almost the whole supply for that time at each wake-up, and would at 3.6 V. Fix: both gates
+come from run_n, the shifter's N-domain copy of run_p, which is 0 V only once run_p has fallen
+and rises with it. The same run then read 2.99 V at tt, the largest on the release cascode, and
+the shifter no longer needs vbn.
+
+Start-up latch not armed again at -40 C
+---------------------------------------
+
+The first re-arm device was an NMOS gated by pd_h_n that pulled release down onto a PMOS, and
+then onto two NMOS diodes, so that release would stop about 1 V above vss and keep the supply
+off the oxides of the release cascode and the kick pull-up. At slow_cold the wake bench's second
+wake-up never came: release stayed at 2.97 V through the power-down. pd_h_n is vdd less an NMOS
+threshold with body effect, 2.07 V at 3.0 V and -40 C, and the diodes held the device's source
+at 1.26 V, which left it under threshold. Fix: the re-arm device's gate is pd_h, the shifter's
+full-swing output, whose source stays at two diode drops (0.7 V hot, 1.3 V cold), so its
+gate-to-source voltage is at most 2.9 V. The kick pull-up was shortened from 40 to 20 um, since
+it now starts from release at up to 1.3 V instead of 0 V. Wake-up at slow_cold is then 4.1 us
+at both gains, with every corner's largest gate voltage at most 3.23 V (fast_hot, release
+cascode).
+
+Gain controls held through power-down in the wake bench
+-------------------------------------------------------
+
+The first wake bench held the controls of gain 8 through the power-down and read 37 to 246 uA of
+supply current there: the shifters' first-stage sinks pulled against the holds of run_p. The
+logic holds every control at 0 in power-down, so this was a fault of the bench, not of the
+circuit. Fix: the gain controls of every bench fall to 0 V while pd is asked for and return when
+it falls, as the logic drives them. The power-down current is then 0.10 to 0.27 uA at both gains.

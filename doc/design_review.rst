@@ -335,3 +335,85 @@ whole amplifier.
        branch to 1.1 pF for the gain-2 margin (design notes).
      - Rows dm_phase_margin_modes and cm_phase_margin_modes (stability bench at gains 2 and 8,
        every corner).
+
+
+Review of the plan for power-down
+---------------------------------
+
+Before power-down was designed, its part of the plan was reviewed by reading and hand calculation
+with the kit's model cards, given the specification, the plan, the locked limits and the as-built
+netlists. Three serious faults and one minor were shown, and the plan was changed for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 27
+     - serious
+     - The bias never starts again after a power-down. The start-up latch is armed only at
+       power-on: after a run, release is high, and with vbn held at vss nothing pulls it low
+       again, so no kick comes when pd falls and the core waits for leakage. Holding kick low in
+       power-down instead fights the kick pull-up, the whole power-down budget.
+     - In power-down the latch is armed again (release pulled down to two diodes above vss)
+       and the kick pull-up's path is opened by a series device, so nothing draws current. On
+       pd's fall the kick fires as at power-on.
+     - Row wake_time (wake bench, a power-down entered after a run and one from the start of
+       the run, at gains 4 and 8, every corner) and the planted fault
+       startup_not_rearmed.patch, which the same row catches.
+   * - 28
+     - serious
+     - A pd shifter with one 0-to-vdd output puts 3.6 V across the gate oxide of every hold at
+       fast_hot and skew_hot.
+     - The pd shifter gives an N-domain copy (pd_h_n) for the NMOS holds and a P-domain copy
+       (run_p) for the PMOS holds. The default pull-up's source sits a diode below vdd, and its
+       gate and the cascode's come from run_n, which is at 0 V only once run_p has fallen.
+     - Row pd_gate_voltage (wake bench, every MOS of jda_bias and jda_levelshift and the
+       output-stage holds, over the whole run: running, in power-down and through both
+       transitions, every corner).
+   * - 29
+     - serious
+     - In power-down a differential input drives a current through Rin, Rf and the two CM
+       sense resistors, about 0.9 uA at 100 mV, so an input-current row taken with a
+       differential input measures that string, not whether an output is driven.
+     - The input current is taken with both pins at vicm, from 1 us after pd's rise. The
+       power-down input resistance is stated in the datasheet.
+     - Row pd_input_current (wake bench); the bench prints pd_input_kohm from the differential
+       input that precedes the second wake-up.
+   * - 30
+     - minor
+     - A wake-up after a short power-down starts warm, with the slow CM path's nodes still near
+       0.5 V, so a WAKE_CYCLES taken from it lets ready rise early.
+     - The wake bench starts from a long power-down with those nodes at 0 V, at gains 4 and 8.
+     - Row wake_time (the first wake-up of each wake run); WAKE_CYCLES is sized on it.
+
+
+Review of the gain modes as built
+---------------------------------
+
+Read from the landed netlists, benches and a whole sign-off run in a clean clone, with jda_ota and
+jda_cmfb extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 31
+     - serious
+     - The gain's spread under mismatch sits at its limit at every gain: 3 sigma about the mean
+       reads 3.9824 against 3.98, 1.9924 against 1.99 and 7.9648 against 7.96 (tt, 40
+       samples). Forty samples fix a sigma to about 11%, so another draw or the layout's
+       gradients can miss.
+     - A larger rppd unit, whose area brings 3 sigma within 0.3% of each gain, with noise,
+       margins and settling checked again (design notes).
+     - Rows gain_mismatch, gain2_mismatch and gain8_mismatch (function bench, 40 samples at
+       tt); noise, stability and settle rows at every corner.

@@ -10,12 +10,12 @@ set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
 # PORTS
-# The gain code is launched, and every output captured, by ordinary flops of
-# the 1.2 V core domain on this clock. 4 ns stands for such a flop's
+# The gain code and enable are launched, and every output captured, by ordinary
+# flops of the 1.2 V core domain on this clock. 4 ns stands for such a flop's
 # clock-to-output or setup time with the core routing to it. The least input
 # delay is a fast flop on a short route, and an output's least delay of 0
 # leaves the receiving flop's hold time to the routing.
-set data_inputs [get_ports {gain[*]}]
+set data_inputs [get_ports {gain[*] enable}]
 set_input_delay -clock clk -max 4 $data_inputs
 set_input_delay -clock clk -min 0.5 $data_inputs
 set_output_delay -clock clk -max 4 [all_outputs]

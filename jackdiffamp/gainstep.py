@@ -8,7 +8,8 @@ MIN_OUTPUT_STEP = 0.02  # V, least move of the differential output at a change
 TAKE_DELAY = 10e-9  # longest time from the taking clock edge to the first control's edge
 SAME_EDGE = 5e-9  # code bits' edges closer than this are one change
 CONTROLS = ["rin2_drive", "rin1_drive", "rf8_drive", "rf4_drive"]
-COLUMNS = ["vod", "outp", "outn", "clk", "rst_n", "gain0", "gain1", "ready"] + CONTROLS
+CM_BAND = 5e-3  # V, output common mode about its final value after a wake-up
+COLUMNS = ["vod", "outp", "outn", "clk", "rst_n", "gain0", "gain1", "ready", "enable", "pd"] + CONTROLS
 
 
 def crossings(time, values, level, rising):
@@ -38,14 +39,7 @@ def final_level(time, vod, end):
 
 def settled_at(time, vod, start, end, final):
     """Time at which vod enters, for good, the band about final, between start and the final window."""
-    band = TOLERANCE * abs(final)
-    inside = waveform.between(time, start, end - FINAL_WINDOW)
-    outside = [index for index in inside if abs(vod[index] - final) > band]
-    if not outside or outside[-1] == inside[-1]:
-        raise waveform.WaveformError(f"the output is not settled within {start:.4g} to {end:.4g} s")
-    last = outside[-1]
-    boundary = final + band if vod[last] > final else final - band
-    return waveform.crossing(time, vod, boundary, last, last + 1)
+    return waveform.settled(time, vod, start, end - FINAL_WINDOW, final, TOLERANCE * abs(final))
 
 
 def excursion(time, values, start, end):
@@ -80,9 +74,12 @@ def gain_changes(data):
     if not pins:
         raise waveform.WaveformError("no code change between the release and the first reset")
 
+    # A change's output is judged up to the next code change, power-down or reset.
+    downs = crossings(time, data["enable"], threshold, False)
     controls = sorted(moment for name in CONTROLS for moment in edges(time, data[name], threshold))
     changes = []
-    for change, end in zip(pins, pins[1:] + [resets[0]]):
+    for change in pins:
+        end = min(moment for moment in pins + downs + [resets[0]] if moment > change)
         moved = first_after(controls, change, end)
         if moved is None:
             raise waveform.WaveformError(f"no control moves after the code change at {change:.4g} s")
@@ -90,7 +87,13 @@ def gain_changes(data):
         if taken is None or moved - taken > TAKE_DELAY:
             raise waveform.WaveformError(f"the controls move at {moved:.4g} s, away from a clock edge")
         changes.append((change, end, taken))
-    return {"threshold": threshold, "clock": clock, "releases": releases, "resets": resets, "changes": changes}
+    # pd pulses, each as its rise and its fall
+    rises = crossings(time, data["pd"], threshold, True)
+    falls = crossings(time, data["pd"], threshold, False)
+    if len(rises) != len(falls) or any(fall < rise for rise, fall in zip(rises, falls)):
+        raise waveform.WaveformError("pd does not rise and fall in turn")
+    return {"threshold": threshold, "clock": clock, "releases": releases, "resets": resets, "changes": changes,
+            "power_downs": list(zip(rises, falls))}
 
 
 def analyse(data):
@@ -123,6 +126,23 @@ def analyse(data):
             raise waveform.WaveformError(f"ready does not rise after the change at {change:.4g} s")
         results[f"change {number}"] = (entered - taken, ready - entered)
         previous = final
+
+    # WAKE-UP
+    # From pd's fall to the differential output in its band and the common mode within CM_BAND
+    wakes = [fall for _, fall in events["power_downs"] if release < fall < resets[0]]
+    if len(wakes) != 1:
+        raise waveform.WaveformError(f"{len(wakes)} wake-ups before the first reset, expected 1")
+    fall, end = wakes[0], resets[0]
+    final = final_level(time, data["vod"], end)
+    entered = settled_at(time, data["vod"], fall, end, final)
+    vcm = [(p + n) / 2 for p, n in zip(data["outp"], data["outn"])]
+    final_cm = final_level(time, vcm, end)
+    if any(abs(vcm[index] - final_cm) > CM_BAND for index in waveform.between(time, fall, end - FINAL_WINDOW)):
+        entered = max(entered, waveform.settled(time, vcm, fall, end - FINAL_WINDOW, final_cm, CM_BAND))
+    ready = first_after(ready_rises, fall, end)
+    if ready is None:
+        raise waveform.WaveformError(f"ready does not rise after the wake-up at {fall:.4g} s")
+    results["wake-up"] = (None, ready - entered)
 
     # RESETS
     ends = [first_after(events["releases"], reset) or time[-1] for reset in resets]

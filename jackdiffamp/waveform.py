@@ -123,6 +123,17 @@ def window_mean(time, values, start, stop):
     return area / (time[inside[-1]] - time[inside[0]])
 
 
+def settled(time, values, start, stop, final, band):
+    """Time at which values enters, for good, the band about final, between start and stop."""
+    inside = between(time, start, stop)
+    outside = [index for index in inside if abs(values[index] - final) > band]
+    if not outside or outside[-1] == inside[-1]:
+        raise WaveformError(f"not settled within {start:.4g} to {stop:.4g} s")
+    last = outside[-1]
+    boundary = final + band if values[last] > final else final - band
+    return crossing(time, values, boundary, last, last + 1)
+
+
 def intervals(time, edges, window):
     """Start and end of the interval that follows each edge, checked for room.
 

@@ -42,6 +42,8 @@ DEVICES = {
     "xqb": dict(cell="pmosHV", w="40u", l="0.5u", ng=4),
     "xnp": dict(cell="nmosHV", w="90u", l="1u", ng=6),
     "xnn": dict(cell="nmosHV", w="90u", l="1u", ng=6),
+    "xholdp": dict(cell="nmosHV", w="1u", l="0.6u", ng=1),
+    "xholdn": dict(cell="nmosHV", w="1u", l="0.6u", ng=1),
     "xlp": dict(cell="pmosHV", w="400u", l="2u", ng=16),
     "xln": dict(cell="pmosHV", w="400u", l="2u", ng=16),
     "xrzp": dict(cell="rppd", w="2u", l="3.7u"),
@@ -109,6 +111,8 @@ UNIT_GAP = 1.0
 CASCODE_GAP = 3.0           # pair well to the NMOS cascodes
 CAP_GAP = 2.0
 CAP_DROP = 3.0              # output row top to the MIM
+HOLD_GAP = 3.0              # driver to hold, past the vss riser
+PD_LINE_GAP = 1.0           # driver tie rail to the pd_h_n line
 STACK_MARGIN = 0.2
 
 layout = db.Layout()
@@ -554,8 +558,8 @@ riser(fold_distance, fb_line[0], fa_lines[0][1], fb_lines + [fold_lines["xnb"], 
 
 # OUTPUT STAGE
 # Miller capacitors side by side at the centre, the nulling resistor and the driver outside
-# each. Both plates are reached through the kit's via stacks beside the bottom plate, held
-# off it by the wide-metal spacing.
+# each, and the power-down hold past the driver. Both plates are reached through the kit's
+# via stacks beside the bottom plate, held off it by the wide-metal spacing.
 g2_track = (lower_vss[0] - 0.7 - 0.6, lower_vss[0] - 0.7)
 output_top = g2_track[0]
 cap_cell = device_cell("xccp")
@@ -567,15 +571,17 @@ resistor_metal = extent(resistor_cell, "Metal1")
 resistor_reach = resistor_cell.dbbox().right - resistor_body.right
 driver_cell = device_cell("xnp")
 driver_activ = extent(driver_cell)
+hold_cell = device_cell("xholdp")
+hold_activ = extent(hold_cell)
 plate_stack_cell = stack_cell("Metal1", "TopMetal1", top_rows=2)
 drain_stack_cell = stack_cell("Metal2", "Metal5")
 plate_stack = extent(plate_stack_cell, "Metal5")
 drain_stack = extent(drain_stack_cell, "Metal5")
 halves = (
-    (-1, "xccp", "xrzp", "xnp", "xlp", "drvp"),
-    (1, "xccn", "xrzn", "xnn", "xln", "drvn"),
+    (-1, "xccp", "xrzp", "xnp", "xholdp", "xlp", "drvp"),
+    (1, "xccn", "xrzn", "xnn", "xholdn", "xln", "drvn"),
 )
-for side, cap_name, resistor_name, driver_name, load_name, drain_net in halves:
+for side, cap_name, resistor_name, driver_name, hold_name, load_name, drain_net in halves:
     cap = Placed(cap_name, cap_cell, outward(side, CAP_GAP / 2, cap_plate.width()) - cap_plate.left,
                  output_top - CAP_DROP - cap_mim.top)
     plate = cap.box("Metal5")
@@ -619,8 +625,16 @@ for side, cap_name, resistor_name, driver_name, load_name, drain_net in halves:
     stubs = driver.quarters()
     for x in stubs:
         stub(x, driver.strap.bottom, g2_track[1], g2_track)
-    line(side * (g2_distance - RISER / 2), side * (max(abs(x) for x in stubs) + 0.5), g2_track)
     cover("ThickGateOx", [driver.box("ThickGateOx")], 0.0, BAR_MARGIN)
+
+    # power-down hold, drain on the g2 track and source on the tie row above
+    hold = Mos(hold_name, hold_cell, outward(side, driver_outer + HOLD_GAP, hold_activ.width()) - hold_activ.left,
+               driver.activ.top - hold_activ.height() - hold_activ.bottom, "bottom")
+    hold_drain, hold_source = sorted((strip.center().x for strip, _ in hold.strips), key=abs)
+    stub(hold_drain, hold.activ.bottom, g2_track[1], g2_track)
+    rect("Metal1", hold_source - STUB / 2, hold.activ.bottom, hold_source + STUB / 2, lower_vss[1])
+    line(side * (g2_distance - RISER / 2), hold_drain + side * 0.5, g2_track)
+    cover("ThickGateOx", [hold.box("ThickGateOx")], 0.0, BAR_MARGIN)
 
     # substrate ties under the driver, joined to those of the folding row
     tie_x = sorted((side * (driver_outer + 2.5), side * driver_inner))
@@ -628,11 +642,19 @@ for side, cap_name, resistor_name, driver_name, load_name, drain_net in halves:
     rect("Metal2", driver.activ.left, rail[0], driver.activ.right, source_line[1])
     riser(side * (driver_outer + 1.2), rail[0], lower_vss[1], [rail, lower_vss])
 
+    # pd_h_n down from the hold's gate and across under the capacitors, clear of the g2 track
+    pd_line = (rail[0] - PD_LINE_GAP - LINE, rail[0] - PD_LINE_GAP)
+    gate_track = strap_track(hold)
+    rect("Metal2", hold.strap.left, pd_line[0], hold.strap.right, gate_track[1])
+    line(0.0, side * max(abs(hold.strap.left), abs(hold.strap.right)), pd_line)
+
     # drain riser from the PMOS load
     load = sources[load_name]
     drain_x = load.activ.left + 3.0 if side < 0 else load.activ.right - 3.0
     riser(drain_x, drain_line[0] + 0.2, drain_segments[load_name][1], [drain_segments[load_name]])
     rect("Metal3", stack_x, drain_y - RISER / 2, drain_x, drain_y + RISER / 2)
+
+label("Metal2", 0.0, sum(pd_line) / 2, "pd_h_n")
 
 # g2 from the cascodes down to the output stage
 for side, upper_name, lower_name in ((-1, "xqa", "xna"), (1, "xqb", "xnb")):

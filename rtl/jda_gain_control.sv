@@ -1,15 +1,18 @@
 // Make-before-break gain sequencer for the jackdiffamp feedback network.
 module jda_gain_control #(
     parameter int SETTLE_CYCLES = 14,
-    parameter int START_CYCLES = 1024
+    parameter int START_CYCLES = 1024,
+    parameter int WAKE_CYCLES = 256
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic [1:0] gain,
+    input  logic       enable,
     output logic       rin2_on,
     output logic       rin1_off,
     output logic       rf8_on,
     output logic       rf4_off,
+    output logic       pd,
     output logic       ready,
     output logic       gain_error
 );
@@ -21,6 +24,7 @@ module jda_gain_control #(
 
     localparam int SETTLE_WIDTH = $clog2(SETTLE_CYCLES + 1);
     localparam int START_WIDTH = $clog2(START_CYCLES + 1);
+    localparam int WAKE_WIDTH = $clog2(WAKE_CYCLES + 1);
 
     // Controls in the order {rin2_on, rin1_off, rf8_on, rf4_off}; all 0 is gain 4
     function automatic logic [3:0] controls_for(input logic [1:0] code);
@@ -47,35 +51,52 @@ module jda_gain_control #(
 
     assign run_n = reset_sync[1];
 
-    // CODE SYNCHRONISER
-    // The flops reset to gain 4, so a release never sees a code that was not on the pins.
+    // REQUEST SYNCHRONISER
+    // The flops reset to gain 4 and on, so a release never sees a request that was not on the pins.
     logic [1:0] gain_meta, gain_sync, gain_held;
-    logic       code_steady;
+    logic       enable_meta, enable_sync, enable_held;
+    logic       request_steady;
 
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
-            gain_meta <= GAIN4;
-            gain_sync <= GAIN4;
-            gain_held <= GAIN4;
+            gain_meta   <= GAIN4;
+            gain_sync   <= GAIN4;
+            gain_held   <= GAIN4;
+            enable_meta <= 1'b1;
+            enable_sync <= 1'b1;
+            enable_held <= 1'b1;
         end else begin
-            gain_meta <= gain;
-            gain_sync <= gain_meta;
-            gain_held <= gain_sync;
+            gain_meta   <= gain;
+            gain_sync   <= gain_meta;
+            gain_held   <= gain_sync;
+            enable_meta <= enable;
+            enable_sync <= enable_meta;
+            enable_held <= enable_sync;
         end
 
-    assign code_steady = gain_sync == gain_held;
+    assign request_steady = {enable_sync, gain_sync} == {enable_held, gain_held};
 
     // SEQUENCE
     logic [1:0]              gain_in_force;
+    logic [1:0]              gain_next;
     logic [3:0]              controls;
+    logic [3:0]              target;
     logic                    changing;
     logic                    overlap_second;
+    logic                    entering;        // on the way down, pd not yet high
+    logic                    powered;
     logic [SETTLE_WIDTH-1:0] settle_left;
     logic [START_WIDTH-1:0]  start_left;
+    logic [WAKE_WIDTH-1:0]   wake_left;
     logic                    take;
 
-    assign take = code_steady && gain_sync != REFUSED && gain_sync != gain_in_force && !changing;
+    assign powered = !pd && !entering;
+    assign gain_next = gain_sync == REFUSED ? gain_in_force : gain_sync;
+    assign target = enable_sync ? controls_for(gain_next) : 4'b0000;
+    assign take = request_steady && !changing && !entering
+                  && (enable_sync != powered || gain_next != gain_in_force);
 
+    // A code taken in power-down changes no control, so it starts no change.
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
             gain_in_force  <= GAIN4;
@@ -84,14 +105,14 @@ module jda_gain_control #(
             overlap_second <= 1'b0;
             settle_left    <= '0;
         end else if (take) begin
-            gain_in_force  <= gain_sync;
-            controls       <= overlap_of(controls, controls_for(gain_sync));
-            changing       <= 1'b1;
+            gain_in_force  <= gain_next;
+            controls       <= overlap_of(controls, target);
+            changing       <= controls != target;
             overlap_second <= 1'b0;
         end else if (changing && !overlap_second) begin
             overlap_second <= 1'b1;
         end else if (changing) begin
-            controls       <= controls_for(gain_in_force);
+            controls       <= entering ? 4'b0000 : controls_for(gain_in_force);
             changing       <= 1'b0;
             overlap_second <= 1'b0;
             settle_left    <= SETTLE_WIDTH'(SETTLE_CYCLES);
@@ -103,14 +124,33 @@ module jda_gain_control #(
         if (!run_n)              start_left <= START_WIDTH'(START_CYCLES);
         else if (start_left != 0) start_left <= start_left - 1'b1;
 
+    // POWER-DOWN
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n) begin
+            pd       <= 1'b0;
+            entering <= 1'b0;
+        end else if (take) begin
+            pd       <= pd && !enable_sync;
+            entering <= powered && !enable_sync;
+        end else if (entering && !changing) begin
+            pd       <= 1'b1;
+            entering <= 1'b0;
+        end
+
+    always_ff @(posedge clk or negedge run_n)
+        if (!run_n)                         wake_left <= '0;
+        else if (take && pd && enable_sync) wake_left <= WAKE_WIDTH'(WAKE_CYCLES);
+        else if (wake_left != 0)            wake_left <= wake_left - 1'b1;
+
     // STATUS
     always_ff @(posedge clk or negedge run_n)
         if (!run_n) begin
             ready      <= 1'b0;
             gain_error <= 1'b0;
         end else begin
-            ready <= !take && !changing && start_left <= 1 && settle_left <= 1;
-            if (code_steady) gain_error <= gain_sync == REFUSED;
+            ready <= !take && !changing && powered && start_left <= 1 && settle_left <= 1
+                     && wake_left <= 1;
+            if (request_steady) gain_error <= gain_sync == REFUSED;
         end
 
     assign {rin2_on, rin1_off, rf8_on, rf4_off} = controls;

@@ -17,17 +17,30 @@ spec.loader.exec_module(datasheet)
 
 CORNERS = ("tt", "slow_hot", "fast_cold")
 PLOTS = ("dm_loop.png", "cm_loop.png", "noise.png", "step.png", "cmstep.png", "overdrive.png",
-         "dm_loop_gains.png", "cm_loop_gains.png", "gain_changes.png")
+         "dm_loop_gains.png", "cm_loop_gains.png", "gain_changes.png", "noise_gains.png", "wake.png")
 TEMPERATURES = {"tt": 27, "slow_hot": 125, "fast_cold": -40}
 LOOP_SHIFT = {2: 1.5, 8: 0.5}  # index offset of each setting's two-pole loop
 BEFORE = "Test datasheet\n==============\n\nWritten by hand.\n\n"
 MIDDLE = "\nGain control\n------------\n\nWritten by hand as well.\n\n"
+BELOW = "\nPower-down\n----------\n\nWritten by hand too.\n\n"
 AFTER = "\nAlso written by hand.\n"
 GAIN_SEQUENCE = (2, 8, 4, 8, 2, 4, 2)  # from gain 4, as the gain-step bench steps
 GAIN_CODES = {2: (0, 0), 4: (1, 0), 8: (0, 1)}  # gain0, gain1
 GAIN_CONTROLS = {2: (1, 1, 0, 0), 4: (0, 0, 0, 0), 8: (0, 0, 1, 1)}
 VDDL = 1.2
 FIRST_CHANGE_NS, CHANGE_SPACING_NS = 2000, 1300
+GAINSTEP_HEADER = ["time", "vod", "outp", "outn", "clk", "rst_n", "gain0", "gain1", "ready", "enable", "pd"]
+GAINSTEP_HEADER += gainstep.CONTROLS
+WAKE_CYCLES = 256
+WAKE_LOG = {  # by figure, a function of the gain setting and the corner's index
+    "wake_us": lambda setting, index: 2.5 + index if setting == 4 else 2.6 + 1.5 * index,
+    "pd_ua": lambda setting, index: 0.2 + 0.05 * index if setting == 4 else 0.25 - 0.05 * index,
+    "pd_input_ua": lambda setting, index: (0.05 if setting == 4 else 0.06) + 0.01 * index,
+    "vgs_max_v": lambda setting, index: 3.0 + 0.2 * index if setting == 4 else 2.9 + 0.1 * index,
+    "pd_input_kohm": lambda setting, index: 110.0 + index if setting == 4 else 112.0 - 2 * index,
+}
+WAKE_ROWS = {"wake_us": "wake_time", "pd_ua": "pd_current", "pd_input_ua": "pd_input_current",
+             "vgs_max_v": "pd_gate_voltage"}
 FLOW_LOG = {"setup_slack_slow_ns": 14.9, "setup_slack_fast_ns": 15.4, "hold_slack_slow_ns": 0.17,
             "hold_slack_fast_ns": 0.13, "violations": 0, "clock_period_ns": 20.0, "cell_count": 169,
             "area_um2": 2960.95}
@@ -250,6 +263,38 @@ figure = "flow.clock_period_ns"
 max = 20
 unit = "ns"
 corners = ["tt"]
+
+[[spec]]
+name = "pd_current"
+about = "supply current in power-down"
+figure = "wake.pd_ua"
+max = 1
+unit = "uA"
+at = {gain_setting = [4, 8]}
+
+[[spec]]
+name = "pd_input_current"
+about = "input pin current in power-down"
+figure = "wake.pd_input_ua"
+max = 1
+unit = "uA"
+at = {gain_setting = [4, 8]}
+
+[[spec]]
+name = "wake_time"
+about = "wake-up time"
+figure = "wake.wake_us"
+max = 5
+unit = "us"
+at = {gain_setting = [4, 8]}
+
+[[spec]]
+name = "pd_gate_voltage"
+about = "largest gate-to-source voltage"
+figure = "wake.vgs_max_v"
+max = 3.3
+unit = "V"
+at = {gain_setting = [4, 8]}
 """
 PENDING = """# ROWS NOT MET
 jackdiffamp:spec:model_noise    not measured: the model is not built
@@ -341,13 +386,27 @@ def gainstep_events(index):
     return 1000.0 + index, [(value, round(322 - value, 1)) for value in settle]
 
 
-def write_gainstep(folder, index):
-    """Gain-step waveforms: the code changes 10 ns before a clock edge and is taken three edges later."""
-    nanoseconds = np.arange(0, FIRST_CHANGE_NS + len(GAIN_SEQUENCE) * CHANGE_SPACING_NS + 400, 2)
+def power_down_ns():
+    """Times in ns of the gain-step run's power-down: the reset after the changes, the release, enable's
+    fall and rise, pd's rise and fall, and the end of the run."""
+    reset = FIRST_CHANGE_NS + len(GAIN_SEQUENCE) * CHANGE_SPACING_NS
+    release = reset + 1000
+    enable_fall, enable_rise = release + 1000, release + 3000
+    pd_rise, pd_fall = enable_fall + 131, enable_rise + 71  # three cycles after the taking edge, and at it
+    return {"reset": reset, "release": release, "enable": (enable_fall, enable_rise), "pd": (pd_rise, pd_fall),
+            "end": pd_fall + WAKE_CYCLES * 20 + 1600}
+
+
+def write_gainstep(folder, index, pulse=True):
+    """Gain-step waveforms: the code changes 10 ns before a clock edge and is taken three edges later.
+    After a reset, a power-down at gain 8 and its wake-up."""
+    moments = power_down_ns()
+    nanoseconds = np.arange(0, moments["end"], 2)
     time = nanoseconds * 1e-9
     clk = np.where((nanoseconds >= 10) & ((nanoseconds - 10) % 20 >= 2) & ((nanoseconds - 10) % 20 <= 10), VDDL, 0.0)
-    reset_ns = FIRST_CHANGE_NS + len(GAIN_SEQUENCE) * CHANGE_SPACING_NS
+    reset_ns = moments["reset"]
     rst_n = np.where((nanoseconds >= 500) & (nanoseconds < reset_ns), VDDL, 0.0)
+    rst_n[(nanoseconds >= moments["release"]) & (nanoseconds < moments["end"] - 200)] = VDDL
     codes = np.zeros((len(time), 2))
     controls = np.zeros((len(time), 4))
     ready = np.where(nanoseconds >= 1500, VDDL, 0.0)
@@ -363,14 +422,32 @@ def write_gainstep(folder, index):
         after = nanoseconds >= taken
         vod[after] = 0.1 * new + 0.1 * (old - new) * np.exp(-(time[after] - taken * 1e-9) / (30e-9 * (1 + 0.3 * index)))
         old = new
-    columns = [time, vod, 1.2 + vod / 2, 1.2 - vod / 2, clk, rst_n, VDDL * codes[:, 0], VDDL * codes[:, 1],
-               ready] + [VDDL * controls[:, column] for column in range(4)]
-    write_columns(folder / "gainstep.dat", ["time"] + gainstep.COLUMNS, columns)
+
+    # power-down at gain 8: the output falls, and settles again after a dead time from pd's fall
+    voc = np.full(len(time), 1.2)
+    enable = np.where((nanoseconds >= moments["enable"][0] + 2) & (nanoseconds < moments["enable"][1] + 2), 0.0, VDDL)
+    pd_rise, pd_fall = moments["pd"]
+    pd = np.where((nanoseconds > pd_rise) & (nanoseconds <= pd_fall) & pulse, VDDL, 0.0)
+    codes[nanoseconds >= reset_ns + 502] = GAIN_CODES[8]
+    vod[nanoseconds >= reset_ns + 500] = 0.8
+    down = (nanoseconds >= pd_rise) & (nanoseconds < pd_fall + 1000)
+    vod[down] = 0.8 * np.exp(-np.clip(nanoseconds[down] - pd_rise, 0, None) / 50.0)
+    voc[down] = 0.3 + 0.9 * np.exp(-np.clip(nanoseconds[down] - pd_rise, 0, None) / 100.0)
+    awake = nanoseconds >= pd_fall + 1000
+    rise = 1 - np.exp(-(nanoseconds[awake] - pd_fall - 1000) / (200.0 * (1 + 0.3 * index)))
+    vod[awake] = 0.8 * rise
+    voc[awake] = 0.3 + 0.9 * rise
+    ready[(nanoseconds > pd_rise) & (nanoseconds <= pd_fall + WAKE_CYCLES * 20)] = 0.0
+
+    columns = [time, vod, voc + vod / 2, voc - vod / 2, clk, rst_n, VDDL * codes[:, 0], VDDL * codes[:, 1],
+               ready, enable, pd] + [VDDL * controls[:, column] for column in range(4)]
+    write_columns(folder / "gainstep.dat", GAINSTEP_HEADER, columns)
 
     start_up, changes = gainstep_events(index)
     lines = [f"start-up: settle_ns - ready_margin_ns {start_up:.1f}"]
     lines += [f"change {number}: settle_ns {value:.1f} ready_margin_ns {margin:.1f}"
               for number, (value, margin) in enumerate(changes, start=1)]
+    lines += [f"wake-up: settle_ns - ready_margin_ns {2700.0 + index:.1f}"]
     (folder / "gainstep_events.txt").write_text("\n".join(lines) + "\n")
     (folder / "run.sp").write_text('* gain steps\n.model gain_control d_cosim simulation="ivlng" '
                                    'sim_args=["gain_control.vvp"]\n'
@@ -457,9 +534,22 @@ def write_run(base):
                    ("gainstep_ready_margin", corner, figures["ready_margin_ns"]),
                    ("gainstep_reset_excursion", corner, figures["reset_excursion_mv"])]
 
+        # power-down, at gains 4 and 8
+        for setting in (4, 8):
+            folder = spec_folder / "wake" / f"{corner}_gain_setting_{setting}"
+            folder.mkdir(parents=True)
+            printed = {name: figure(setting, index) for name, figure in WAKE_LOG.items()}
+            (folder / "post.log").write_text("".join(f"{name} = {value:.6g}\n" for name, value in printed.items()))
+            values += [(row, f"{corner} gain_setting={setting}", float(f"{printed[name]:.6g}"))
+                       for name, row in WAKE_ROWS.items()]
+
         # gains 2 and 8
         for setting in (2, 8):
             where = f"{corner} gain_setting={setting}"
+            folder = spec_folder / "noise" / f"{corner}_gain_setting_{setting}"
+            folder.mkdir(parents=True)
+            write_columns(folder / "noise_density.dat", ["frequency", "vn"],
+                          [frequency, density * (1.4 if setting == 2 else 0.9)])
             stability = spec_folder / "stability" / f"{corner}_gain_setting_{setting}"
             stability.mkdir(parents=True)
             figures = write_stability(stability, index + LOOP_SHIFT[setting])
@@ -497,7 +587,8 @@ def write_run(base):
     for name in datasheet.LAYOUT_PICTURES:
         (doc / name).write_bytes(b"picture")
     (doc / "datasheet.rst").write_text(f"{BEFORE}{datasheet.START}\nstale results\n{datasheet.END}\n{MIDDLE}"
-                                       f"{datasheet.GAIN_START}\nstale gain control\n{datasheet.GAIN_END}\n{AFTER}")
+                                       f"{datasheet.GAIN_START}\nstale gain control\n{datasheet.GAIN_END}\n{BELOW}"
+                                       f"{datasheet.POWER_START}\nstale power-down\n{datasheet.POWER_END}\n{AFTER}")
     return base
 
 
@@ -562,6 +653,7 @@ def test_table_holds_every_row_and_corner(made):
                                                                       "noise_100k_modes", "settling_modes")
                                                     for _ in range(2)]
     names += ["gainstep_settling", "gainstep_ready_margin", "gainstep_reset_excursion", "flow_clock_period"]
+    names += [name for name in ("pd_current", "pd_input_current", "wake_time", "pd_gate_voltage") for _ in range(2)]
     assert [cells[0].split("(``")[1].rstrip("`)") for cells in rows[1:]] == names
     assert all(len(cells) == len(rows[0]) for cells in rows)
     assert row_named(text, "gain")[4:7] == ["4", "3.999", "3.998"]
@@ -665,8 +757,10 @@ def test_only_the_results_are_replaced(made):
     _, text = made
     assert text.startswith(BEFORE + datasheet.START + "\n")
     assert datasheet.END + "\n" + MIDDLE + datasheet.GAIN_START + "\n" in text
-    assert text.endswith(datasheet.GAIN_END + "\n" + AFTER)
+    assert datasheet.GAIN_END + "\n" + BELOW + datasheet.POWER_START + "\n" in text
+    assert text.endswith(datasheet.POWER_END + "\n" + AFTER)
     assert "stale gain control" not in text
+    assert "stale power-down" not in text
     assert "stale results" not in text
 
 
@@ -686,7 +780,10 @@ def test_gain_control_tables(made):
     assert changes[0][4:] == ["Settling at tt (ns)", "Settling at fast_cold (ns)", "ready margin at tt (ns)",
                               "ready margin at fast_cold (ns)"]
     assert changes[1] == ["start-up", "4", "", "", "", "", "1000.0", "1002.0"]
-    assert [cells[1] for cells in changes[2:]] == ["4 to 2", "2 to 8", "8 to 4", "4 to 8", "8 to 2", "2 to 4", "4 to 2"]
+    assert [cells[1] for cells in changes[2:-1]] == ["4 to 2", "2 to 8", "8 to 4", "4 to 8", "8 to 2", "2 to 4",
+                                                     "4 to 2"]
+    assert changes[-1] == ["wake-up", "", "", "", "", "", "2700.0", "2702.0"]
+    assert "its wake-up line that from the output's settling after pd's fall to ready's rise." in text
     assert changes[2][2:] == ["2.0710", "70.0", "100.0", "160.0", "222.0", "162.0"]
     assert changes[8][2:4] == ["9.8710", "70.0"]
     assert "The slowest change is change 7, from gain 4 to gain 2, which settles in 256 ns at fast_cold." in text
@@ -703,6 +800,100 @@ def test_gain_control_tables(made):
     assert row_named(text, "logic_bench")[-2] == "RTL and gate-level netlist"
     assert row_named(text, "gainstep_settling")[-2] == "extracted core, logic as RTL"
     assert "The logic bench simulates the RTL and the synthesised netlist in Icarus, so its rows say " in text
+
+
+def test_power_down_table(made):
+    _, text = made
+    rows = table_rows(text, "Power-down and wake-up")
+    assert rows[0][4:6] == ["Wake-up time at gain 4 (us)", "Wake-up time at gain 8 (us)"]
+    lines = {cells[0]: cells[1:] for cells in rows[1:]}
+    assert list(lines) == list(CORNERS) + ["Limit"]
+    # the larger of gains 4 and 8, gain 8's supply current at tt and gain 4's at the others
+    assert [lines[corner][0] for corner in CORNERS] == ["0.25", "0.25", "0.3"]
+    assert [lines[corner][1] for corner in CORNERS] == ["0.06", "0.07", "0.08"]
+    # the smaller resistance, gain 4's at tt and gain 8's at fast_cold
+    assert [lines[corner][2] for corner in CORNERS] == ["110", "110", "108"]
+    assert lines["slow_hot"][3:] == ["3.5", "4.1", "3.2"]
+    assert lines["fast_cold"][3:] == ["4.5", "**5.6**", "**3.4**"]
+    assert lines["Limit"] == ["at most 1 (``pd_current``)", "at most 1 (``pd_input_current``)", "",
+                              "at most 5 (``wake_time``)", "at most 5 (``wake_time``)",
+                              "at most 3.3 (``pd_gate_voltage``)"]
+    assert ("(folders ``wake/CORNER_gain_setting_4`` and ``wake/CORNER_gain_setting_8``), simulated on the "
+            "extracted core.") in text
+    assert "The figures come from the wake bench of ``signoff run " in text
+    assert row_named(text, "wake_time", "gain 8")[4:7] == ["2.6", "4.1", "**5.6**"]
+
+
+def test_plots_take_their_runs(copy, monkeypatch):
+    seen = {}
+    for name in ("plot_noise_gains", "plot_wake"):
+        def spy(*arguments, name=name, draw=getattr(datasheet, name)):
+            seen[name] = arguments
+            return draw(*arguments)
+        monkeypatch.setattr(datasheet, name, spy)
+    assert run_tool(copy) == 0
+
+    # noise at every gain at tt and at the corner of the greatest noise, gain 2 at fast_cold
+    curves, marks = seen["plot_noise_gains"]
+    assert [(setting, corner, spot) for setting, corner, _, spot in curves] == [
+        (2, "tt", 14), (2, "fast_cold", 16), (4, "tt", 10), (4, "fast_cold", 12), (8, "tt", 9), (8, "fast_cold", 11)]
+    assert curves[0][2]["vn"][0] == pytest.approx(1.4 * curves[2][2]["vn"][0])
+    assert curves[5][2]["vn"][0] == pytest.approx(0.9 * curves[3][2]["vn"][0])
+    assert list(marks) == [(1e5, 15)]
+
+    # wake-up at tt and at the corner of the longest wake-up time
+    runs, _ = seen["plot_wake"]
+    assert list(runs) == ["tt", "fast_cold"]
+    moments = power_down_ns()
+    for run in runs.values():
+        assert run["fall"] == pytest.approx(moments["pd"][1] * 1e-9, abs=1e-10)
+        assert run["ready_delay"] == pytest.approx(WAKE_CYCLES * 20e-9, abs=1e-10)
+        assert run["gain"] == 8
+        assert run["time"][0] == pytest.approx(datasheet.WAKE_WINDOW[0], abs=2e-9)
+        assert run["time"][-1] == pytest.approx(datasheet.WAKE_WINDOW[1], abs=2e-9)
+        assert run["voc"][-1] == pytest.approx(1.2, abs=1e-3)
+
+
+NOISE_ROWS = [
+    {"name": "noise_10k", "figure": "noise.vn_10k_nv", "max": 25, "stretch": True},
+    {"name": "noise_100k", "figure": "noise.vn_100k_nv", "max": 15},
+    {"name": "noise_100k_modes", "figure": "noise.vn_100k_nv", "max": 15, "at": {"gain_setting": [2, 8]},
+     "stretch": True},
+    {"name": "noise_100k_tt", "figure": "noise.vn_100k_nv", "max": 12, "corners": ["tt"]},
+    {"name": "model_noise_100k", "figure": "model.vn_100k_nv", "max": 15},
+]
+
+
+def test_noise_limits_share_their_marker():
+    assert datasheet.noise_limits(NOISE_ROWS) == {
+        (1e4, 25): ["noise_10k (gain 4, stretch)"],
+        (1e5, 15): ["noise_100k (gain 4)", "noise_100k_modes (gains 2 and 8, stretch)"],
+        (1e5, 12): ["noise_100k_tt (gain 4)"],
+    }
+
+
+def test_noise_labels_do_not_overlap(monkeypatch):
+    figures = []
+    monkeypatch.setattr(datasheet, "render", lambda figure: figures.append(figure) or b"")
+    frequency = np.logspace(3, 7, 41)
+    density = {"frequency": frequency, "vn": 1e-8 * (1 + 1e4 / frequency)}
+    marks = datasheet.noise_limits(NOISE_ROWS)
+    datasheet.plot_noise({"tt": density}, {"tt": {"frequency": frequency, "model": density["vn"]}}, {"tt": "C0"}, marks)
+    curves = [(setting, corner, density, 10.0) for setting in (2, 4, 8) for corner in ("tt", "slow_hot")]
+    datasheet.plot_noise_gains(curves, marks)
+    for figure in figures:
+        figure.canvas.draw()
+        (axis,) = figure.axes
+        boxes = [text.get_window_extent() for text in axis.texts]
+        assert len(boxes) == 2
+        assert not boxes[0].overlaps(boxes[1])
+        assert all(axis.bbox.x0 <= box.x0 and box.x1 <= axis.bbox.x1 for box in boxes)
+        labels = "\n".join(text.get_text() for text in axis.texts)
+        for row in NOISE_ROWS[:4]:
+            assert labels.count(f"{row['name']} (") == 1
+        assert "at most 15: noise_100k (gain 4),\nnoise_100k_modes" in labels
+        assert len([line for line in axis.lines if line.get_marker() == "v"]) == 3
+        datasheet.plt.close(figure)
 
 
 # FAILURES
@@ -845,7 +1036,10 @@ def edit_events(base, corner, change):
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace("change 3: settle_ns", "change 3: settle"), ["gainstep_events.txt", "line 4"]),
     (lambda text: text.replace("change 3:", "change 4:"), ["gainstep_events.txt", "expected change 3"]),
-    (lambda text: text + "change 8: settle_ns 100.0 ready_margin_ns 222.0\n", ["8 in gainstep_events.txt"]),
+    (lambda text: text.replace("wake-up", "change 8: settle_ns 100.0 ready_margin_ns 222.0\nwake-up"),
+     ["8 in gainstep_events.txt"]),
+    (lambda text: text + "change 8: settle_ns 100.0 ready_margin_ns 222.0\n", ["line 10", "wake-up must come last"]),
+    (lambda text: text.replace("wake-up: settle_ns -", "wake-up: settle_ns 10.0"), ["line 9", "without a settling"]),
     (lambda text: text.replace("settle_ns 256.0", "settle_ns 128.0"), ["settle_ns 240", "values.csv 256"]),
     (lambda text: "", ["gainstep_events.txt", "no start-up"]),
 ])
@@ -903,10 +1097,77 @@ def test_missing_gain_control_markers_fail(copy, capsys):
 def test_code_11_in_the_changes_fails(copy, capsys):
     path = copy / "run" / "spec" / "gainstep" / "tt" / "gainstep.dat"
     data = np.loadtxt(path, skiprows=1)
-    header = ["time"] + gainstep.COLUMNS
+    header = GAINSTEP_HEADER
     gain0, gain1 = header.index("gain0"), header.index("gain1")
     # the code goes to 11 instead of 10 for change 2
     during = (data[:, 0] > 3.301e-6) & (data[:, 0] < 4.6e-6)
     data[during, gain0] = VDDL
     write_columns(path, header, data.T)
     fails(copy, capsys, ["gainstep.dat", "code 11"])
+
+
+def test_missing_power_down_markers_fail(copy, capsys):
+    rst = copy / "doc" / "datasheet.rst"
+    rst.write_text(rst.read_text().replace(datasheet.POWER_END, "end"))
+    fails(copy, capsys, ["datasheet.rst", datasheet.POWER_START])
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda folder: (folder / "post.log").unlink(), ["fast_cold_gain_setting_8", "post.log", "cannot read"]),
+    (lambda folder: shutil.rmtree(folder), ["fast_cold_gain_setting_8", "post.log"]),
+    (lambda folder: (folder / "post.log").write_text(
+        (folder / "post.log").read_text().replace("pd_input_kohm = 108\n", "")), ["post.log", "pd_input_kohm"]),
+    (lambda folder: (folder / "post.log").write_text(
+        (folder / "post.log").read_text().replace("wake_us = 5.6", "wake_us = 4.6")),
+     ["post.log", "wake_us is 4.6", "5.6 in values.csv"]),
+])
+def test_bad_wake_run_fails(copy, capsys, change, words):
+    change(copy / "run" / "spec" / "wake" / "fast_cold_gain_setting_8")
+    fails(copy, capsys, words)
+
+
+def test_missing_wake_figure_fails(copy, capsys):
+    path = copy / "run" / "spec" / "values.csv"
+    lines = [line for line in path.read_text().splitlines()
+             if not line.startswith("wake_time,slow_hot gain_setting=4,")]
+    path.write_text("\n".join(lines) + "\n")
+    fails(copy, capsys, ["wake_time", "slow_hot, gain 4"])
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda path: shutil.rmtree(path.parent), ["fast_cold_gain_setting_8", "noise_density.dat"]),
+    (lambda path: path.write_text(path.read_text().replace("frequency vn", "frequency vx", 1)),
+     ["noise_density.dat", "vn"]),
+])
+def test_bad_noise_at_a_gain_fails(copy, capsys, change, words):
+    change(copy / "run" / "spec" / "noise" / "fast_cold_gain_setting_8" / "noise_density.dat")
+    fails(copy, capsys, words)
+
+
+@pytest.mark.parametrize("column, level, after_pd, words", [
+    ("pd", 0.0, False, ["tt/gainstep.dat", "no pd pulse"]),
+    ("ready", 0.0, True, ["tt/gainstep.dat", "ready does not rise", "of pd's fall"]),
+    ("gain0", VDDL, True, ["tt/gainstep.dat", "code 11"]),
+])
+def test_bad_wake_up_fails(copy, capsys, column, level, after_pd, words):
+    path = copy / "run" / "spec" / "gainstep" / "tt" / "gainstep.dat"
+    data = np.loadtxt(path, skiprows=1)
+    start = power_down_ns()["pd"][0] * 1e-9 if after_pd else 0.0
+    data[data[:, 0] >= start, GAINSTEP_HEADER.index(column)] = level
+    write_columns(path, GAINSTEP_HEADER, data.T)
+    fails(copy, capsys, words)
+
+
+def test_gainstep_without_pd_fails(copy, capsys):
+    path = copy / "run" / "spec" / "gainstep" / "fast_cold" / "gainstep.dat"
+    data = np.loadtxt(path, skiprows=1)
+    keep = [index for index, name in enumerate(GAINSTEP_HEADER) if name != "pd"]
+    write_columns(path, [GAINSTEP_HEADER[index] for index in keep], data[:, keep].T)
+    fails(copy, capsys, ["fast_cold/gainstep.dat", "column(s)", "pd"])
+
+
+def test_run_without_the_wake_bench_fails(copy, capsys):
+    path = copy / "run" / "spec" / "values.csv"
+    lines = [line for line in path.read_text().splitlines() if line.split(",")[0] not in WAKE_ROWS.values()]
+    path.write_text("\n".join(lines) + "\n")
+    fails(copy, capsys, ["values.csv", "pd_current", "power-down table"])

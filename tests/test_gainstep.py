@@ -18,6 +18,9 @@ FIRST_EDGE = 10.5 * NS
 RELEASE = 1.0 * US
 CHANGES = (3.0 * US, 5.0 * US)
 RESETS = ((7.0 * US, 8.0 * US), (9.0 * US, None))
+POWER_DOWN = (6.0 * US, 6.05 * US)  # enable's fall and rise; pd follows each at a taking edge
+WAKE_TAU = 50 * NS
+READY_AFTER_WAKE = 0.8 * US
 STOP = 10.0 * US
 LATENCY = 4  # clock edges from a code change to the taking edge
 CONTROL_DELAY = 3 * NS
@@ -55,7 +58,8 @@ def taking_edge(change):
 
 
 def run(levels=(0.4, 0.2, 0.8), taus=(30 * NS, 60 * NS), startup_tau=200 * NS, spike=0.05,
-        ready_late=(), control_delay=CONTROL_DELAY, resets=RESETS, ready_after_release=READY_AFTER_RELEASE):
+        ready_late=(), control_delay=CONTROL_DELAY, resets=RESETS, ready_after_release=READY_AFTER_RELEASE,
+        power_down=POWER_DOWN, wake_tau=WAKE_TAU, cm_dip=0.0):
     """Clock, reset, code pins, controls, ready and outputs of a short gain-step run."""
     time = grid()
     edges = [FIRST_EDGE + cycle * PERIOD for cycle in range(int(STOP / PERIOD))]
@@ -75,7 +79,10 @@ def run(levels=(0.4, 0.2, 0.8), taus=(30 * NS, 60 * NS), startup_tau=200 * NS, s
         take + READY_AFTER_TAKE + (2 * US if number in ready_late else 0)
         for number, take in enumerate(takes)
     ]
-    data["ready"] = logic(time, ready_rises, takes)
+    pd_rise, pd_fall = (taking_edge(moment) for moment in power_down)
+    data["enable"] = logic(time, [power_down[1]], [power_down[0]], start=HIGH)
+    data["pd"] = logic(time, [pd_rise], [pd_fall])
+    data["ready"] = logic(time, ready_rises + [pd_fall + READY_AFTER_WAKE], takes + [pd_rise])
 
     vod, outp, outn = [], [], []
     for moment in time:
@@ -83,10 +90,17 @@ def run(levels=(0.4, 0.2, 0.8), taus=(30 * NS, 60 * NS), startup_tau=200 * NS, s
         for take, level, tau in zip(takes, levels[1:], taus):
             if moment > take:
                 value = level + (value - level) * math.exp(-(moment - take) / tau)
+        common = 0.0
+        if pd_rise < moment <= pd_fall:
+            value = 0.0
+        elif moment > pd_fall:
+            decay = math.exp(-(moment - pd_fall) / wake_tau)
+            value *= 1 - decay
+            common = cm_dip * math.exp(-(moment - pd_fall) / (2 * wake_tau))
         kick = spike if RESETS[0][0] + 20 * NS < moment < RESETS[0][0] + 40 * NS else 0.0
         vod.append(value)
-        outp.append(HIGH + value / 2 + kick)
-        outn.append(HIGH - value / 2)
+        outp.append(HIGH + value / 2 + kick - common)
+        outn.append(HIGH - value / 2 - common)
     data.update(vod=vod, outp=outp, outn=outn)
     return data, takes
 
@@ -123,6 +137,38 @@ def test_settling_ready_margin_and_excursion():
     # ready rises a fixed time after each taking edge, so the slower change has the least margin.
     assert figures["ready_margin_ns"] == pytest.approx(1e9 * (READY_AFTER_TAKE + 0.5 * NS - second), abs=1.5)
     assert figures["reset_excursion_mv"] == pytest.approx(50, abs=0.5)
+
+
+def test_wake_up_margin():
+    data, takes = run()
+    _, results = gainstep.analyse(data)
+    fall = taking_edge(POWER_DOWN[1])
+    entered = WAKE_TAU * math.log(1000)
+    assert results["wake-up"][0] is None
+    assert results["wake-up"][1] == pytest.approx(READY_AFTER_WAKE + 0.5 * NS - entered, abs=2 * NS)
+
+
+def test_wake_up_common_mode_counts():
+    # The common mode returns with twice the differential time constant. From 10 mV low it is
+    # within 5 mV before the differential output is in its band; from 0.3 V low it is later.
+    data, _ = run(cm_dip=0.01)
+    _, results = gainstep.analyse(data)
+    assert results["wake-up"][1] == pytest.approx(READY_AFTER_WAKE + 0.5 * NS - WAKE_TAU * math.log(1000), abs=2 * NS)
+    data, _ = run(cm_dip=0.3)
+    _, results = gainstep.analyse(data)
+    # The final level is the mean over the window before the reset, where a little of the dip is left.
+    tau = 2 * WAKE_TAU
+    start = RESETS[0][0] - gainstep.FINAL_WINDOW - taking_edge(POWER_DOWN[1])
+    left = 0.3 * tau / gainstep.FINAL_WINDOW * (math.exp(-start / tau) - math.exp(-(start + gainstep.FINAL_WINDOW) / tau))
+    entered = tau * math.log(0.3 / (gainstep.CM_BAND + left))
+    assert results["wake-up"][1] == pytest.approx(READY_AFTER_WAKE + 0.5 * NS - entered, abs=2 * NS)
+
+
+def test_missing_wake_up_fails():
+    data, _ = run()
+    data["pd"] = [0.0] * len(data["time"])
+    with pytest.raises(waveform.WaveformError, match="0 wake-ups before the first reset"):
+        gainstep.analyse(data)
 
 
 def test_startup_margin_counts():

@@ -24,7 +24,7 @@ def run_logic(**changes):
 
 def test_counts_of_a_bench_run():
     text = (CASES / "logic_printout.txt").read_text()
-    assert logic.read_counts(text, NAMES) == {"cycles": 75830, "failures": 3}
+    assert logic.read_counts(text, NAMES) == {"cycles": 121869, "failures": 6762}
 
 
 def test_missing_count_fails():

@@ -163,7 +163,7 @@ def test_block_table_missing_file(tmp_path):
         blocks.read_columns(tmp_path / "ota.dat", ["gain", "en_ota"])
 
 
-NETLIST = """.subckt jda_ota ip in drvp drvn vcmc vcms vbf vbp vbpc vbnc vdd vss
+NETLIST = """.subckt jda_ota ip in drvp drvn vcmc vcms vbf vbp vbpc vbnc pd_h_n vdd vss
 X161 xout_zp drvp cap_cmim l=60.5u w=60.5u
 X242 xout_zn drvn cap_cmim l=60.5u w=60.5u
 C1 drvp vss 1.2f

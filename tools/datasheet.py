@@ -34,6 +34,7 @@ OUT = ROOT / "doc" / "datasheet"
 RST = ROOT / "doc" / "datasheet.rst"
 START, END = ".. results: made by tools/datasheet.py", ".. end of results"
 GAIN_START, GAIN_END = ".. gain control: made by tools/datasheet.py", ".. end of gain control"
+POWER_START, POWER_END = ".. power-down: made by tools/datasheet.py", ".. end of power-down"
 LAYOUT_PICTURES = ("jda_ota.png", "jda_cmfb.png")  # made by tools/layout_png.py, next to the rst
 LOOP_NAMES = ("dm_pm_deg", "dm_fc_hz", "dm_gm_db", "dm_gm_bound",
               "cm_pm_deg", "cm_fc_hz", "cm_gm_db", "cm_gm_bound", "cm_pm_lc_deg")
@@ -47,7 +48,7 @@ STEP_WINDOW = (-50e-9, 400e-9)  # about the first rising edge of settle.dat
 CMSTEP_WINDOW = (-100e-9, 1000e-9)  # about the first input CM step
 OVERDRIVE_WINDOW = (-200e-9, 1200e-9)  # about the release
 MODE_LOOP_GAINS = (2, 8)
-MODE_COLOURS = {2: "C0", 8: "C3"}
+GAIN_COLOURS = {2: "C0", 4: "C2", 8: "C3"}
 CONDITION_NAMES = {"gain_setting": "gain", "tramp": "supply ramp"}
 CONDITION_UNITS = {"tramp": "s", "vddl": "V", "vdd": "V", "temp": "C"}
 SWITCH_BUDGET = 0.05  # of the 1-unit string, at every corner
@@ -79,6 +80,12 @@ CODE_GAINS = {(False, False): 2, (True, False): 4, (False, True): 8}  # by gain0
 COSIM_MARKS = ('simulation="ivlng"', "rtl/jda_gain_control.sv")  # in the gain-step deck
 GAINSTEP_LEAD = 300e-9  # plotted ahead of the first change
 EVENT_ROUNDING = 0.051  # ns, the event list gives one decimal
+
+# POWER-DOWN
+WAKE_GAINS = (4, 8)
+WAKE_FIGURES = ("pd_ua", "pd_input_ua", "wake_us", "vgs_max_v")
+WAKE_PRINTED = "pd_input_kohm"  # printed by the wake bench, judged by no row
+WAKE_WINDOW = (-0.5e-6, 6.5e-6)  # about pd's fall in the gain-step run
 
 
 class DatasheetError(Exception):
@@ -254,6 +261,63 @@ def read_columns(path, names):
     return columns
 
 
+def read_noise(path):
+    columns = read_columns(path, ["vn"])
+    frequency = columns["frequency"]
+    if frequency[0] > NOISE_BAND[0] * (1 + 1e-6) or frequency[-1] < NOISE_BAND[1] * (1 - 1e-6):
+        raise DatasheetError(f"{path}: does not span 1 kHz to 10 MHz")
+    return columns
+
+
+def noise_limits(rows):
+    """Limits of the spot-noise rows, each frequency and limit once, with every row that sets it
+    and the gains that row judges."""
+    marks = {}
+    for row in rows:
+        match = re.fullmatch(r"noise\.vn_(\d+)k_nv", row["figure"])
+        if not match or "max" not in row:
+            continue
+        settings = sorted({int(float(dict(point).get("gain_setting", MAIN_GAIN))) for point in at_points(row)})
+        gains = f"gain{'s' if len(settings) > 1 else ''} {words(str(setting) for setting in settings)}"
+        stretch = ", stretch" if row.get("stretch") else ""
+        marks.setdefault((float(match.group(1)) * 1e3, row["max"]), []).append(f"{row['name']} ({gains}{stretch})")
+    if not marks:
+        raise DatasheetError("no [[spec]] row limits a spot noise figure")
+    return marks
+
+
+def read_wake_up(path):
+    """The gain-step run over WAKE_WINDOW about pd's last fall, or to the end of the run: outputs, pd
+    and ready with time from the fall, ready's delay and the gain on the pins.
+
+    pd and ready are taken at the threshold that the gain-step reader uses for the logic.
+    """
+    names = list(dict.fromkeys(gainstep.COLUMNS + ["pd"]))
+    try:
+        data = waveform.read_wrdata(str(path), names)
+        threshold = gainstep.gain_changes(data)["threshold"]
+    except waveform.WaveformError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    time = np.array(data["time"])
+    rises = gainstep.crossings(data["time"], data["pd"], threshold, True)
+    falls = [moment for moment in gainstep.crossings(data["time"], data["pd"], threshold, False)
+             if rises and moment > rises[0]]
+    if not falls:
+        raise DatasheetError(f"{path}: no pd pulse")
+    fall = falls[-1]
+    start, stop = fall + WAKE_WINDOW[0], min(fall + WAKE_WINDOW[1], time[-1])
+    if start < time[0]:
+        raise DatasheetError(f"{path}: pd falls {fall * 1e6:.4g} us into the run, too early for the plot")
+    ready = gainstep.first_after(gainstep.crossings(data["time"], data["ready"], threshold, True), fall, stop)
+    if ready is None:
+        raise DatasheetError(f"{path}: ready does not rise within {(stop - fall) * 1e6:.3g} us of pd's fall")
+    keep = (time >= start) & (time <= stop)
+    outp, outn = np.array(data["outp"])[keep], np.array(data["outn"])[keep]
+    return {"time": time[keep] - fall, "vod": np.array(data["vod"])[keep], "voc": (outp + outn) / 2,
+            "pd": np.array(data["pd"])[keep], "ready": np.array(data["ready"])[keep], "fall": fall,
+            "ready_delay": ready - fall, "gain": code_gain(data, fall, threshold, path)}
+
+
 def run_name(where):
     """Folder of one run under its bench's folder, as signoff names it after the 'where'."""
     return re.sub(r"[^\w.+-]", "_", where)
@@ -317,21 +381,29 @@ def waveform_window(path, names, window, rising, bench):
 
 
 def read_events(path):
-    """Settling and ready margin in ns of the start-up and of each gain change, from the gain-step event list."""
+    """Settling and ready margin in ns of the start-up, of each gain change and of the wake-up, if the
+    run has one, from the gain-step event list."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise DatasheetError(f"{path}: cannot read ({error.strerror})") from None
-    start_up, changes = None, []
+    start_up, changes, wake_up = None, [], None
     for number, line in enumerate(lines, start=1):
         if not line.strip():
             continue
-        match = re.fullmatch(r"(start-up|change (\d+)): settle_ns (-|\d+(?:\.\d+)?) ready_margin_ns (-?\d+(?:\.\d+)?)",
-                             line.strip())
+        match = re.fullmatch(r"(start-up|wake-up|change (\d+)): settle_ns (-|\d+(?:\.\d+)?) "
+                             r"ready_margin_ns (-?\d+(?:\.\d+)?)", line.strip())
         if not match:
             raise DatasheetError(f"{path}: line {number}: cannot parse {line.strip()!r}")
         name, index, settle_text, margin = match.groups()
-        if name == "start-up":
+        if wake_up is not None:
+            raise DatasheetError(f"{path}: line {number}: the wake-up must come last")
+        if name == "wake-up":
+            if not changes or settle_text != "-":
+                raise DatasheetError(f"{path}: line {number}: the wake-up must follow the gain changes, "
+                                     "without a settling time")
+            wake_up = float(margin)
+        elif name == "start-up":
             if start_up is not None or changes or settle_text != "-":
                 raise DatasheetError(f"{path}: line {number}: the start-up must come first, once, "
                                      "without a settling time")
@@ -342,7 +414,7 @@ def read_events(path):
             changes.append((float(settle_text), float(margin)))
     if start_up is None or not changes:
         raise DatasheetError(f"{path}: no start-up line and gain changes")
-    return {"start-up": start_up, "changes": changes}
+    return {"start-up": start_up, "changes": changes, "wake-up": wake_up}
 
 
 def code_gain(data, moment, threshold, path):
@@ -449,6 +521,30 @@ def plot_loop(title, curves, lc=None):
     return render(figure)
 
 
+def mark_limits(axis, marks):
+    # One label for each frequency, a line for each row, so that rows sharing a frequency cannot
+    # print over each other
+    by_frequency = {}
+    for (frequency, limit), names in sorted(marks.items(), key=lambda item: (item[0][0], -item[0][1])):
+        axis.plot(frequency, limit, "v", color="k", markersize=8)
+        by_frequency.setdefault(frequency, (limit, []))[1].append(f"at most {limit:g}: " + ",\n".join(names))
+    for frequency, (top, lines) in by_frequency.items():
+        axis.annotate("\n".join(lines), (frequency, top), textcoords="offset points", xytext=(8, 4),
+                      va="bottom", fontsize="small",
+                      bbox={"boxstyle": "square,pad=0.15", "facecolor": "white", "edgecolor": "none", "alpha": 0.8})
+
+
+def noise_axis(axis, title):
+    axis.set_xlim(*NOISE_BAND)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input-referred noise (nV/rtHz)")
+    axis.set_title(title)
+    axis.yaxis.set_major_formatter(ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(ticker.LogFormatter(minor_thresholds=(2, 0.5)))
+    axis.grid(True, which="major", alpha=0.5)
+    axis.grid(True, which="minor", alpha=0.15)
+
+
 def plot_noise(noise, model, colours, limits):
     figure, (axis,) = new_figure()
     for corner, colour in colours.items():
@@ -456,19 +552,26 @@ def plot_noise(noise, model, colours, limits):
         axis.loglog(model[corner]["frequency"], model[corner]["model"] * 1e9, "--", color=colour)
     axis.plot([], [], "-", color="0.4", label="transistors")
     axis.plot([], [], "--", color="0.4", label="model")
-    for frequency, limit, name, stretch in limits:
-        axis.plot(frequency, limit, "v", color="k", markersize=8)
-        axis.annotate(f"{name}: at most {limit:g}{stretch}", (frequency, limit),
-                      textcoords="offset points", xytext=(8, 4), fontsize="small")
-    axis.set_xlim(*NOISE_BAND)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input-referred noise (nV/rtHz)")
-    axis.set_title("Input-referred noise density")
-    axis.yaxis.set_major_formatter(ticker.ScalarFormatter())
-    axis.yaxis.set_minor_formatter(ticker.LogFormatter(minor_thresholds=(2, 0.5)))
-    axis.grid(True, which="major", alpha=0.5)
-    axis.grid(True, which="minor", alpha=0.15)
+    mark_limits(axis, limits)
+    noise_axis(axis, f"Input-referred noise density at gain {MAIN_GAIN}")
     axis.legend(fontsize="small", ncols=2, loc="upper right")
+    return render(figure)
+
+
+def plot_noise_gains(curves, limits):
+    figure, (axis,) = new_figure()
+    corners = list(dict.fromkeys(corner for _, corner, _, _ in curves))
+    for setting, corner, columns, spot in curves:
+        axis.loglog(columns["frequency"], columns["vn"] * 1e9, "--" if corners.index(corner) else "-",
+                    color=GAIN_COLOURS[setting], label=f"gain {setting}, {corner}: {spot:.3g}")
+    mark_limits(axis, limits)
+    noise_axis(axis, f"Input-referred noise density at gains {words(str(setting) for setting in GAIN_SETTINGS)}")
+    # headroom above the noisiest curve for the legend
+    top = max(np.max(columns["vn"][(columns["frequency"] >= NOISE_BAND[0]) & (columns["frequency"] <= NOISE_BAND[1])])
+              for _, _, columns, _ in curves)
+    axis.set_ylim(top=2.2e9 * top)
+    axis.legend(fontsize="small", ncols=len(GAIN_SETTINGS), loc="upper right",
+                title="transistors, nV/rtHz at 100 kHz", title_fontsize="small")
     return render(figure)
 
 
@@ -571,6 +674,36 @@ def plot_gain_changes(runs, colours):
     output.legend(fontsize="small", loc="upper center", bbox_to_anchor=(0.5, 0.9), ncols=2)
     for axis in (output, ready):
         axis.grid(True, alpha=0.5)
+    return render(figure)
+
+
+def plot_wake(runs, colours):
+    figure, (output, common, logic) = plt.subplots(3, 1, figsize=FIGURE_SIZE, sharex=True, layout="constrained",
+                                                   height_ratios=(3, 2, 2))
+    for number, (corner, run) in enumerate(runs.items()):
+        style, colour, time = "--" if number else "-", colours[corner], run["time"] * 1e6
+        output.plot(time, run["vod"], style, color=colour, label=f"{corner}, gain {run['gain']}")
+        common.plot(time, run["voc"], style, color=colour)
+        logic.plot(time, run["ready"], style, color=colour)
+    first = next(iter(runs.values()))
+    logic.plot(first["time"] * 1e6, first["pd"], ":", color="k", label="pd")
+    delays = {corner: f"{run['ready_delay'] * 1e6:.3g} us" for corner, run in runs.items()}
+    if len(set(delays.values())) == 1:
+        ready_label = f"ready, {first['ready_delay'] * 1e6:.3g} us after pd's fall"
+    else:
+        ready_label = f"ready, {words(f'{delay} at {corner}' for corner, delay in delays.items())} after pd's fall"
+    logic.plot([], [], "-", color="0.4", label=ready_label)
+    for axis in (output, common, logic):
+        axis.axvline(0, color="0.45", linestyle=":", linewidth=1)
+        axis.grid(True, alpha=0.5)
+    output.set_xlim(WAKE_WINDOW[0] * 1e6, max(run["time"][-1] for run in runs.values()) * 1e6)
+    output.set_ylabel("vod (V)")
+    common.set_ylabel("voc (V)")
+    logic.set_ylabel("logic (V)")
+    logic.set_xlabel("time from pd's fall (us)")
+    output.set_title(f"Wake-up at gain {first['gain']} with the logic running")
+    output.legend(fontsize="small", loc="lower right")
+    logic.legend(fontsize="small", loc="center", ncols=2)
     return render(figure)
 
 
@@ -923,7 +1056,9 @@ def gain_control_block(facts, figure_folder):
              f"{delay_text} ns after every taking edge ({cycles_text} clock cycles) at "
              f"{words(compared)}. The table gives each change at these corners (runs "
              f"{words(f'``gainstep/{corner}``' for corner in compared)}), and its start-up line gives the time "
-             "from the output's settling after the supply ramp to ready's first rise.", ""]
+             "from the output's settling after the supply ramp to ready's first rise"
+             + (", its wake-up line that from the output's settling after pd's fall to ready's rise"
+                if first["wake_up"] is not None else "") + ".", ""]
     header = ["Change", "Gain", "Taking edge (us)", "Taking edge after the pins (ns)"]
     header += [f"Settling at {corner} (ns)" for corner in compared]
     header += [f"ready margin at {corner} (ns)" for corner in compared]
@@ -934,6 +1069,9 @@ def gain_control_block(facts, figure_folder):
                       f"{(change['taken'] - change['pins']) * 1e9:.1f}"]
                      + [f"{runs[corner]['events'][index][0]:.1f}" for corner in compared]
                      + [f"{runs[corner]['events'][index][1]:.1f}" for corner in compared])
+    if first["wake_up"] is not None:
+        lines.append(["wake-up", "", "", ""] + [""] * len(compared)
+                     + [f"{runs[corner]['wake_up']:.1f}" for corner in compared])
     text += list_table("Gain changes", header, lines) + [""]
 
     text += [f".. figure:: {figure_folder}/gain_changes.png", "",
@@ -967,6 +1105,47 @@ def gain_control_block(facts, figure_folder):
              "RTL and on the synthesised netlist, in Icarus.", ""]
     text += list_table("Gain control logic", ["Parameter", "Value", "Unit", "Limit", "Row"], lines)
     text += ["", GAIN_END]
+    return text
+
+
+def power_down_block(facts):
+    corners, power = facts["corners"], facts["power_down"]
+    figures, judging = power["figures"], power["judging"]
+
+    def shown(name, setting, corner, value):
+        rows = [row for row in judging[name][setting] if corner in expected_corners(row, corners)]
+        return number(value) if all(within(row, value) for row in rows) else f"**{number(value)}**"
+
+    def larger(name, corner):
+        setting = max(WAKE_GAINS, key=lambda setting: figures[name][setting][corner])
+        return shown(name, setting, corner, figures[name][setting][corner])
+
+    def limits(name, settings):
+        judged = {row["name"]: row for setting in settings for row in judging[name][setting]}
+        return ", ".join(f"{limit_text(row)} (``{row['name']}``)" for row in judged.values())
+
+    gains = words(str(setting) for setting in WAKE_GAINS)
+    header = ["Corner", "Supply current in power-down (uA)", "Input pin current in power-down, larger pin (uA)",
+              "Differential input resistance in power-down (kohm)"]
+    header += [f"Wake-up time at gain {setting} (us)" for setting in WAKE_GAINS]
+    header += ["Largest gate-to-source voltage (V)"]
+    lines = []
+    for corner in corners:
+        resistance = min(power["resistance"][corner].values())
+        lines.append([corner, larger("pd_ua", corner), larger("pd_input_ua", corner), number(resistance)]
+                     + [shown("wake_us", setting, corner, figures["wake_us"][setting][corner])
+                        for setting in WAKE_GAINS]
+                     + [larger("vgs_max_v", corner)])
+    lines.append(["Limit", limits("pd_ua", WAKE_GAINS), limits("pd_input_ua", WAKE_GAINS), ""]
+                 + [limits("wake_us", [setting]) for setting in WAKE_GAINS] + [limits("vgs_max_v", WAKE_GAINS)])
+
+    folders = words(f"``wake/{run_name(f'CORNER gain_setting={setting}')}``" for setting in WAKE_GAINS)
+    text = [POWER_START, ""]
+    text += list_table("Power-down and wake-up", header, lines) + [""]
+    text += [f"The figures come from the wake bench of ``signoff run {facts['config']}`` (folders {folders}), "
+             f"simulated on the {facts['sources']['wake']}. Where a column names no gain, it gives the worse "
+             f"figure of gains {gains}, which is the larger current or voltage and the smaller resistance.",
+             "", POWER_END]
     return text
 
 
@@ -1021,6 +1200,7 @@ def collect(folder, config, pending_path):
         "loops": read_loops(folder, corners, LOOP_NAMES), "pending": read_pending(pending_path),
         "modes": collect_modes(folder, corners, rows, values), "sources": bench_sources(folder, rows, values),
         "gain_control": collect_gain_control(folder, corners, rows, values),
+        "power_down": collect_power_down(folder, corners, rows, values),
     }
 
 
@@ -1237,16 +1417,23 @@ def collect_gain_control(folder, corners, rows, values):
             raise DatasheetError(f"{run}: {len(waves['changes'])} gain changes in gainstep.dat but "
                                  f"{len(events['changes'])} in gainstep_events.txt")
         slowest = max(settle_time for settle_time, _ in events["changes"])
-        least = min([events["start-up"]] + [margin for _, margin in events["changes"]])
+        margins = [events["start-up"]] + [margin for _, margin in events["changes"]]
+        if events["wake-up"] is not None:
+            margins.append(events["wake-up"])
+        least = min(margins)
         for name, value in (("settle_ns", slowest), ("ready_margin_ns", least)):
             if abs(value - gain["figures"][name][corner]) > EVENT_ROUNDING:
                 raise DatasheetError(f"{run}: gainstep_events.txt gives {name} {value:g} but values.csv "
                                      f"{gain['figures'][name][corner]:g}")
-        gain["runs"][corner] = dict(waves, start_up=events["start-up"], events=events["changes"])
+        gain["runs"][corner] = dict(waves, start_up=events["start-up"], events=events["changes"],
+                                    wake_up=events["wake-up"])
     steps = {corner: [(change["from"], change["to"], round(change["taken"] * 1e9)) for change in run["changes"]]
              for corner, run in gain["runs"].items()}
     if steps[gain["slowest"]] != steps["tt"]:
         raise DatasheetError(f"gainstep/{gain['slowest']}: its gain changes or taking edges differ from those at tt")
+    if len({run["wake_up"] is None for run in gain["runs"].values()}) > 1:
+        raise DatasheetError(f"gainstep/{gain['slowest']}: gainstep_events.txt has a wake-up line at one of "
+                             f"tt and {gain['slowest']} only")
 
     # what the gain-step bench simulated
     tt_run = spec / "gainstep" / "tt"
@@ -1271,6 +1458,37 @@ def collect_gain_control(folder, corners, rows, values):
     gain["logic"] = checked_figures("logic", gain["logic_run"],
                                     read_logic_log(spec / "logic" / gain["logic_run"] / "command.log"), rows, values)
     return gain
+
+
+def collect_power_down(folder, corners, rows, values):
+    """The wake bench's figures by name, gain and corner, each checked against the post.log of its
+    run, with the input resistance that post.log alone gives."""
+    for row in rows:
+        if row["figure"].split(".")[0] == "wake" and not values.get(row["name"]):
+            raise DatasheetError(f"values.csv: no figure for row {row['name']}, which the power-down table needs")
+
+    power = {"figures": {}, "judging": {}, "resistance": {}}
+    runs = {}
+    for name in WAKE_FIGURES:
+        for setting in WAKE_GAINS:
+            by_corner, judging = mode_figures(rows, values, corners, f"wake.{name}", setting)
+            power["figures"].setdefault(name, {})[setting] = {corner: value for corner, (value, _) in by_corner.items()}
+            power["judging"].setdefault(name, {})[setting] = judging
+            for corner, (_, run) in by_corner.items():
+                runs[(setting, corner)] = run
+
+    for (setting, corner), run in runs.items():
+        log = folder / "spec" / "wake" / run / "post.log"
+        printed = read_figures(log)
+        missing = [name for name in WAKE_FIGURES + (WAKE_PRINTED,) if name not in printed]
+        if missing:
+            raise DatasheetError(f"{log}: no {', '.join(missing)}")
+        for name in WAKE_FIGURES:
+            value = power["figures"][name][setting][corner]
+            if not math.isclose(value, printed[name], rel_tol=1e-6, abs_tol=1e-9):
+                raise DatasheetError(f"{log}: {name} is {printed[name]:g}, but {value:g} in values.csv")
+        power["resistance"].setdefault(corner, {})[setting] = printed[WAKE_PRINTED]
+    return power
 
 
 def limit_of(rows, figure, key):
@@ -1313,27 +1531,26 @@ def read_plot_data(folder, facts):
             check_against_log(run, loop, result[2], facts["modes"][setting]["logs"][run])
             name = f"gain {setting}, {facts['modes'][setting]['loop_corner']}"
             curves.append((loop_label(name, loop, facts["modes"][setting]["logs"][run]), result,
-                           MODE_COLOURS[setting]))
+                           GAIN_COLOURS[setting]))
         plots[f"{loop}_modes"] = curves
 
     # noise of the transistors and of the model
     noise, model = {}, {}
     for corner in corners:
-        path = spec / "noise" / corner / "noise_density.dat"
-        noise[corner] = read_columns(path, ["vn"])
-        frequency = noise[corner]["frequency"]
-        if frequency[0] > NOISE_BAND[0] * (1 + 1e-6) or frequency[-1] < NOISE_BAND[1] * (1 - 1e-6):
-            raise DatasheetError(f"{path}: does not span 1 kHz to 10 MHz")
+        noise[corner] = read_noise(spec / "noise" / corner / "noise_density.dat")
         model[corner] = read_columns(spec / "model" / corner / "model_density.dat", ["model", "transistor"])
-    limits = []
-    for row in rows:
-        match = re.fullmatch(r"noise\.vn_(\d+)k_nv", row["figure"])
-        if match and "max" in row:
-            limits.append((float(match.group(1)) * 1e3, row["max"], row["name"],
-                           " (stretch)" if row.get("stretch") else ""))
-    if not limits:
-        raise DatasheetError("no [[spec]] row limits a spot noise figure")
+    limits = noise_limits(rows)
     plots["noise"] = (noise, model, limits)
+
+    # transistor noise at every gain, at tt and at the corner of the greatest noise at 100 kHz
+    spot = {setting: facts["modes"][setting]["noise"][0] for setting in GAIN_SETTINGS}
+    noisiest = max((found[corner][0], corner) for found in spot.values() for corner in corners)[1]
+    curves = []
+    for setting in GAIN_SETTINGS:
+        for corner in dict.fromkeys(["tt", noisiest]):
+            value, run = spot[setting][corner]
+            curves.append((setting, corner, read_noise(spec / "noise" / run / "noise_density.dat"), value))
+    plots["noise_gains"] = (curves, limits)
 
     # differential step at tt and at the corner of longest settling
     worst = worst_corner(row_by_figure(rows, "settle.settle_ns"), values, corners)
@@ -1366,6 +1583,11 @@ def read_plot_data(folder, facts):
         releases[corner] = release
     plots["overdrive"] = releases
     plots["gain_changes"] = facts["gain_control"]["runs"]
+
+    # wake-up in the gain-step run, at tt and at the corner of the longest wake-up time
+    slowest = worst_corner(row_by_figure(rows, "wake.wake_us"), values, corners)
+    plots["wake"] = {corner: read_wake_up(spec / "gainstep" / corner / "gainstep.dat")
+                     for corner in dict.fromkeys(["tt", slowest])}
     return plots
 
 
@@ -1379,10 +1601,12 @@ def render_plots(plots):
         ("cm_loop_gains.png", lambda: plot_loop("Common-mode loop gain at gains 2 and 8",
                                                 plots["cm_modes"])),
         ("noise.png", lambda: plot_noise(*plots["noise"][:2], colours, plots["noise"][2])),
+        ("noise_gains.png", lambda: plot_noise_gains(*plots["noise_gains"])),
         ("step.png", lambda: plot_step(plots["step"], colours)),
         ("cmstep.png", lambda: plot_cmstep(plots["cmstep"][0], colours, plots["cmstep"][1])),
         ("overdrive.png", lambda: plot_overdrive(plots["overdrive"], colours)),
         ("gain_changes.png", lambda: plot_gain_changes(plots["gain_changes"], colours)),
+        ("wake.png", lambda: plot_wake(plots["wake"], colours)),
     ]
     pictures = {}
     for name, draw in drawings:
@@ -1412,6 +1636,7 @@ def main(argv=None):
             raise DatasheetError(f"{rst}: cannot read ({error.strerror})") from None
         replace_block(original, [], rst)
         replace_block(original, [], rst, GAIN_START, GAIN_END)
+        replace_block(original, [], rst, POWER_START, POWER_END)
         for name in LAYOUT_PICTURES:
             if not (rst.parent / name).is_file():
                 raise DatasheetError(f"{rst.parent / name}: missing (made by tools/layout_png.py)")
@@ -1421,6 +1646,7 @@ def main(argv=None):
         figure_folder = Path(os.path.relpath(out.resolve(), rst.resolve().parent)).as_posix()
         updated = replace_block(original, results_block(facts, figure_folder), rst)
         updated = replace_block(updated, gain_control_block(facts, figure_folder), rst, GAIN_START, GAIN_END)
+        updated = replace_block(updated, power_down_block(facts), rst, POWER_START, POWER_END)
         pictures = render_plots(plots)
 
         out.mkdir(parents=True, exist_ok=True)

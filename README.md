@@ -30,11 +30,27 @@ turns on faster than it turns off.
 | 4 | 1 k | 4 k | 0 | 0 | 0 | 0 |
 | 8 | 1 k | 8 k | 0 | 0 | vddl | vddl |
 
+The amplifier can be powered down. pd high holds every bias line at its off rail, stops the bias
+core, pulls the output stages' gates to vss so that the outputs are not driven, and holds the
+switch gates at gain 4. It then draws a fraction of a microampere, and each input pin sees only
+the resistor string of the feedback network and the CM sense (about 107 k differential at tt).
+A level shifter of its own, which needs no bias, takes pd from the core domain to the vdd domain.
+Its default is the amplifier on, so pd at 0 V, or the logic in reset or unpowered, leaves the
+amplifier running. When pd falls, the bias start-up fires again and the amplifier settles within
+5 us.
+
+| Mode | pd | Gain controls | Supply current (tt) |
+|---|---|---|---|
+| gain 2, 4 or 8 | 0 V | as in the table above | 1.58 mA |
+| power-down | vddl | all 0 V | 0.18 uA |
+
 The gain control logic, jda_gain_control (`rtl/jda_gain_control.sv`), drives the four controls
-from the chip's 2-bit gain code in the 1.2 V core domain. When the gain changes it switches the
-new branch of each changing pair on at once and the old one off two clock cycles later, so that
-neither pair is ever without a branch, and it holds ready low until the output has settled. It is
-laid out by the kit's stock OpenROAD flow (`flow/`).
+and pd from the chip's 2-bit gain code and its enable in the 1.2 V core domain. When the gain
+changes it switches the new branch of each changing pair on at once and the old one off two clock
+cycles later, so that neither pair is ever without a branch, and it holds ready low until the
+output has settled. enable low changes to gain 4 and then raises pd; enable high drops pd and
+returns to the gain in force, and ready waits for the wake-up. The logic is laid out by the kit's
+stock OpenROAD flow (`flow/`).
 
 The common-mode loop is designed and measured as carefully as the differential one. Both are
 measured at the same break by the two-injection method of Tian et al. ("Striving for Small-Signal
@@ -58,10 +74,13 @@ inn --/\/\/--x--+ in   | folded    | g2n | CS stage | drvn --o-- outn --+-- 5 pF
                                  +--+---------------------+ slow pair   |
                                                           +-------------+
       jda_bias: constant-gm core, start-up; vbf, vbp, vbpc, vbnc to the OTA and the CM
-      amplifier, vbp to the level shifters' pull-ups
-      jda_levelshift: rin2_on, rin1_off, rf8_on, rf4_off (0/vddl) to the switch gates (0/vdd)
-      jda_gain_control (logic, vddl domain): clk, rst_n, gain[1:0] to the four controls, ready
-      and gain_error
+      amplifier, vbp to the level shifters' pull-ups; every line held at its off rail and the
+      start-up armed again in power-down
+      jda_levelshift: rin2_on, rin1_off, rf8_on, rf4_off (0/vddl) to the switch gates (0/vdd);
+      pd (0/vddl) to the holds of jda_bias, jda_out and the shifters (run_p, pd_h_n, pd_h_p, pd_h)
+      jda_out: a hold on g2p and on g2n, on in power-down
+      jda_gain_control (logic, vddl domain): clk, rst_n, gain[1:0], enable to the four controls,
+      pd, ready and gain_error
       x: a branch switch of jda_fbnet at the summing node, one for each branch
       o: where the stability bench breaks the loop (jackdiffamp_loop)
 ```
@@ -180,11 +199,13 @@ The model's offset sigma is 0.391 to 0.401 mV over the corners, against 0.42 mV 
 | outp, outn | output | 0.7 to 1.7 V each, common mode = vocm | 5 pF each; vod = G (v(inp) - v(inn)), G = 2, 4 or 8 |
 | vocm | input | 1.2 V | output common-mode reference, a MOS gate |
 | rin2_on, rin1_off, rf8_on, rf4_off | input | 0 or vddl (1.08 to 1.32 V) | switch controls from the gain logic, in the table above; all at 0 V is gain 4 |
+| pd | input | 0 or vddl (1.08 to 1.32 V) | power-down from the gain logic; 0 V is on; the four controls must be at 0 V while it is high |
 | vdd | supply | 3.0 to 3.6 V | |
 | vss | ground | | |
 
-The controls are MOS gates and draw no current. The level shifters take nothing from vddl and draw
-from vdd only for a control at vddl.
+The controls and pd are MOS gates and draw no current. The level shifters take nothing from vddl
+and draw from vdd only for a control at vddl, and in power-down, where the pd shifter's default
+pull-up is the only current besides leakage.
 
 ## Gain control logic
 
@@ -196,8 +217,10 @@ pins above.
 | clk | input | up to 50 MHz |
 | rst_n | input | asynchronous assert, released through two flops; hold it low for two clock cycles or more, and until vdd is in range |
 | gain[1:0] | input | 00 gain 2, 01 gain 4, 10 gain 8, 11 refused |
-| rin2_on, rin1_off, rf8_on, rf4_off | output | the amplifier's switch controls; all 0 in reset (gain 4) |
-| ready | output | high once the amplifier has started and settled at the gain in force |
+| enable | input | high: the amplifier on; low: powered down through pd |
+| rin2_on, rin1_off, rf8_on, rf4_off | output | the amplifier's switch controls; all 0 in reset (gain 4) and in power-down |
+| pd | output | the amplifier's power-down; 0 in reset (on) |
+| ready | output | high once the amplifier has started and settled at the gain in force; low in power-down |
 | gain_error | output | high while the code 11 is held; the gain in force is kept |
 
 The code passes a two-flop synchroniser and is taken once it has held for two cycles, at the
@@ -208,6 +231,14 @@ change waits until the change is complete. ready falls at the taking edge and ri
 on the gain-step bench's slowest change at any corner, with two cycles of margin. After a reset,
 ready stays low for START_CYCLES = 1024 cycles, 20.5 us at 50 MHz. A slower clock only adds
 margin.
+
+enable is synchronised and taken together with the code, once both have held for two cycles. Low,
+it changes to gain 4 as for any change and raises pd one cycle after the controls are all 0, at
+the seventh rising edge after the pin changes (the fifth at gain 4). Codes are still taken in
+power-down, and the gain in force is kept for the wake-up. High, it drops pd at the taking edge,
+where the change from gain 4 to the gain in force starts, and ready rises WAKE_CYCLES = 256
+cycles after that edge (5.12 us at 50 MHz), or later if the settle count ends later. WAKE_CYCLES
+is sized on the wake bench's slowest wake-up with margin.
 
 The logic is verified by a self-checking testbench around a reference model of the sequence, by
 a reset test of the RTL and of a gate-level netlist that checks every output for unknown values,
@@ -244,10 +275,10 @@ remakes `doc/extraction.rst`, the extracted capacitance of the nets that set the
 | cells/ | one block a file, hand-written SPICE: jda_bias, jda_fc, jda_out, jda_ota, jda_cmfb, jda_fbnet, jda_levelshift, and the top levels jackdiffamp_loop and jackdiffamp |
 | rtl/ | jda_gain_control, the gain control logic (SystemVerilog) |
 | flow/ | the logic's OpenROAD configuration, constraints and the script that runs the kit's stock flow and OpenSTA at the slow and fast libraries (the flow bench) |
-| benches/ | plain ngspice testbenches, the gain controls that every bench of the amplifier includes (`gain_controls.inc`, set by `.param gain_setting`), the block decks of the model bench, the logic's testbench and reset test, and the d_cosim wrapper of the gain-step bench |
+| benches/ | plain ngspice testbenches, the gain controls and pd that every bench of the amplifier includes (`gain_controls.inc`, set by `.param gain_setting` and the node pd_request), the block decks of the model bench, the logic's testbench and reset test, and the d_cosim wrapper of the gain-step bench |
 | layout/ | KLayout scripts that draw jda_ota and jda_cmfb |
 | jackdiffamp/loopgain.py | return ratio from the two injections, phase margin, gain margin and gain-reduction margin over the whole sweep, crossover |
-| jackdiffamp/settle.py, cmstep.py, overdrive.py, gainstep.py, waveform.py | the post scripts of the settling, CM step, overdrive and gain-step benches, and their waveform reader |
+| jackdiffamp/settle.py, cmstep.py, overdrive.py, gainstep.py, wake.py, waveform.py | the post scripts of the settling, CM step, overdrive, gain-step and wake-up benches, and their waveform reader |
 | jackdiffamp/logic.py | the logic bench: the testbench and the reset test in Icarus, with the gate-level netlist synthesised by yosys |
 | jackdiffamp/model.py, blocks.py | the model of gain, noise and offset, and the block decks that give its parameters (the model bench) |
 | jackdiffamp/results.py | readers of a signoff run for the README's results and the datasheet |
@@ -286,7 +317,7 @@ built yet. Two checks are left to others. The kit's LU.b is weaker than the spec
 latch-up rule, so `tools/latchup.py` stands in for it (a 'tool:' row), and the wide-line spacing
 that the specification asks us to measure as well is run by signoff's DRC as the specification
 states it, so the project writes no second check of it. Every bench but the gain-step bench
-drives the four controls from static 0/vddl sources.
+drives the four controls and pd from 0/vddl sources rather than from the logic.
 
 One stretch row is not met and is listed as well: at gain 2 the noise at 100 kHz reads up to
 17.3 nV/rtHz (slow_hot) against 15. The specification holds 15 nV/rtHz at gain 4, where it is

@@ -16,8 +16,8 @@ up. A constant-gm bias keeps the input pair's gm proportional to one rppd resist
 The feedback network (jda_fbnet) has two input branches a side, of 1 and 2 units, and two
 feedback branches, of 4 and 8 units, all made of one 1 k rppd unit. Each branch has its own NMOS
 switch at the summing node, whose width is inversely proportional to the branch's units, so the
-switches keep the resistor ratio and the gain holds over corners. Its spread under mismatch stays
-within 0.5%. Gain 2 doubles the input resistor rather than halving the feedback one, so no gain
+switches keep the resistor ratio and the gain holds over corners. Each unit is 382 um2, so the
+gain's spread under mismatch stays within 0.3% (3 sigma) at every gain. Gain 2 doubles the input resistor rather than halving the feedback one, so no gain
 loads the outputs more than gain 4 does. Four level shifters (jda_levelshift) turn the 0/vddl
 controls into 0/vdd switch gates. Their weak pull-ups hold gain 4 with every control at 0 V, so
 the amplifier works at gain 4 before the logic is powered or while it is in reset.
@@ -1598,6 +1598,12 @@ Not covered
   common-mode error, 40 samples each).
 - Extraction is capacitance only. No RC extraction was run.
 - jda_bias, jda_fbnet and jda_levelshift are simulated as schematics with estimated wire loads.
+- The wake bench runs at gains 4 and 8 and not at gain 2, and not under mismatch. The gain-step
+  bench wakes the amplifier once, at gain 8, after a power-down of 1 us.
+- The gate-voltage check covers the wake bench's run only. The power-on ramp of the start-up
+  bench, where release is held at 0 V while vdd rises, is not part of it.
+- The shortest power-down the logic allows, one clock cycle, was run in the logic's testbench
+  but not in the analog benches.
 - The gain-step bench runs the gain control logic as RTL, with 1 ns edges through 1 k into each
   control. The synthesised netlist is simulated only by the logic bench, without the amplifier,
   and the routed logic is checked by static timing alone.

@@ -208,7 +208,7 @@ within 0.005 dB (``signoff sim signoff/jackdiffamp.toml model``).
 gm1 from nets
 -------------
 
-The model takes gm1 as 2 pi f Cc |A| at 1 MHz from the OTA block deck, because the extracted
+The model takes gm1 as 2 pi f Cc ``|A|`` at 1 MHz from the OTA block deck, because the extracted
 netlist has no device names to probe. At tt that reads 1.55 mS, while the schematic's operating
 point gives 1.74 mS for the four devices of a side, and the schematic block deck gives the same
 1.55 mS as the extracted one. So the difference lies in the method, not in the layout. Its cause
@@ -318,3 +318,97 @@ supply current there: the shifters' first-stage sinks pulled against the holds o
 logic holds every control at 0 in power-down, so this was a fault of the bench, not of the
 circuit. Fix: the gain controls of every bench fall to 0 V while pd is asked for and return when
 it falls, as the logic drives them. The power-down current is then 0.10 to 0.27 uA at both gains.
+
+Gain spread at its limit at every gain
+--------------------------------------
+
+With the 5 x 19.01 um units (95 um2), 3 sigma about the mean of the gain under mismatch reached
+3.9824 at gain 4, 1.9924 at gain 2 and 7.9648 at gain 8, each at its limit of 3.98, 1.99 and
+7.96 (function bench, 40 samples at tt, in the last ``signoff run signoff/jackdiffamp.toml``). A
+sigma from 40 samples is known only to about 11%, so another draw, or the gradients of the
+drawn network, could miss.
+
+In the kit's rppd model the local sigma of the sheet resistance is 1.5% um over sqrt(W L), and
+W and L each vary by 0.01 um^1.5 over the square root of the other dimension. The sheet term
+dominates, so a unit's sigma falls almost as the square root of its area. For the old unit the
+law gives 0.162%. Since the two sides of the network average, the gain's sigma is the unit's
+times 0.79 at gain 4, 0.61 at gain 2 and 0.75 at gain 8.
+
+Fix: every unit is 10 x 38.19 um (382 um2, four times the area), which the law puts at 0.079%.
+The length is a little short of twice 19.01 um because the contact heads' resistance halves
+with the width, so the unit reads 998.8 ohm at tt and 1119.6 ohm at slow_hot against 1000.2 and
+1119.7 before (model bench). Cf is unchanged.
+
+The seeds and the devices are the same as before, so the function bench drew the same samples,
+and every sample's gain error fell to about half. We aimed for both ends of mean plus and minus
+3 sigma within 0.3% of each gain. They now lie within 0.25%, so the lower end at gain 4 allows
+a sigma 25% larger than this draw's. A second draw (``--seed 2``) gave 3.9910 to 4.0083, 1.9969
+to 2.0029 and 7.9847 to 8.0124.
+
+The units' capacitance to substrate rose from about 10 fF to 37 fF each (one unit, AC at tt).
+It lies along the strings and at the switch ends. The least DM margin fell by 0.7 to 1.0 degree
+(fast_hot), and at gain 2 the crossover there moved from 17.29 to 17.16 MHz. By hand, the extra
+capacitance along the 4-unit string alone puts a few tenths of a degree of lag into the
+feedback at that crossover. The CM margin fell by 0.1 to 0.15 degree, and settling became
+slightly faster. Noise did not move, because the units' resistance is the same.
+
+Before is the last ``signoff run``. After is ``signoff sim signoff/jackdiffamp.toml function
+--corner tt``, ``noise stability settle`` at the five corners and ``model --corner
+tt,slow_hot``. In both, jda_fbnet is its schematic and jda_ota and jda_cmfb are extracted. The
+worst corner is given in parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Before
+     - After
+   * - Gain 4 under mismatch, mean and sigma
+     - function, tt, 40 samples
+     - 3.9985, 0.0054 (0.135%)
+     - 3.9989, 0.0029 (0.072%)
+   * - Gain 4, mean plus and minus 3 sigma
+     - function, tt, 40 samples
+     - 3.9824 to 4.0147
+     - 3.9902 to 4.0075
+   * - Gain 2 under mismatch, mean and sigma
+     - function, tt, 40 samples
+     - 1.9995, 0.0024 (0.119%)
+     - 1.9997, 0.0012 (0.058%)
+   * - Gain 2, mean plus and minus 3 sigma
+     - function, tt, 40 samples
+     - 1.9924 to 2.0066
+     - 1.9962 to 2.0032
+   * - Gain 8 under mismatch, mean and sigma
+     - function, tt, 40 samples
+     - 7.9967, 0.0106 (0.133%)
+     - 7.9973, 0.0055 (0.069%)
+   * - Gain 8, mean plus and minus 3 sigma
+     - function, tt, 40 samples
+     - 7.9648 to 8.0285
+     - 7.9808 to 8.0137
+   * - Noise at 100 kHz, gain 4, nV/rtHz
+     - noise, slow_hot
+     - 12.621
+     - 12.619
+   * - Noise at 100 kHz, gains 2 and 8, nV/rtHz
+     - noise, slow_hot
+     - 17.267 and 11.546
+     - 17.265 and 11.545
+   * - Least DM margin at gains 2, 4 and 8, degrees
+     - stability, five corners
+     - 68.4, 82.2, 83.5 (fast_hot)
+     - 67.4, 81.5, 82.6 (fast_hot)
+   * - Least CM margin at gains 2, 4 and 8, degrees
+     - stability, five corners
+     - 68.7, 68.6 (fast_hot), 68.6 (skew_hot)
+     - 68.5, 68.5 (fast_hot), 68.5 (skew_hot)
+   * - Slowest settling at gains 2, 4 and 8, ns
+     - settle, five corners
+     - 119.5, 183.5, 260.7 (slow_cold)
+     - 116.4, 182.0, 257.3 (slow_cold)
+   * - Model against transistors, noise from 1 kHz to 1 MHz, dB
+     - model, tt and slow_hot
+     - -0.0050 (slow_hot)
+     - -0.0041 (slow_hot)

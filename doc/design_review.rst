@@ -220,7 +220,7 @@ them.
      - gm1 from nets, gm ratios from the schematic alone and labelled so. The noise bench no
        longer reads a device probe, and gm1 is printed by the headroom bench, which runs on
        the schematic (doc/headroom.rst).
-     - The model bench on the extracted core at every corner: gm1 from 2 pi f Cc |A| at
+     - The model bench on the extracted core at every corner: gm1 from 2 pi f Cc ``|A|`` at
        1 MHz of the OTA block deck, the gm ratios from a schematic operating point, labelled
        so in the model's table. A missing or non-finite parameter fails the bench
        (tests/test_model.py).

@@ -256,7 +256,7 @@ jda_bias, jda_fbnet and jda_levelshift stay schematics.
 
 | Cell | Size (um) | Floorplan |
 |---|---|---|
-| jda_ota | 369.4 x 183.5 | PMOS sources, pair as a 2 x 4 common-centroid array in its own well on s, folding row A B B A A B B A with the CM devices at the centre, output stage and Miller capacitors; A and B nets routed as half-turn images |
+| jda_ota | 369.4 x 183.5 | PMOS sources, pair as a 2 x 4 common-centroid array in its own well on s, folding row A B B A A B B A with the CM devices at the centre, output stage and Miller capacitors with a power-down hold outside each driver; A and B nets routed as half-turn images |
 | jda_cmfb | 195.3 x 31.5 | fast and slow pairs each A B B A in a well on their own tail, sense resistors and capacitors side by side |
 
 ![jda_ota](doc/jda_ota.png)

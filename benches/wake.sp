@@ -2,6 +2,7 @@
 .include cells/jackdiffamp.spice
 
 .param gain_setting=4
+.csparam gain_nominal={gain_setting}
 
 * TIMELINE
 * A long power-down from the start, its wake-up at twake1, a run, then a power-down entered
@@ -44,11 +45,18 @@ vpd_request pd_request 0 pwl(0 1 {twake1} 1 {twake1+1n} 0 {tpd} 0 {tpd+1n} 1 {tw
 
 * LONG POWER-DOWN
 * The slow CM path's nodes discharge through sub-nA currents, so after a long power-down
-* they sit at 0 V.
+* they sit at 0 V. The other guesses are the power-down's own levels, for the DC solution.
+* Several inner nodes are held only by leakage in power-down, so at some corners the DC
+* solution still ends in ngspice's transient fallback; the first wake-up comes 2 us later.
 .ic v(xdut.xloop.vcms)=0 v(xdut.xloop.xcmfb.dss)=0 v(xdut.xloop.xcmfb.dsr)=0
+.nodeset v(xdut.xloop.vbp)={vdd} v(xdut.xloop.vbpc)={vdd} v(xdut.xloop.vbn)=0
+.nodeset v(xdut.xloop.vbf)=0 v(xdut.xloop.vbnc)=0 v(xdut.xloop.vcmc)=0
+.nodeset v(xdut.xloop.run_p)=1.3 v(xdut.xloop.pd_h_n)={vdd-1} v(xdut.xloop.pd_h_p)={vdd}
+.nodeset v(xdut.xloop.pd_h)={vdd} v(xdut.xloop.xbias.release)=1 v(xdut.xloop.xbias.kick)=0
+.nodeset v(xdut.xloop.xota.g2p)=0 v(xdut.xloop.xota.g2n)=0
 
 .control
-save v(outp) v(outn) v(pd) v(srcp) v(srcn) i(vsup) i(vinp) i(vinn)
+save v(outp) v(outn) v(pd) v(inp) v(inn) v(srcp) v(srcn) i(vsup) i(vinp) i(vinn)
 * every net of jda_bias and jda_levelshift, for the gate voltages
 save v(vdd) v(vss) v(pd) v(rin2_on) v(rin1_off) v(rf8_on) v(rf4_off)
 save v(xdut.xloop.vbf) v(xdut.xloop.vbp) v(xdut.xloop.vbpc) v(xdut.xloop.vbn)
@@ -79,9 +87,11 @@ else
   let iinp = -i(vinp)
   let iinn = -i(vinn)
   let vid = srcp - srcn
+  let vid_pins = inp - inn
+  let gain = time * 0 + gain_nominal
   set wr_singlescale
   set wr_vecnames
-  wrdata wake.dat vod outp outn pd idd iinp iinn vid
+  wrdata wake.dat vod outp outn pd idd iinp iinn vid vid_pins gain
   wrdata wake_gates.dat vdd vss pd rin2_on rin1_off rf8_on rf4_off xdut.xloop.vbf xdut.xloop.vbp xdut.xloop.vbpc xdut.xloop.vbn xdut.xloop.vbnc xdut.xloop.pd_h_n xdut.xloop.pd_h_p xdut.xloop.run_p xdut.xloop.sw_rin2 xdut.xloop.sw_rin1 xdut.xloop.sw_rf8 xdut.xloop.sw_rf4 xdut.xloop.xbias.core_gate xdut.xloop.xbias.core_source xdut.xloop.xbias.fold_replica xdut.xloop.xbias.kick xdut.xloop.xbias.kick_supply xdut.xloop.xbias.kick_top xdut.xloop.xbias.load_replica xdut.xloop.xbias.rearm_top xdut.xloop.xbias.rearm_mid xdut.xloop.xbias.release xdut.xloop.xbias.release_bottom xdut.xloop.xbias.shift xdut.xloop.pd_h xdut.xloop.xshift.pd_default xdut.xloop.xshift.pd_sink_top xdut.xloop.xshift.run_n xdut.xloop.xshift.rin2_inverse xdut.xloop.xshift.rin2_inverse_n xdut.xloop.xshift.rin2_inverse_p xdut.xloop.xshift.rf8_inverse xdut.xloop.xshift.rf8_inverse_n xdut.xloop.xshift.rf8_inverse_p xdut.xloop.xshift.rin1_inverse xdut.xloop.xshift.rin1_inverse_n xdut.xloop.xshift.rin1_inverse_p xdut.xloop.xshift.rin1_level xdut.xloop.xshift.rin1_level_p xdut.xloop.xshift.rf4_inverse xdut.xloop.xshift.rf4_inverse_n xdut.xloop.xshift.rf4_inverse_p xdut.xloop.xshift.rf4_level xdut.xloop.xshift.rf4_level_p
 end
 .endc

@@ -9,7 +9,11 @@ CM_BAND = 5e-3  # V, output common mode about its final value
 INPUT_DELAY = 1e-6  # pin current read from this long after pd's rise
 MIN_INPUT_STEP = 0.01  # V, least differential step at the pins
 SOURCE_OHMS = 50  # each input's source resistance, between vid and the pins
-COLUMNS = ["vod", "outp", "outn", "pd", "idd", "iinp", "iinn", "vid"]  # vid at the sources, ahead of 50 ohm
+GAIN_TOLERANCE = 0.02  # a final output further than this from the gain's is not a working amplifier
+# A wake-up that has not settled by the end of its window is reported as the window's length,
+# which must then lie over the row's 5 us
+MIN_WINDOW = 6e-6
+COLUMNS = ["vod", "outp", "outn", "pd", "idd", "iinp", "iinn", "vid", "vid_pins", "gain"]  # vid at the sources
 
 # Cells whose every MOS gate voltage is checked, their instance in jackdiffamp_loop, and the
 # nets of jackdiffamp_loop that are its own ports and so reach the deck under their own names
@@ -44,21 +48,28 @@ def input_steps(time, vid):
 
 def wake_time(data, fall, end):
     """From pd's fall to the differential output within DM_TOLERANCE and the common mode within
-    CM_BAND of their levels over the final window before end."""
+    CM_BAND of their levels over the final window before end, and whether that happened at all.
+    An output that never reaches the gain's level, or never settles, counts the whole window."""
     time = data["time"]
-    vcm = [(p + n) / 2 for p, n in zip(data["outp"], data["outn"])]
-    final_dm = waveform.window_mean(time, data["vod"], end - FINAL_WINDOW, end)
-    final_cm = waveform.window_mean(time, vcm, end - FINAL_WINDOW, end)
-    if abs(final_dm) < 10 * MIN_INPUT_STEP:
-        raise waveform.WaveformError(f"the output does not follow the input after the wake-up at {fall:.4g} s")
     stop = end - FINAL_WINDOW
-    dm = waveform.settled(time, data["vod"], fall, stop, final_dm, DM_TOLERANCE * abs(final_dm))
-    inside = waveform.between(time, fall, stop)
-    if all(abs(vcm[index] - final_cm) <= CM_BAND for index in inside):
-        cm = fall
-    else:
-        cm = waveform.settled(time, vcm, fall, stop, final_cm, CM_BAND)
-    return max(dm, cm) - fall
+    if stop - fall < MIN_WINDOW:
+        raise waveform.WaveformError(f"the wake-up at {fall:.4g} s has a window shorter than {MIN_WINDOW:.3g} s")
+    vcm = [(p + n) / 2 for p, n in zip(data["outp"], data["outn"])]
+    final_dm = waveform.window_mean(time, data["vod"], stop, end)
+    final_cm = waveform.window_mean(time, vcm, stop, end)
+    expected = waveform.window_mean(time, data["gain"], stop, end) * waveform.window_mean(time, data["vid_pins"], stop, end)
+    if abs(final_dm - expected) > GAIN_TOLERANCE * abs(expected):
+        return stop - fall, False
+    try:
+        dm = waveform.settled(time, data["vod"], fall, stop, final_dm, DM_TOLERANCE * abs(final_dm))
+        inside = waveform.between(time, fall, stop)
+        if all(abs(vcm[index] - final_cm) <= CM_BAND for index in inside):
+            cm = fall
+        else:
+            cm = waveform.settled(time, vcm, fall, stop, final_cm, CM_BAND)
+    except waveform.WaveformError:
+        return stop - fall, False
+    return max(dm, cm) - fall, True
 
 
 def analyse(data):
@@ -68,7 +79,7 @@ def analyse(data):
         raise waveform.WaveformError("expected a power-down from the start and one entered later")
     steps = input_steps(time, data["vid"])
 
-    figures = {"wake_us": 0.0, "pd_ua": 0.0, "pd_input_ua": 0.0}
+    figures = {"wake_us": 0.0, "wake_bound": 0, "pd_ua": 0.0, "pd_input_ua": 0.0}
     cases = {}
 
     # Power-down input resistance, from the differential input ahead of the second wake-up
@@ -96,8 +107,10 @@ def analyse(data):
 
         after = [step for step in steps if step > fall]
         end = after[0] if after else time[-1]
-        wake = wake_time(data, fall, end)
-        cases[name] = (1e6 * wake, 1e6 * supply, 1e6 * pins)
+        wake, settled = wake_time(data, fall, end)
+        cases[name] = (1e6 * wake, settled, 1e6 * supply, 1e6 * pins)
+        if not settled:
+            figures["wake_bound"] = 1
         figures["wake_us"] = max(figures["wake_us"], 1e6 * wake)
         figures["pd_ua"] = max(figures["pd_ua"], 1e6 * supply)
         figures["pd_input_ua"] = max(figures["pd_input_ua"], 1e6 * pins)
@@ -177,8 +190,9 @@ def main():
         vgs, device = gate_voltage(cells, read_gates(waveform.run_file("wake_gates.dat")))
         figures["vgs_max_v"] = vgs
         with open(waveform.run_file("wake_cases.txt"), "w") as stream:
-            for name, (wake, supply, pins) in cases.items():
-                stream.write(f"{name}: wake_us {wake:.3f} pd_ua {supply:.4f} pd_input_ua {pins:.4f}\n")
+            for name, (wake, settled, supply, pins) in cases.items():
+                bound = "" if settled else " (not settled by the end of its window)"
+                stream.write(f"{name}: wake_us {wake:.3f}{bound} pd_ua {supply:.4f} pd_input_ua {pins:.4f}\n")
             stream.write(f"largest gate-to-source voltage: {vgs:.3f} V at {device}\n")
         waveform.report(figures)
     except waveform.WaveformError as error:

@@ -63,6 +63,8 @@ def run(wake_tau=0.5 * US, wake_delay=1.0 * US, cm_error=0.0, cm_tau=0.5 * US, p
         data["iinp"].append(PIN_DOWN + signal if high else 30e-6)
         data["iinn"].append(PIN_DOWN - signal if high else -30e-6)
         data["vid"].append(vid)
+        data["vid_pins"].append(vid)
+        data["gain"].append(4.0)
     data["time"] = time
     return data
 
@@ -94,9 +96,28 @@ def test_a_common_mode_still_moving_sets_the_figure():
     assert figures["wake_us"] == pytest.approx((1.0 * US + 1.0 * US * math.log(100)) / US, abs=0.3)
 
 
-def test_a_wake_up_that_never_settles_fails():
-    with pytest.raises(waveform.WaveformError, match="not settled"):
-        wake.analyse(run(wake_tau=5 * US))
+def test_a_wake_up_that_never_settles_counts_its_window():
+    figures, cases = wake.analyse(run(wake_tau=5 * US))
+    # The first wake-up's window ends at the input step ahead of the second power-down, the
+    # second's with the run.
+    assert cases["long power-down"][0] == pytest.approx((POWER_DOWN - LEAD - wake.FINAL_WINDOW - WAKE1) / US, abs=0.01)
+    assert cases["long power-down"][1] is False
+    assert figures["wake_us"] == pytest.approx((STOP - wake.FINAL_WINDOW - WAKE2) / US, abs=0.01)
+    assert figures["wake_bound"] == 1
+
+
+def test_an_output_short_of_the_gain_counts_its_window():
+    data = run()
+    data["gain"] = [8.0] * len(data["time"])
+    figures, _ = wake.analyse(data)
+    assert figures["wake_bound"] == 1
+    assert figures["wake_us"] > 7
+
+
+def test_a_short_window_fails():
+    data = run()
+    with pytest.raises(waveform.WaveformError, match="window shorter"):
+        wake.wake_time(data, WAKE1, WAKE1 + 5 * US)
 
 
 def test_a_run_without_the_second_power_down_fails():
@@ -190,7 +211,8 @@ def test_main_prints_every_figure(tmp_path):
                             env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert set(printed) == {"wake_us", "pd_ua", "pd_input_ua", "pd_input_kohm", "vgs_max_v"}
+    assert set(printed) == {"wake_us", "wake_bound", "pd_ua", "pd_input_ua", "pd_input_kohm", "vgs_max_v"}
+    assert printed["wake_bound"] == "0"
     assert float(printed["vgs_max_v"]) == pytest.approx(2.6)
     assert "after a run" in (tmp_path / "wake_cases.txt").read_text()
 

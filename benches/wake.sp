@@ -8,7 +8,7 @@
 * A long power-down from the start, its wake-up at twake1, a run, then a power-down entered
 * from the running amplifier and its wake-up at twake2. The pins sit at vicm through each
 * power-down and take the differential input tlead before each wake-up.
-.param twake1=2u tpd=10u twake2=14u tstop=22u tlead=0.5u
+.param twake1=1u tpd=8u twake2=10.5u tstop=17u tlead=0.5u
 .csparam twake1={twake1} tpd={tpd} twake2={twake2} tstop={tstop} tlead={tlead}
 
 * Each output swings 0.25 V at every gain, inside 0.7 to 1.7 V
@@ -47,7 +47,7 @@ vpd_request pd_request 0 pwl(0 1 {twake1} 1 {twake1+1n} 0 {tpd} 0 {tpd+1n} 1 {tw
 * The slow CM path's nodes discharge through sub-nA currents, so after a long power-down
 * they sit at 0 V. The other guesses are the power-down's own levels, for the DC solution.
 * Several inner nodes are held only by leakage in power-down, so at some corners the DC
-* solution still ends in ngspice's transient fallback; the first wake-up comes 2 us later.
+* solution still ends in ngspice's transient fallback; the first wake-up comes 1 us later.
 .ic v(xdut.xloop.vcms)=0 v(xdut.xloop.xcmfb.dss)=0 v(xdut.xloop.xcmfb.dsr)=0
 .nodeset v(xdut.xloop.vbp)={vdd} v(xdut.xloop.vbpc)={vdd} v(xdut.xloop.vbn)=0
 .nodeset v(xdut.xloop.vbf)=0 v(xdut.xloop.vbnc)=0 v(xdut.xloop.vcmc)=0

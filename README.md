@@ -33,16 +33,20 @@ turns on faster than it turns off.
 The amplifier can be powered down. pd high holds every bias line at its off rail, stops the bias
 core, pulls the output stages' gates to vss so that the outputs are not driven, and holds the
 switch gates at gain 4. It then draws a fraction of a microampere, and each input pin sees only
-the resistor string of the feedback network and the CM sense (about 107 k differential at tt).
+the resistor string of the feedback network and the CM sense (about 106 k differential at tt,
+from the same run).
 A level shifter of its own, which needs no bias, takes pd from the core domain to the vdd domain.
 Its default is the amplifier on, so pd at 0 V, or the logic in reset or unpowered, leaves the
 amplifier running. When pd falls, the bias start-up fires again and the amplifier settles within
 5 us.
 
-| Mode | pd | Gain controls | Supply current (tt) |
+| Mode | pd | Gain controls | Supply current at tt |
 |---|---|---|---|
 | gain 2, 4 or 8 | 0 V | as in the table above | 1.58 mA |
 | power-down | vddl | all 0 V | 0.18 uA |
+
+The supply currents are the function and wake benches' figures at tt in the whole run of the
+results below, with jda_ota and jda_cmfb extracted.
 
 The gain control logic, jda_gain_control (`rtl/jda_gain_control.sv`), drives the four controls
 and pd from the chip's 2-bit gain code and its enable in the 1.2 V core domain. When the gain

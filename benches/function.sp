@@ -33,7 +33,7 @@ vlogic vddl 0 {vddl}
 
 .control
 save v(inp) v(inn) v(outp) v(outn) i(vsup) v(xdut.xloop.vcms)
-tran 5n 13u 0 5n
+tran 20n 13u 0 20n
 
 * An aborted transient leaves partial vectors that still average to numbers.
 if time[length(time) - 1] lt 13u - 1n
@@ -49,7 +49,7 @@ else
   * FUNDAMENTAL OVER THE PERIOD 3 TO 13 US
   * The window edges sit half a sample off the grid so that it holds
   * exactly one period of samples.
-  let period = (time gt 3u - 2.5n) and (time lt 13u - 2.5n)
+  let period = (time gt 3u - 10n) and (time lt 13u - 10n)
   let phase = 2 * pi * 100k * time
   let vod = period * (v(outp) - v(outn))
   let vid = period * (v(inp) - v(inn))

@@ -77,7 +77,7 @@ save v(xdut.xloop.xshift.rin1_inverse_p) v(xdut.xloop.xshift.rin1_level)
 save v(xdut.xloop.xshift.rin1_level_p) v(xdut.xloop.xshift.rf4_inverse)
 save v(xdut.xloop.xshift.rf4_inverse_n) v(xdut.xloop.xshift.rf4_inverse_p)
 save v(xdut.xloop.xshift.rf4_level) v(xdut.xloop.xshift.rf4_level_p)
-tran 1n $&tstop 0 10n
+tran 1n $&tstop 0 20n
 
 if time[length(time) - 1] lt tstop - 1n
   echo "Error: the transient stopped before the end of the run"

@@ -201,7 +201,8 @@ Performance
 
 .. results: made by tools/datasheet.py
 
-The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict PASS), whose report.json is dated 2026-12-26. When this section was made, the project stood at commit abbc0de with uncommitted changes.
+The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict PASS), whose report.json is dated 2026-12-26. When this section was made, the project stood at commit 079bb52 with uncommitted changes.
+Of the 28 input files that the run read, 2 have changed since: ``build/gds/jda_cmfb.gds``, ``build/gds/jda_ota.gds``.
 
 The benches of the whole amplifier simulate jda_ota and jda_cmfb from their extracted layout (capacitance only) and jda_bias, jda_levelshift and jda_fbnet as schematics. signoff's own netlist column reads 'schematic' while any cell of a run is one, so the Source column below says 'extracted core' for such a bench's figure and 'model' for a figure of the Python model.
 The levelshift bench simulates schematics alone, so its rows say 'schematic'.
@@ -246,7 +247,7 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - 3.9996
      - 4.0002
      - 3.9982
-     - 3.9996
+     - 3.9997
      - 3.9988
      - 3.9982
      - 4.0002
@@ -269,104 +270,104 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at most 15
      - nV/rtHz
-     - 10.046
-     - 12.621
-     - 9.1662
-     - 11.267
-     - 11.458
-     - 9.1662
-     - 12.621
+     - 10.042
+     - 12.619
+     - 9.161
+     - 11.262
+     - 11.453
+     - 9.161
+     - 12.619
      - extracted core
      - met
    * - input-referred noise at 10 kHz, feedback network included (``noise_10k``)
      -
      - at most 25
      - nV/rtHz
-     - 15.489
-     - 19.839
-     - 13.647
-     - 18.222
-     - 19.102
-     - 13.647
-     - 19.839
+     - 15.487
+     - 19.827
+     - 13.627
+     - 18.206
+     - 19.088
+     - 13.627
+     - 19.827
      - extracted core
      - met (stretch)
    * - differential loop phase margin, two-injection method (``dm_phase_margin``)
      -
      - at least 60
      - deg
-     - 85.56
-     - 86.58
-     - 87.68
-     - 82.2
-     - 82.88
-     - 82.2
-     - 87.68
+     - 84.91
+     - 85.98
+     - 87.08
+     - 81.48
+     - 82.17
+     - 81.48
+     - 87.08
      - extracted core
      - met
    * - common-mode loop phase margin, two-injection method (``cm_phase_margin``)
      -
      - at least 55
      - deg
-     - 69.75
-     - 69.64
-     - 70.2
-     - 68.59
-     - 68.66
-     - 68.59
-     - 70.2
+     - 69.63
+     - 69.52
+     - 70.09
+     - 68.45
+     - 68.53
+     - 68.45
+     - 70.09
      - extracted core
      - met
    * - common-mode loop phase margin, two-injection method (``cm_phase_margin_stretch``)
      -
      - at least 65
      - deg
-     - 69.75
-     - 69.64
-     - 70.2
-     - 68.59
-     - 68.66
-     - 68.59
-     - 70.2
+     - 69.63
+     - 69.52
+     - 70.09
+     - 68.45
+     - 68.53
+     - 68.45
+     - 70.09
      - extracted core
      - met (stretch)
    * - settling to 0.1% after a 0.5 V differential input step (``settling``)
      -
      - at most 300
      - ns
-     - 136.11
-     - 163.17
-     - 183.46
-     - 98.958
-     - 100.62
-     - 98.958
-     - 183.46
+     - 134.63
+     - 161.5
+     - 182.03
+     - 97.252
+     - 99
+     - 97.252
+     - 182.03
      - extracted core
      - met
    * - output common-mode error from 200 ns after a 200 mV input common-mode step (``cm_step_error``)
      -
      - at most 5
      - mV
-     - 1.0031
-     - 1.0135
-     - 1.1674
-     - 0.82342
-     - 0.89088
-     - 0.82342
-     - 1.1674
+     - 1.0073
+     - 1.0165
+     - 1.1723
+     - 0.82645
+     - 0.89427
+     - 0.82645
+     - 1.1723
      - extracted core
      - met
    * - opposite output common-mode excursion after a 200 mV input common-mode step, as a share of the first (``cm_step_rebound``)
      -
      - at most 20
      - \%
-     - 7.3607
-     - 6.9547
-     - 7.5129
-     - 7.2814
-     - 7.7516
-     - 6.9547
-     - 7.7516
+     - 7.6524
+     - 7.2014
+     - 7.7966
+     - 7.5779
+     - 8.0572
+     - 7.2014
+     - 8.0572
      - extracted core
      - met
    * - output error with 100 mV differential input, 20 us after a supply ramp of 10 us and of 1 ms (``startup``)
@@ -374,12 +375,12 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - at most 10
      - mV
      - 2.0468
-     - 0.96953
+     - 0.96947
      - 0.24213
-     - 4.329
-     - 3.6889
+     - 4.3287
+     - 3.6888
      - 0.24213
-     - 4.329
+     - 4.3287
      - extracted core
      - met
    * - output error with 100 mV differential input, 20 us after a supply ramp of 10 us and of 1 ms (``startup``)
@@ -387,38 +388,38 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - at most 10
      - mV
      - 2.0468
-     - 0.96953
+     - 0.96947
      - 0.24213
-     - 4.329
-     - 3.6889
+     - 4.3287
+     - 3.6888
      - 0.24213
-     - 4.329
+     - 4.3287
      - extracted core
      - met
    * - input offset sigma, untrimmed (``offset_sigma``)
      -
      - at most 2
      - mV
-     - 0.42004 (sigma of 40 samples)
+     - 0.42979 (sigma of 40 samples)
      -
      -
      -
      -
-     - 0.42004
-     - 0.42004
+     - 0.42979
+     - 0.42979
      - extracted core
      - met
    * - model against transistors, noise integrated from 1 kHz to 1 MHz (``model_noise``)
      -
      - at least -1, at most 1
      - dB
-     - -0.0020947
-     - -0.0049851
-     - -0.0047534
-     - -0.0037061
-     - -0.0033218
-     - -0.0049851
-     - -0.0020947
+     - -0.002095
+     - -0.0040567
+     - -0.0030256
+     - -0.0025364
+     - -0.0022888
+     - -0.0040567
+     - -0.002095
      - model
      - met
    * - differential gain at the gain-2 setting, input pins to output pins, 100 kHz (``gain2_typical``)
@@ -465,64 +466,64 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - at least 7.92, at most 8.08
      - V/V
      - 7.9983
-     - 7.9989
-     - 7.9949
+     - 7.999
+     - 7.995
      - 7.9987
      - 7.9969
-     - 7.9949
-     - 7.9989
+     - 7.995
+     - 7.999
      - extracted core
      - met
    * - differential loop phase margin at the gain-2 and gain-8 settings, two-injection method (``dm_phase_margin_modes``)
      - gain 2
      - at least 60
      - deg
-     - 73.57
-     - 75.63
-     - 76.99
-     - 68.4
-     - 69.33
-     - 68.4
-     - 76.99
+     - 72.57
+     - 74.68
+     - 76.04
+     - 67.35
+     - 68.27
+     - 67.35
+     - 76.04
      - extracted core
      - met
    * - differential loop phase margin at the gain-2 and gain-8 settings, two-injection method (``dm_phase_margin_modes``)
      - gain 8
      - at least 60
      - deg
-     - 85.46
-     - 86.3
-     - 86.59
-     - 83.51
-     - 83.73
-     - 83.51
-     - 86.59
+     - 84.6
+     - 85.53
+     - 85.8
+     - 82.55
+     - 82.78
+     - 82.55
+     - 85.8
      - extracted core
      - met
    * - common-mode loop phase margin at the gain-2 and gain-8 settings, two-injection method (``cm_phase_margin_modes``)
      - gain 2
      - at least 55
      - deg
-     - 69.82
-     - 69.74
-     - 70.22
-     - 68.68
-     - 68.69
-     - 68.68
-     - 70.22
+     - 69.69
+     - 69.62
+     - 70.11
+     - 68.54
+     - 68.55
+     - 68.54
+     - 70.11
      - extracted core
      - met
    * - common-mode loop phase margin at the gain-2 and gain-8 settings, two-injection method (``cm_phase_margin_modes``)
      - gain 8
      - at least 55
      - deg
-     - 69.79
-     - 69.8
-     - 70.16
-     - 68.63
-     - 68.58
-     - 68.58
-     - 70.16
+     - 69.69
+     - 69.71
+     - 70.08
+     - 68.53
+     - 68.48
+     - 68.48
+     - 70.08
      - extracted core
      - met
    * - gain control logic, cycles that disagree with the testbench's reference model (``logic_bench``)
@@ -555,52 +556,52 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at least 0
      - ns
-     - 14.909
+     - 14.817
      -
      -
      -
      -
-     - 14.909
-     - 14.909
+     - 14.817
+     - 14.817
      - routed logic
      - met
    * - gain control logic, worst setup slack after routing, fast library, 5% derate (``flow_setup_fast``)
      -
      - at least 0
      - ns
-     - 15.428
+     - 15.39
      -
      -
      -
      -
-     - 15.428
-     - 15.428
+     - 15.39
+     - 15.39
      - routed logic
      - met
    * - gain control logic, worst hold slack after routing, slow library, 5% derate (``flow_hold_slow``)
      -
      - at least 0
      - ns
-     - 0.1669
+     - 0.1591
      -
      -
      -
      -
-     - 0.1669
-     - 0.1669
+     - 0.1591
+     - 0.1591
      - routed logic
      - met
    * - gain control logic, worst hold slack after routing, fast library, 5% derate (``flow_hold_fast``)
      -
      - at least 0
      - ns
-     - 0.129
+     - 0.0998
      -
      -
      -
      -
-     - 0.129
-     - 0.129
+     - 0.0998
+     - 0.0998
      - routed logic
      - met
    * - gain control logic, routing and antenna violations after detailed routing (``flow_violations``)
@@ -620,52 +621,52 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at most 1000
      - ns
-     - 317.43
-     - 383.65
-     - 597.37
-     - 235.55
-     - 263.39
-     - 235.55
-     - 597.37
+     - 317.17
+     - 383.3
+     - 598.13
+     - 235.29
+     - 262.92
+     - 235.29
+     - 598.13
      - extracted core
      - met
    * - differential gain under mismatch, 3 sigma about the mean (``gain_mismatch``)
      -
      - at least 3.98, at most 4.02
      - V/V
-     - 3.9824 to 4.0147 (3sigma of 40 samples)
+     - 3.9924 to 4.0077 (3sigma of 40 samples)
      -
      -
      -
      -
-     - 3.9824
-     - 4.0147
+     - 3.9924
+     - 4.0077
      - extracted core
      - met
    * - differential gain at the gain-2 setting under mismatch, 3 sigma about the mean (``gain2_mismatch``)
      - gain 2
      - at least 1.99, at most 2.01
      - V/V
-     - 1.9924 to 2.0066 (3sigma of 40 samples)
+     - 1.9962 to 2.0035 (3sigma of 40 samples)
      -
      -
      -
      -
-     - 1.9924
-     - 2.0066
+     - 1.9962
+     - 2.0035
      - extracted core
      - met
    * - differential gain at the gain-8 setting under mismatch, 3 sigma about the mean (``gain8_mismatch``)
      - gain 8
      - at least 7.96, at most 8.04
      - V/V
-     - 7.9648 to 8.0285 (3sigma of 40 samples)
+     - 7.9852 to 8.0136 (3sigma of 40 samples)
      -
      -
      -
      -
-     - 7.9648
-     - 8.0285
+     - 7.9852
+     - 8.0136
      - extracted core
      - met
    * - output common mode less vocm, idle (``ocm_error``)
@@ -673,25 +674,25 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - at least -10, at most 10
      - mV
      - 2.0471
-     - 0.97004
+     - 0.96999
      - 0.24239
-     - 4.3298
-     - 3.6892
+     - 4.3295
+     - 3.6891
      - 0.24239
-     - 4.3298
+     - 4.3295
      - extracted core
      - met
    * - output common mode less vocm, idle, under mismatch, 3 sigma about the mean (``ocm_error_mismatch``)
      -
      - at least -10, at most 10
      - mV
-     - -5.3495 to 8.9551 (3sigma of 40 samples)
+     - -5.7544 to 9.0239 (3sigma of 40 samples)
      -
      -
      -
      -
-     - -5.3495
-     - 8.9551
+     - -5.7544
+     - 9.0239
      - extracted core
      - met
    * - error 20 us after the supply ramp, with vddl at 0 V and so every gain control at 0 V (``startup_logic_absent``)
@@ -699,12 +700,12 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - at most 10
      - mV
      - 2.0468
-     - 0.96953
+     - 0.96947
      - 0.24213
-     - 4.329
-     - 3.6889
+     - 4.3287
+     - 3.6888
      - 0.24213
-     - 4.329
+     - 4.3287
      - extracted core
      - met
    * - error 20 us after the supply ramp, with vddl at 0 V and so every gain control at 0 V (``startup_logic_absent``)
@@ -712,64 +713,64 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - at most 10
      - mV
      - 2.0468
-     - 0.96953
+     - 0.96947
      - 0.24213
-     - 4.329
-     - 3.6889
+     - 4.3287
+     - 3.6888
      - 0.24213
-     - 4.329
+     - 4.3287
      - extracted core
      - met
    * - input-referred noise at 100 kHz at the gain-2 and gain-8 settings (``noise_100k_modes``)
      - gain 2
      - at most 15
      - nV/rtHz
-     - 13.831
-     - **17.267**
-     - 12.632
-     - **15.485**
-     - **15.707**
-     - 12.632
-     - **17.267**
+     - 13.826
+     - **17.265**
+     - 12.624
+     - **15.477**
+     - **15.7**
+     - 12.624
+     - **17.265**
      - extracted core
      - **missed** (stretch)
    * - input-referred noise at 100 kHz at the gain-2 and gain-8 settings (``noise_100k_modes``)
      - gain 8
      - at most 15
      - nV/rtHz
-     - 9.1949
-     - 11.546
-     - 8.3989
-     - 10.299
-     - 10.472
-     - 8.3989
-     - 11.546
+     - 9.1918
+     - 11.545
+     - 8.3956
+     - 10.295
+     - 10.468
+     - 8.3956
+     - 11.545
      - extracted core
      - met (stretch)
    * - settling to 0.1% after a step that moves the differential output by 2 V, gain-2 and gain-8 settings (``settling_modes``)
      - gain 2
      - at most 300
      - ns
-     - 93.366
-     - 86.448
-     - 119.51
-     - 70.318
-     - 69.343
-     - 69.343
-     - 119.51
+     - 95.677
+     - 82.69
+     - 116.43
+     - 70.353
+     - 69.523
+     - 69.523
+     - 116.43
      - extracted core
      - met (stretch)
    * - settling to 0.1% after a step that moves the differential output by 2 V, gain-2 and gain-8 settings (``settling_modes``)
      - gain 8
      - at most 300
      - ns
-     - 203.59
-     - 254.16
-     - 260.67
-     - 158.21
-     - 160.51
-     - 158.21
-     - 260.67
+     - 200.3
+     - 250.39
+     - 257.3
+     - 154.83
+     - 157.12
+     - 154.83
+     - 257.3
      - extracted core
      - met (stretch)
    * - level shifters' supply current in the worst static state of the controls (``levelshift_current``)
@@ -777,104 +778,208 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - at most 10
      - uA
      - 4.2095
-     - 4.7309
+     - 4.731
      - 3.0678
-     - 6.1286
-     - 6.2799
+     - 6.1294
+     - 6.28
      - 3.0678
-     - 6.2799
+     - 6.28
      - schematic
      - met
    * - level shifters' supply current at gain 4, every control at 0 V (``levelshift_current_gain4``)
      -
      - at most 0.1
      - uA
-     - 0.0012316
-     - 0.002063
-     - 0.00094077
-     - 0.0081507
-     - 0.0021474
-     - 0.00094077
-     - 0.0081507
+     - 0.0012339
+     - 0.0021319
+     - 0.00094302
+     - 0.0088465
+     - 0.0022257
+     - 0.00094302
+     - 0.0088465
      - schematic
      - met
    * - slowest switch turn-on after its control's edge (``levelshift_on_delay``)
      -
      - at most 20
      - ns
-     - 10.093
-     - 10.245
-     - 14.679
-     - 7.202
-     - 7.756
-     - 7.202
-     - 14.679
+     - 10.361
+     - 10.505
+     - 15.103
+     - 7.37
+     - 7.952
+     - 7.37
+     - 15.103
      - schematic
      - met
    * - slowest switch turn-off after its control's edge (``levelshift_off_delay``)
      -
      - at most 40
      - ns
-     - 20.174
-     - 19.557
-     - 26.001
-     - 15.885
-     - 15.735
-     - 15.735
-     - 26.001
+     - 20.711
+     - 20.111
+     - 26.796
+     - 16.246
+     - 16.156
+     - 16.156
+     - 26.796
      - schematic
      - met
    * - when both controls of gain 2 or gain 8 fall at once, time from the new branch on to the old one off (``levelshift_reset_order``)
      -
      - at least 0
      - ns
-     - 9.744
-     - 9.312
-     - 10.918
-     - 8.163
-     - 7.784
-     - 7.784
-     - 10.918
+     - 10.026
+     - 9.606
+     - 11.274
+     - 8.389
+     - 8.02
+     - 8.02
+     - 11.274
      - schematic
      - met
    * - from the clock edge that takes a new code to the output within 0.1% of its new value, worst change (``gainstep_settling``)
      -
      - at most 1000
      - ns
-     - 222.14
-     - 273.58
-     - 263.88
-     - 185.96
-     - 189.48
-     - 185.96
-     - 273.58
+     - 218.85
+     - 269.96
+     - 260.38
+     - 182.63
+     - 186.23
+     - 182.63
+     - 269.96
      - extracted core, logic as RTL
      - met
    * - ready's rise less the output's settling, least over the start-up and every change (``gainstep_ready_margin``)
      -
      - at least 0
      - ns
-     - 100.66
-     - 49.216
-     - 58.921
-     - 136.84
-     - 133.32
-     - 49.216
-     - 136.84
+     - 103.95
+     - 52.84
+     - 62.42
+     - 140.17
+     - 136.57
+     - 52.84
+     - 140.17
      - extracted core, logic as RTL
      - met
    * - largest output excursion beyond its old and new levels when a reset at gain 2 or 8 turns both branches of a pair at once (``gainstep_reset_excursion``)
      -
      - at most 300
      - mV
-     - 10.48
-     - 4.8504
-     - 9.121
-     - 10.949
-     - 11.672
-     - 4.8504
-     - 11.672
+     - 9.9041
+     - 4.6182
+     - 8.6844
+     - 10.235
+     - 11.019
+     - 4.6182
+     - 11.019
      - extracted core, logic as RTL
+     - met
+   * - supply current in power-down, level shifters included (``pd_current``)
+     - gain 4
+     - at most 1
+     - uA
+     - 0.17508
+     - 0.11115
+     - 0.10014
+     - 0.26824
+     - 0.18555
+     - 0.10014
+     - 0.26824
+     - extracted core
+     - met
+   * - supply current in power-down, level shifters included (``pd_current``)
+     - gain 8
+     - at most 1
+     - uA
+     - 0.17508
+     - 0.11159
+     - 0.10037
+     - 0.26856
+     - 0.18598
+     - 0.10037
+     - 0.26856
+     - extracted core
+     - met
+   * - largest current into either input pin in power-down, both pins at vicm, from 1 us after pd's rise (``pd_input_current``)
+     - gain 4
+     - at most 1
+     - uA
+     - 0.063261
+     - 0.10684
+     - 0.040636
+     - 0.10022
+     - 0.0895
+     - 0.040636
+     - 0.10684
+     - extracted core
+     - met
+   * - largest current into either input pin in power-down, both pins at vicm, from 1 us after pd's rise (``pd_input_current``)
+     - gain 8
+     - at most 1
+     - uA
+     - 0.063959
+     - 0.10801
+     - 0.040357
+     - 0.10041
+     - 0.089889
+     - 0.040357
+     - 0.10801
+     - extracted core
+     - met
+   * - from pd's fall to the differential output within 0.1% and the output common mode within 5 mV of their final values (``wake_time``)
+     - gain 4
+     - at most 5
+     - us
+     - 2.8583
+     - 3.2403
+     - 4.1236
+     - 1.9574
+     - 2.2843
+     - 1.9574
+     - 4.1236
+     - extracted core
+     - met
+   * - from pd's fall to the differential output within 0.1% and the output common mode within 5 mV of their final values (``wake_time``)
+     - gain 8
+     - at most 5
+     - us
+     - 2.8906
+     - 3.2786
+     - 4.1467
+     - 1.9985
+     - 2.3099
+     - 1.9985
+     - 4.1467
+     - extracted core
+     - met
+   * - largest gate-to-source voltage of any MOS in jda_bias and jda_levelshift and of the output-stage holds, running, in power-down and through both transitions (``pd_gate_voltage``)
+     - gain 4
+     - at most 3.3
+     - V
+     - 2.992
+     - 2.5198
+     - 2.751
+     - 3.2344
+     - 3.1215
+     - 2.5198
+     - 3.2344
+     - extracted core
+     - met
+   * - largest gate-to-source voltage of any MOS in jda_bias and jda_levelshift and of the output-stage holds, running, in power-down and through both transitions (``pd_gate_voltage``)
+     - gain 8
+     - at most 3.3
+     - V
+     - 2.992
+     - 2.5199
+     - 2.751
+     - 3.2345
+     - 3.1214
+     - 2.5199
+     - 3.2345
+     - extracted core
      - met
    * - clock period of the flow's constraints (``flow_clock_period``)
      -
@@ -893,12 +998,12 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at most 15
      - nV/rtHz
-     - 10.045
+     - 10.042
      - 12.616
-     - 9.1622
-     - 11.263
-     - 11.455
-     - 9.1622
+     - 9.1596
+     - 11.259
+     - 11.451
+     - 9.1596
      - 12.616
      - model
      - met
@@ -917,44 +1022,44 @@ Both loops are broken at the output-stage drains and measured by two injections,
      - CM gain margin (dB)
      - CM phase margin, inductor-and-capacitor break (deg)
    * - tt
-     - 85.56
-     - 9.557
-     - 30.27
-     - 69.75
-     - 3.702
-     - 28.14
+     - 84.91
+     - 9.532
+     - 30.68
+     - 69.63
+     - 3.701
+     - 28.06
      - 72.4
    * - slow_hot
-     - 86.58
-     - 7.572
-     - 30.67
-     - 69.64
+     - 85.98
+     - 7.555
+     - 31.04
+     - 69.52
      - 3.003
-     - 28.82
+     - 28.74
      - 72.24
    * - slow_cold
-     - 87.68
-     - 7.979
-     - 30.2
-     - 70.2
-     - 3.121
-     - 29.29
+     - 87.08
+     - 7.961
+     - 30.62
+     - 70.09
+     - 3.12
+     - 29.21
      - 72.66
    * - fast_hot
-     - 82.2
-     - 11.4
-     - 29.39
-     - 68.59
-     - 4.325
-     - 26.5
+     - 81.48
+     - 11.37
+     - 29.73
+     - 68.45
+     - 4.324
+     - 26.41
      - 71.45
    * - skew_hot
-     - 82.88
-     - 11.31
-     - 29.3
-     - 68.66
-     - 4.239
-     - 26.93
+     - 82.17
+     - 11.28
+     - 29.64
+     - 68.53
+     - 4.237
+     - 26.85
      - 71.44
 
 Gain modes
@@ -980,44 +1085,44 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - 1.98 to 2.02, 1.99 to 2.01 at tt
      - function bench (``gain2``, ``gain2_typical``), extracted core
    * - Input resistance of each pin, 2 k nominal, string and switch
-     - 1886.1 (fast_hot)
-     - 2048.1
-     - 2321.9 (slow_hot)
+     - 1883.7 (fast_hot)
+     - 2045.3
+     - 2321.8 (slow_hot)
      - ohm
      -
      - model bench, jda_fbnet (schematic)
    * - Input-referred noise at 100 kHz
      -
-     - 13.831
-     - **17.267** (slow_hot)
+     - 13.826
+     - **17.265** (slow_hot)
      - nV/rtHz
      - at most 15 (stretch)
      - ``noise/slow_hot_gain_setting_2`` (``noise_100k_modes``), extracted core
    * - DM phase margin
-     - 68.4 (fast_hot)
-     - 73.57
+     - 67.35 (fast_hot)
+     - 72.57
      -
      - deg
      - at least 60
      - ``stability/fast_hot_gain_setting_2`` (``dm_phase_margin_modes``), extracted core
    * - DM crossover
-     - 11.93 (slow_hot)
-     - 14.81
-     - 17.29 (fast_hot)
+     - 11.86 (slow_hot)
+     - 14.7
+     - 17.16 (fast_hot)
      - MHz
      -
      - stability bench, post.log, extracted core
    * - CM phase margin
-     - 68.68 (fast_hot)
-     - 69.82
+     - 68.54 (fast_hot)
+     - 69.69
      -
      - deg
      - at least 55
      - ``stability/fast_hot_gain_setting_2`` (``cm_phase_margin_modes``), extracted core
    * - Settling to 0.1%, 2 V differential output step
      -
-     - 93.366
-     - 119.51 (slow_cold)
+     - 95.677
+     - 116.43 (slow_cold)
      - ns
      - at most 300 (stretch)
      - ``settle/slow_cold_gain_setting_2`` (``settling_modes``), extracted core
@@ -1040,44 +1145,44 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - 3.96 to 4.04, 3.98 to 4.02 at tt
      - function bench (``gain``, ``gain_typical``), extracted core
    * - Input resistance of each pin, 1 k nominal, string and switch
-     - 942.75 (fast_hot)
-     - 1024.1
-     - 1159.9 (slow_hot)
+     - 941.55 (fast_hot)
+     - 1022.6
+     - 1159.8 (slow_hot)
      - ohm
      -
      - model bench, jda_fbnet (schematic)
    * - Input-referred noise at 100 kHz
      -
-     - 10.046
-     - 12.621 (slow_hot)
+     - 10.042
+     - 12.619 (slow_hot)
      - nV/rtHz
      - at most 15
      - ``noise/slow_hot`` (``noise_100k``), extracted core
    * - DM phase margin
-     - 82.2 (fast_hot)
-     - 85.56
+     - 81.48 (fast_hot)
+     - 84.91
      -
      - deg
      - at least 60
      - ``stability/fast_hot`` (``dm_phase_margin``), extracted core
    * - DM crossover
-     - 7.572 (slow_hot)
-     - 9.557
-     - 11.4 (fast_hot)
+     - 7.555 (slow_hot)
+     - 9.532
+     - 11.37 (fast_hot)
      - MHz
      -
      - stability bench, post.log, extracted core
    * - CM phase margin
-     - 68.59 (fast_hot)
-     - 69.75
+     - 68.45 (fast_hot)
+     - 69.63
      -
      - deg
      - at least 55, at least 65 (stretch)
      - ``stability/fast_hot`` (``cm_phase_margin``, ``cm_phase_margin_stretch``), extracted core
    * - Settling to 0.1%, 2 V differential output step
      -
-     - 136.11
-     - 183.46 (slow_cold)
+     - 134.63
+     - 182.03 (slow_cold)
      - ns
      - at most 300
      - ``settle/slow_cold`` (``settling``), extracted core
@@ -1093,60 +1198,60 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - Limit
      - Source
    * - Gain, input pins to output pins, 100 kHz
-     - 7.9949 (slow_cold)
+     - 7.995 (slow_cold)
      - 7.9983
-     - 7.9989 (slow_hot)
+     - 7.999 (slow_hot)
      - V/V
      - 7.92 to 8.08, 7.96 to 8.04 at tt
      - function bench (``gain8``, ``gain8_typical``), extracted core
    * - Input resistance of each pin, 1 k nominal, string and switch
-     - 942.55 (fast_hot)
-     - 1024.1
-     - 1159.3 (slow_hot)
+     - 941.36 (fast_hot)
+     - 1022.6
+     - 1159.2 (slow_hot)
      - ohm
      -
      - model bench, jda_fbnet (schematic)
    * - Input-referred noise at 100 kHz
      -
-     - 9.1949
-     - 11.546 (slow_hot)
+     - 9.1918
+     - 11.545 (slow_hot)
      - nV/rtHz
      - at most 15 (stretch)
      - ``noise/slow_hot_gain_setting_8`` (``noise_100k_modes``), extracted core
    * - DM phase margin
-     - 83.51 (fast_hot)
-     - 85.46
+     - 82.55 (fast_hot)
+     - 84.6
      -
      - deg
      - at least 60
      - ``stability/fast_hot_gain_setting_8`` (``dm_phase_margin_modes``), extracted core
    * - DM crossover
-     - 4.306 (slow_hot)
-     - 5.439
-     - 6.543 (fast_hot)
+     - 4.301 (slow_hot)
+     - 5.43
+     - 6.532 (fast_hot)
      - MHz
      -
      - stability bench, post.log, extracted core
    * - CM phase margin
-     - 68.58 (skew_hot)
-     - 69.79
+     - 68.48 (skew_hot)
+     - 69.69
      -
      - deg
      - at least 55
      - ``stability/skew_hot_gain_setting_8`` (``cm_phase_margin_modes``), extracted core
    * - Settling to 0.1%, 2 V differential output step
      -
-     - 203.59
-     - 260.67 (slow_cold)
+     - 200.3
+     - 257.3 (slow_cold)
      - ns
      - at most 300 (stretch)
      - ``settle/slow_cold_gain_setting_8`` (``settling_modes``), extracted core
 
-At gain 2 the noise at 100 kHz is over 15 nV/rtHz at slow_hot, fast_hot and skew_hot, up to 17.267 nV/rtHz at slow_hot. ``noise_100k_modes`` is a stretch row and gates nothing, so the miss does not hold back the sign-off. At slow_hot the model bench puts 12.2 nV/rtHz of its 17.26 on the OTA, 9.89 on the 2 k input branches and 7.14 on the 4 k feedback branches, each branch with its switch. The largest part is the OTA's, whose input noise reaches the pins 1.48 times at this gain against 1.21 times at gain 4.
+At gain 2 the noise at 100 kHz is over 15 nV/rtHz at slow_hot, fast_hot and skew_hot, up to 17.265 nV/rtHz at slow_hot. ``noise_100k_modes`` is a stretch row and gates nothing, so the miss does not hold back the sign-off. At slow_hot the model bench puts 12.2 nV/rtHz of its 17.26 on the OTA, 9.89 on the 2 k input branches and 7.14 on the 4 k feedback branches, each branch with its switch. The largest part is the OTA's, whose input noise reaches the pins 1.48 times at this gain against 1.21 times at gain 4.
 
 Over the corners and gains each branch's switch adds 2.39 to 3.84% to its rppd string (model bench). The 1-unit switch is at most 3.84% of its string, at skew_hot, within its budget of 5%.
 
-At tt the DM crossover is 1.55 times gain 4's at gain 2 and 0.569 times gain 4's at gain 8, where the feedback factors alone give 5/3 and 5/9. A lower crossover settles more slowly.
+At tt the DM crossover is 1.54 times gain 4's at gain 2 and 0.57 times gain 4's at gain 8, where the feedback factors alone give 5/3 and 5/9. A lower crossover settles more slowly.
 
 .. figure:: datasheet/dm_loop_gains.png
 
@@ -1288,32 +1393,32 @@ The gain-step bench of the run named under Performance (folders ``gainstep/CORNE
    * - Settling to 0.1% from the taking edge, slowest change
      - at most 1000
      - ns
-     - 222.14
-     - 273.58
-     - 263.88
-     - 185.96
-     - 189.48
+     - 218.85
+     - 269.96
+     - 260.38
+     - 182.63
+     - 186.23
      - ``gainstep_settling``
    * - ready's rise after the output has settled, least
      - at least 0
      - ns
-     - 100.66
-     - 49.216
-     - 58.921
-     - 136.84
-     - 133.32
+     - 103.95
+     - 52.84
+     - 62.42
+     - 140.17
+     - 136.57
      - ``gainstep_ready_margin``
    * - Excursion of either output at a reset at gain 2 or 8
      - at most 300
      - mV
-     - 10.48
-     - 4.8504
-     - 9.121
-     - 10.949
-     - 11.672
+     - 9.9041
+     - 4.6182
+     - 8.6844
+     - 10.235
+     - 11.019
      - ``gainstep_reset_excursion``
 
-The slowest change is change 4, from gain 4 to gain 8, which settles in 273.6 ns at slow_hot. ready rose 322.8 ns after every taking edge (16.14 clock cycles) at tt and slow_hot. The table gives each change at these corners (runs ``gainstep/tt`` and ``gainstep/slow_hot``), and its start-up line gives the time from the output's settling after the supply ramp to ready's first rise.
+The slowest change is change 4, from gain 4 to gain 8, which settles in 270 ns at slow_hot. ready rose 322.8 ns after every taking edge (16.14 clock cycles) at tt and slow_hot. The table gives each change at these corners (runs ``gainstep/tt`` and ``gainstep/slow_hot``), and its start-up line gives the time from the output's settling after the supply ramp to ready's first rise, its wake-up line that from the output's settling after pd's fall to ready's rise.
 
 .. list-table:: Gain changes
    :header-rows: 1
@@ -1332,64 +1437,80 @@ The slowest change is change 4, from gain 4 to gain 8, which settles in 273.6 ns
      -
      -
      -
-     - 19254.0
-     - 18894.9
+     - 19329.8
+     - 19098.7
    * - 1
      - 4 to 2
      - 24.0705
      - 70.0
-     - 112.0
-     - 107.6
-     - 210.8
-     - 215.2
+     - 112.4
+     - 125.2
+     - 210.4
+     - 197.6
    * - 2
      - 2 to 8
      - 25.3705
      - 70.0
-     - 200.5
-     - 257.1
-     - 122.3
-     - 65.7
+     - 196.1
+     - 253.0
+     - 126.7
+     - 69.8
    * - 3
      - 8 to 4
      - 26.6705
      - 70.0
-     - 156.4
-     - 181.4
-     - 166.4
-     - 141.4
+     - 155.5
+     - 180.3
+     - 167.3
+     - 142.5
    * - 4
      - 4 to 8
      - 27.9705
      - 70.0
-     - 222.1
-     - 273.6
-     - 100.7
-     - 49.2
+     - 218.8
+     - 270.0
+     - 104.0
+     - 52.8
    * - 5
      - 8 to 2
      - 29.2705
      - 70.0
-     - 104.1
-     - 120.9
-     - 218.7
-     - 201.9
+     - 120.2
+     - 119.8
+     - 202.6
+     - 203.0
    * - 6
      - 2 to 4
      - 30.5705
      - 70.0
-     - 160.5
-     - 183.9
-     - 162.3
-     - 138.9
+     - 159.7
+     - 183.2
+     - 163.1
+     - 139.6
    * - 7
      - 4 to 2
      - 31.8705
      - 70.0
-     - 112.0
-     - 107.5
-     - 210.8
-     - 215.3
+     - 112.4
+     - 125.0
+     - 210.4
+     - 197.8
+   * - 8
+     - 2 to 8
+     - 33.1705
+     - 70.0
+     - 196.1
+     - 252.9
+     - 126.7
+     - 69.9
+   * - wake-up
+     -
+     -
+     -
+     -
+     -
+     - 2240.0
+     - 1825.3
 
 .. figure:: datasheet/gain_changes.png
 
@@ -1411,22 +1532,22 @@ The flow bench (run ``flow/tt``) places and routes jda_gain_control with the kit
      - at most 20
      - ``flow_clock_period``
    * - Worst setup slack, slow library
-     - 14.909
+     - 14.8167
      - ns
      - at least 0
      - ``flow_setup_slow``
    * - Worst setup slack, fast library
-     - 15.428
+     - 15.39
      - ns
      - at least 0
      - ``flow_setup_fast``
    * - Worst hold slack, slow library
-     - 0.1669
+     - 0.1591
      - ns
      - at least 0
      - ``flow_hold_slow``
    * - Worst hold slack, fast library
-     - 0.129
+     - 0.0998
      - ns
      - at least 0
      - ``flow_hold_fast``
@@ -1436,22 +1557,22 @@ The flow bench (run ``flow/tt``) places and routes jda_gain_control with the kit
      - at most 0
      - ``flow_violations``
    * - Standard cells
-     - 169
+     - 257
      - count
      -
      -
    * - Standard-cell area
-     - 2960.95
+     - 4294.46
      - um2
      -
      -
    * - Testbench cycles that disagree with the reference model
-     - 0 (of 74879 cycles)
+     - 0 (of 121869 cycles)
      - count
      - at most 0
      - ``logic_bench``
    * - Unknown outputs after reset
-     - 0 (0 in the RTL and 0 at gate level, 1606 cycles each)
+     - 0 (0 in the RTL and 0 at gate level, 2114 cycles each)
      - count
      - at most 0
      - ``logic_reset``
@@ -1476,7 +1597,9 @@ When pd falls the start-up fires as at power-on, because the latch was armed aga
 power-down. The wake-up is set by the bias core's start, the charge of the bias lines and their
 decoupling capacitors, and the slow CM path, whose nodes sit at 0 V after a long power-down.
 jda_gain_control holds ready low for WAKE_CYCLES = 256 cycles after pd's fall (5.12 us at
-50 MHz), which covers the slowest wake-up below.
+50 MHz), which covers the slowest wake-up below. The output stages come up before the CM loop
+has taken hold, so for a few hundred nanoseconds of the wake-up both outputs are pulled towards
+vss, as the plot at the end of this section shows. ready is low throughout.
 
 The wake bench (folders ``wake/CORNER_gain_setting_4`` and ``_8``) powers the amplifier down from
 the start of its run and again after a run, with the pins at vicm, and wakes it each time with a
@@ -1487,6 +1610,62 @@ voltage of any MOS of jda_bias and jda_levelshift and of the output-stage holds 
 run, running, in power-down and through both transitions.
 
 .. power-down: made by tools/datasheet.py
+
+.. list-table:: Power-down and wake-up
+   :header-rows: 1
+
+   * - Corner
+     - Supply current in power-down (uA)
+     - Input pin current in power-down, larger pin (uA)
+     - Differential input resistance in power-down (kohm)
+     - Wake-up time at gain 4 (us)
+     - Wake-up time at gain 8 (us)
+     - Largest gate-to-source voltage (V)
+   * - tt
+     - 0.17508
+     - 0.063959
+     - 106.91
+     - 2.8583
+     - 2.8906
+     - 2.992
+   * - slow_hot
+     - 0.11159
+     - 0.10801
+     - 114.36
+     - 3.2403
+     - 3.2786
+     - 2.5199
+   * - slow_cold
+     - 0.10037
+     - 0.040636
+     - 113.26
+     - 4.1236
+     - 4.1467
+     - 2.751
+   * - fast_hot
+     - 0.26856
+     - 0.10041
+     - 99.4
+     - 1.9574
+     - 1.9985
+     - 3.2345
+   * - skew_hot
+     - 0.18598
+     - 0.089889
+     - 99.156
+     - 2.2843
+     - 2.3099
+     - 3.1215
+   * - Limit
+     - at most 1 (``pd_current``)
+     - at most 1 (``pd_input_current``)
+     -
+     - at most 5 (``wake_time``)
+     - at most 5 (``wake_time``)
+     - at most 3.3 (``pd_gate_voltage``)
+
+The figures come from the wake bench of ``signoff run signoff/jackdiffamp.toml`` (folders ``wake/CORNER_gain_setting_4`` and ``wake/CORNER_gain_setting_8``), simulated on the extracted core. Where a column names no gain, it gives the worse figure of gains 4 and 8, which is the larger current or voltage and the smaller resistance.
+
 .. end of power-down
 
 .. figure:: datasheet/wake.png

@@ -33,7 +33,7 @@ turns on faster than it turns off.
 The amplifier can be powered down. pd high holds every bias line at its off rail, stops the bias
 core, pulls the output stages' gates to vss so that the outputs are not driven, and holds the
 switch gates at gain 4. It then draws a fraction of a microampere, and each input pin sees only
-the resistor string of the feedback network and the CM sense (about 106 k differential at tt,
+the resistor string of the feedback network and the CM sense (about 107 k differential at tt,
 from the same run).
 A level shifter of its own, which needs no bias, takes pd from the core domain to the vdd domain.
 Its default is the amplifier on, so pd at 0 V, or the logic in reset or unpowered, leaves the
@@ -105,93 +105,97 @@ The Source column says 'extracted core' for a bench figure, simulated with jda_o
 | gain_typical | at least 3.98, at most 4.02 | V/V | 3.9996 | 3.9996 | tt | extracted core | met |
 | gain | at least 3.96, at most 4.04 | V/V | 3.9996 | 3.9982 | slow_cold | extracted core | met |
 | supply_current | at most 2 | mA | 1.5774 | 1.5774 | tt | extracted core | met |
-| noise_100k | at most 15 | nV/rtHz | 10.046 | 12.621 | slow_hot | extracted core | met |
-| noise_10k | at most 25 | nV/rtHz | 15.489 | 19.839 | slow_hot | extracted core | met (stretch) |
-| dm_phase_margin | at least 60 | deg | 85.56 | 82.2 | fast_hot | extracted core | met |
-| cm_phase_margin | at least 55 | deg | 69.75 | 68.59 | fast_hot | extracted core | met |
-| cm_phase_margin_stretch | at least 65 | deg | 69.75 | 68.59 | fast_hot | extracted core | met (stretch) |
-| settling | at most 300 | ns | 136.11 | 183.46 | slow_cold | extracted core | met |
-| cm_step_error | at most 5 | mV | 1.0031 | 1.1674 | slow_cold | extracted core | met |
-| cm_step_rebound | at most 20 | % | 7.3607 | 7.7516 | skew_hot | extracted core | met |
-| startup | at most 10 | mV | 2.0468 | 4.329 | fast_hot tramp=0.001 | extracted core | met |
-| offset_sigma | at most 2 | mV | 0.42004 | 0.42004 | tt, sigma of 40 samples | extracted core | met |
-| model_noise | at least -1, at most 1 | dB | -0.0020947 | -0.0049851 | slow_hot | model | met |
+| noise_100k | at most 15 | nV/rtHz | 10.042 | 12.619 | slow_hot | extracted core | met |
+| noise_10k | at most 25 | nV/rtHz | 15.487 | 19.827 | slow_hot | extracted core | met (stretch) |
+| dm_phase_margin | at least 60 | deg | 84.91 | 81.48 | fast_hot | extracted core | met |
+| cm_phase_margin | at least 55 | deg | 69.63 | 68.45 | fast_hot | extracted core | met |
+| cm_phase_margin_stretch | at least 65 | deg | 69.63 | 68.45 | fast_hot | extracted core | met (stretch) |
+| settling | at most 300 | ns | 134.63 | 182.03 | slow_cold | extracted core | met |
+| cm_step_error | at most 5 | mV | 1.0073 | 1.1723 | slow_cold | extracted core | met |
+| cm_step_rebound | at most 20 | % | 7.6524 | 8.0572 | skew_hot | extracted core | met |
+| startup | at most 10 | mV | 2.0468 | 4.3287 | fast_hot tramp=1e-05 | extracted core | met |
+| offset_sigma | at most 2 | mV | 0.42979 | 0.42979 | tt, sigma of 40 samples | extracted core | met |
+| model_noise | at least -1, at most 1 | dB | -0.002095 | -0.0040567 | slow_hot | model | met |
 | gain2_typical | at least 1.99, at most 2.01 | V/V | 1.9999 | 1.9999 | tt gain_setting=2 | extracted core | met |
 | gain2 | at least 1.98, at most 2.02 | V/V | 1.9999 | 1.9993 | slow_cold gain_setting=2 | extracted core | met |
 | gain8_typical | at least 7.96, at most 8.04 | V/V | 7.9983 | 7.9983 | tt gain_setting=8 | extracted core | met |
-| gain8 | at least 7.92, at most 8.08 | V/V | 7.9983 | 7.9949 | slow_cold gain_setting=8 | extracted core | met |
-| dm_phase_margin_modes | at least 60 | deg | 73.57 | 68.4 | fast_hot gain_setting=2 | extracted core | met |
-| cm_phase_margin_modes | at least 55 | deg | 69.82 | 68.58 | skew_hot gain_setting=8 | extracted core | met |
+| gain8 | at least 7.92, at most 8.08 | V/V | 7.9983 | 7.995 | slow_cold gain_setting=8 | extracted core | met |
+| dm_phase_margin_modes | at least 60 | deg | 72.57 | 67.35 | fast_hot gain_setting=2 | extracted core | met |
+| cm_phase_margin_modes | at least 55 | deg | 69.69 | 68.48 | skew_hot gain_setting=8 | extracted core | met |
 | logic_bench | at most 0 | count | 0 | 0 | no corner | RTL and gate-level netlist | met |
 | logic_reset | at most 0 | count | 0 | 0 | no corner | RTL and gate-level netlist | met |
-| flow_setup_slow | at least 0 | ns | 14.909 | 14.909 | no corner | routed logic | met |
-| flow_setup_fast | at least 0 | ns | 15.428 | 15.428 | no corner | routed logic | met |
-| flow_hold_slow | at least 0 | ns | 0.1669 | 0.1669 | no corner | routed logic | met |
-| flow_hold_fast | at least 0 | ns | 0.129 | 0.129 | no corner | routed logic | met |
+| flow_setup_slow | at least 0 | ns | 14.817 | 14.817 | no corner | routed logic | met |
+| flow_setup_fast | at least 0 | ns | 15.39 | 15.39 | no corner | routed logic | met |
+| flow_hold_slow | at least 0 | ns | 0.1591 | 0.1591 | no corner | routed logic | met |
+| flow_hold_fast | at least 0 | ns | 0.0998 | 0.0998 | no corner | routed logic | met |
 | flow_violations | at most 0 | count | 0 | 0 | no corner | routed logic | met |
-| overdrive_recovery | at most 1000 | ns | 317.43 | 597.37 | slow_cold | extracted core | met |
-| gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9824 to 4.0147 | 3.9824 | tt, 3sigma of 40 samples | extracted core | met |
-| gain2_mismatch | at least 1.99, at most 2.01 | V/V | 1.9924 to 2.0066 | 1.9924 | tt gain_setting=2, 3sigma of 40 samples | extracted core | met |
-| gain8_mismatch | at least 7.96, at most 8.04 | V/V | 7.9648 to 8.0285 | 7.9648 | tt gain_setting=8, 3sigma of 40 samples | extracted core | met |
-| ocm_error | at least -10, at most 10 | mV | 2.0471 | 4.3298 | fast_hot | extracted core | met |
-| ocm_error_mismatch | at least -10, at most 10 | mV | -5.3495 to 8.9551 | 8.9551 | tt, 3sigma of 40 samples | extracted core | met |
-| startup_logic_absent | at most 10 | mV | 2.0468 | 4.329 | fast_hot tramp=0.001 vddl=0 | extracted core | met |
-| noise_100k_modes | at most 15 | nV/rtHz | 13.831 | 17.267 | slow_hot gain_setting=2 | extracted core | missed (stretch) |
-| settling_modes | at most 300 | ns | 93.366 | 260.67 | slow_cold gain_setting=8 | extracted core | met (stretch) |
-| levelshift_current | at most 10 | uA | 4.2095 | 6.2799 | skew_hot | schematic | met |
-| levelshift_current_gain4 | at most 0.1 | uA | 0.0012316 | 0.0081507 | fast_hot | schematic | met |
-| levelshift_on_delay | at most 20 | ns | 10.093 | 14.679 | slow_cold | schematic | met |
-| levelshift_off_delay | at most 40 | ns | 20.174 | 26.001 | slow_cold | schematic | met |
-| levelshift_reset_order | at least 0 | ns | 9.744 | 7.784 | skew_hot | schematic | met |
-| gainstep_settling | at most 1000 | ns | 222.14 | 273.58 | slow_hot | extracted core, logic as RTL | met |
-| gainstep_ready_margin | at least 0 | ns | 100.66 | 49.216 | slow_hot | extracted core, logic as RTL | met |
-| gainstep_reset_excursion | at most 300 | mV | 10.48 | 11.672 | skew_hot | extracted core, logic as RTL | met |
+| overdrive_recovery | at most 1000 | ns | 317.17 | 598.13 | slow_cold | extracted core | met |
+| gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9924 to 4.0077 | 4.0077 | tt, 3sigma of 40 samples | extracted core | met |
+| gain2_mismatch | at least 1.99, at most 2.01 | V/V | 1.9962 to 2.0035 | 1.9962 | tt gain_setting=2, 3sigma of 40 samples | extracted core | met |
+| gain8_mismatch | at least 7.96, at most 8.04 | V/V | 7.9852 to 8.0136 | 7.9852 | tt gain_setting=8, 3sigma of 40 samples | extracted core | met |
+| ocm_error | at least -10, at most 10 | mV | 2.0471 | 4.3295 | fast_hot | extracted core | met |
+| ocm_error_mismatch | at least -10, at most 10 | mV | -5.7544 to 9.0239 | 9.0239 | tt, 3sigma of 40 samples | extracted core | met |
+| startup_logic_absent | at most 10 | mV | 2.0468 | 4.3287 | fast_hot tramp=1e-05 vddl=0 | extracted core | met |
+| noise_100k_modes | at most 15 | nV/rtHz | 13.826 | 17.265 | slow_hot gain_setting=2 | extracted core | missed (stretch) |
+| settling_modes | at most 300 | ns | 95.677 | 257.3 | slow_cold gain_setting=8 | extracted core | met (stretch) |
+| levelshift_current | at most 10 | uA | 4.2095 | 6.28 | skew_hot | schematic | met |
+| levelshift_current_gain4 | at most 0.1 | uA | 0.0012339 | 0.0088465 | fast_hot | schematic | met |
+| levelshift_on_delay | at most 20 | ns | 10.361 | 15.103 | slow_cold | schematic | met |
+| levelshift_off_delay | at most 40 | ns | 20.711 | 26.796 | slow_cold | schematic | met |
+| levelshift_reset_order | at least 0 | ns | 10.026 | 8.02 | skew_hot | schematic | met |
+| gainstep_settling | at most 1000 | ns | 218.85 | 269.96 | slow_hot | extracted core, logic as RTL | met |
+| gainstep_ready_margin | at least 0 | ns | 103.95 | 52.84 | slow_hot | extracted core, logic as RTL | met |
+| gainstep_reset_excursion | at most 300 | mV | 9.9041 | 11.019 | skew_hot | extracted core, logic as RTL | met |
+| pd_current | at most 1 | uA | 0.17508 | 0.26856 | fast_hot gain_setting=8 | extracted core | met |
+| pd_input_current | at most 1 | uA | 0.063261 | 0.10801 | slow_hot gain_setting=8 | extracted core | met |
+| wake_time | at most 5 | us | 2.8583 | 4.1467 | slow_cold gain_setting=8 | extracted core | met |
+| pd_gate_voltage | at most 3.3 | V | 2.992 | 3.2345 | fast_hot gain_setting=8 | extracted core | met |
 | flow_clock_period | at most 20 | ns | 20 | 20 | no corner | routed logic | met |
-| model_noise_100k | at most 15 | nV/rtHz | 10.045 | 12.616 | slow_hot | model | met |
+| model_noise_100k | at most 15 | nV/rtHz | 10.042 | 12.616 | slow_hot | model | met |
 
 Both loops at gain 4, from the stability bench of the same run (two injections at the output-stage drains, the same netlists). The datasheet gives them at gains 2 and 8 as well.
 
 | Corner | DM margin (deg) | DM crossover (MHz) | DM gain margin (dB) | CM margin (deg) | CM crossover (MHz) | CM gain margin (dB) | CM margin, inductor and capacitor break (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 85.6 | 9.56 | 30.3 | 69.8 | 3.70 | 28.1 | 72.4 |
-| slow_hot | 86.6 | 7.57 | 30.7 | 69.6 | 3.00 | 28.8 | 72.2 |
-| slow_cold | 87.7 | 7.98 | 30.2 | 70.2 | 3.12 | 29.3 | 72.7 |
-| fast_hot | 82.2 | 11.40 | 29.4 | 68.6 | 4.33 | 26.5 | 71.5 |
-| skew_hot | 82.9 | 11.31 | 29.3 | 68.7 | 4.24 | 26.9 | 71.4 |
+| tt | 84.9 | 9.53 | 30.7 | 69.6 | 3.70 | 28.1 | 72.4 |
+| slow_hot | 86.0 | 7.55 | 31.0 | 69.5 | 3.00 | 28.7 | 72.2 |
+| slow_cold | 87.1 | 7.96 | 30.6 | 70.1 | 3.12 | 29.2 | 72.7 |
+| fast_hot | 81.5 | 11.37 | 29.7 | 68.5 | 4.32 | 26.4 | 71.5 |
+| skew_hot | 82.2 | 11.28 | 29.6 | 68.5 | 4.24 | 26.9 | 71.4 |
 
-The inductor-and-capacitor break reads the CM margin 2.5 to 2.9 degrees higher than the two injections, because it opens the drive side from the output-side load and ignores reverse transmission through the break.
+The inductor-and-capacitor break reads the CM margin 2.6 to 3.0 degrees higher than the two injections, because it opens the drive side from the output-side load and ignores reverse transmission through the break.
 
 The model against the transistors at each gain setting, from the model bench of the same run. The model's parameters come from block decks on the same netlists, so it sees the extracted core. The transistors' gain is the function bench's at 100 kHz and their noise is the noise bench's, each run at that gain setting. Noise is input-referred, in nV/rtHz.
 
 | Corner | Gain setting | Gain, model | Gain, transistors | 100 kHz, model | 100 kHz, transistors | Difference (dB) |
 |---|---|---|---|---|---|---|
-| tt | 2 | 1.9999 | 1.9999 | 13.83 | 13.83 | -0.001 |
-| tt | 4 | 3.9998 | 3.9996 | 10.04 | 10.05 | -0.001 |
-| tt | 8 | 7.9991 | 7.9983 | 9.194 | 9.195 | -0.001 |
-| slow_hot | 2 | 2.0004 | 2.0004 | 17.26 | 17.27 | -0.004 |
-| slow_hot | 4 | 4.0005 | 4.0002 | 12.62 | 12.62 | -0.003 |
-| slow_hot | 8 | 8.0003 | 7.9989 | 11.54 | 11.55 | -0.002 |
-| slow_cold | 2 | 1.9993 | 1.9993 | 12.63 | 12.63 | -0.004 |
-| slow_cold | 4 | 3.9984 | 3.9982 | 9.162 | 9.166 | -0.004 |
-| slow_cold | 8 | 7.9963 | 7.9949 | 8.397 | 8.399 | -0.002 |
-| fast_hot | 2 | 2 | 2 | 15.48 | 15.49 | -0.003 |
-| fast_hot | 4 | 3.9998 | 3.9996 | 11.26 | 11.27 | -0.003 |
-| fast_hot | 8 | 7.9989 | 7.9987 | 10.3 | 10.3 | -0.002 |
-| skew_hot | 2 | 1.9995 | 1.9995 | 15.7 | 15.71 | -0.003 |
-| skew_hot | 4 | 3.9989 | 3.9988 | 11.45 | 11.46 | -0.003 |
-| skew_hot | 8 | 7.997 | 7.9969 | 10.47 | 10.47 | -0.002 |
+| tt | 2 | 1.9999 | 1.9999 | 13.82 | 13.83 | -0.001 |
+| tt | 4 | 3.9998 | 3.9996 | 10.04 | 10.04 | -0.001 |
+| tt | 8 | 7.9991 | 7.9983 | 9.191 | 9.192 | -0.001 |
+| slow_hot | 2 | 2.0004 | 2.0004 | 17.26 | 17.26 | -0.002 |
+| slow_hot | 4 | 4.0005 | 4.0002 | 12.62 | 12.62 | -0.002 |
+| slow_hot | 8 | 8.0004 | 7.999 | 11.54 | 11.55 | -0.002 |
+| slow_cold | 2 | 1.9993 | 1.9993 | 12.62 | 12.62 | -0.002 |
+| slow_cold | 4 | 3.9984 | 3.9982 | 9.16 | 9.161 | -0.001 |
+| slow_cold | 8 | 7.9963 | 7.995 | 8.394 | 8.396 | -0.001 |
+| fast_hot | 2 | 2 | 2 | 15.47 | 15.48 | -0.002 |
+| fast_hot | 4 | 3.9998 | 3.9997 | 11.26 | 11.26 | -0.002 |
+| fast_hot | 8 | 7.9989 | 7.9987 | 10.29 | 10.3 | -0.001 |
+| skew_hot | 2 | 1.9995 | 1.9995 | 15.7 | 15.7 | -0.002 |
+| skew_hot | 4 | 3.9988 | 3.9988 | 11.45 | 11.45 | -0.001 |
+| skew_hot | 8 | 7.997 | 7.9969 | 10.47 | 10.47 | -0.001 |
 
 At gain 4 the model bench runs the noise bench's deck itself, and the model_noise row judges the two over the band:
 
 | Corner | 10 kHz, model | 10 kHz, transistors | 100 kHz, model | 100 kHz, transistors | 1 kHz to 1 MHz, model (uV) | 1 kHz to 1 MHz, transistors (uV) | Difference (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 15.49 | 15.49 | 10.04 | 10.05 | 9.906 | 9.909 | -0.002 |
-| slow_hot | 19.82 | 19.84 | 12.62 | 12.62 | 12.43 | 12.44 | -0.005 |
-| slow_cold | 13.62 | 13.65 | 9.162 | 9.166 | 9.051 | 9.056 | -0.005 |
-| fast_hot | 18.2 | 18.22 | 11.26 | 11.27 | 11.09 | 11.09 | -0.004 |
-| skew_hot | 19.08 | 19.1 | 11.45 | 11.46 | 11.26 | 11.26 | -0.003 |
+| tt | 15.49 | 15.49 | 10.04 | 10.04 | 9.903 | 9.905 | -0.002 |
+| slow_hot | 19.82 | 19.83 | 12.62 | 12.62 | 12.43 | 12.44 | -0.004 |
+| slow_cold | 13.62 | 13.63 | 9.16 | 9.161 | 9.048 | 9.051 | -0.003 |
+| fast_hot | 18.2 | 18.21 | 11.26 | 11.26 | 11.08 | 11.09 | -0.003 |
+| skew_hot | 19.08 | 19.09 | 11.45 | 11.45 | 11.26 | 11.26 | -0.002 |
 
-The model's offset sigma is 0.391 to 0.401 mV over the corners, against 0.42 mV from the offset bench's mismatch run (tt, sigma of 40 samples). The model leaves out the cascodes, the output stage and the tail, and 40 samples fix a sigma only to about 11% (one standard error).
+The model's offset sigma is 0.391 to 0.401 mV over the corners, against 0.43 mV from the offset bench's mismatch run (tt, sigma of 40 samples). The model leaves out the cascodes, the output stage and the tail, and 40 samples fix a sigma only to about 11% (one standard error).
 
 <!-- end of results -->
 
@@ -296,7 +300,7 @@ remakes `doc/extraction.rst`, the extracted capacitance of the nets that set the
 
 `make` builds the layouts, runs every bench at the typical corner with `signoff sim` and prints
 the results table (`make CORNER=slow_cold` for another corner). The gain-step bench takes about
-five minutes a corner and the flow about one, so they have targets of their own: `make
+six minutes a corner and the flow about one, so they have targets of their own: `make
 gainstep`, `make flow`, and `make logic` for the logic bench alone. Every bench of the amplifier runs at gain 4 unless told
 otherwise (`signoff sim signoff/jackdiffamp.toml function --at gain_setting=2`). `make check` is the CI check: the Python tests, the
 layouts, the latch-up check, then `signoff run` on each configuration in `signoff/`. `make

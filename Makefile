@@ -4,7 +4,6 @@
 PYTHON ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function noise stability settle cmstep offset startup overdrive levelshift wake logic
-space := $(subst ,, )
 CORNER ?= tt
 JOBS ?= 2
 CELLS_DRAWN := jda_ota jda_cmfb
@@ -16,8 +15,8 @@ all: sim
 
 # Every bench of the amplifier simulates the drawn cells extracted, so the layouts come first.
 sim: $(GDS)
-	signoff sim signoff/jackdiffamp.toml $(BENCHES) --corner $(CORNER) -j $(JOBS)
-	@cat build/signoff/jackdiffamp.sim.$(subst $(space),+,$(BENCHES))/spec/table.md
+	signoff sim signoff/jackdiffamp.toml $(BENCHES) --corner $(CORNER) -j $(JOBS) --out build/signoff/typical
+	@cat build/signoff/typical/spec/table.md
 
 # The gain control logic: its testbench and reset test in Icarus, the OpenROAD flow, and the
 # whole amplifier with the logic in d_cosim (about 6 minutes a corner)

@@ -60,8 +60,8 @@ xvbpc_follower vss vbp load_replica load_replica sg13_hv_pmos w=64u l=0.5u ng=4
 * keeps it off with no current, because both latch nodes are held by devices that the
 * running core drives. The cascodes keep the full supply off the latch gate oxides.
 xkick_release kick vbn vss vss sg13_hv_nmos w=8u l=4u
-* about 2 uA at full drive, far weaker than the release device; 0.1 uA with release at the
-* re-armed 1.3 V at -40 C
+* by hand about 2 uA at full drive, far weaker than the release device, and 0.1 uA
+* with release at the re-armed 1.3 V at -40 C
 xkick_pullup kick_top release kick_supply vdd sg13_hv_pmos w=0.3u l=20u
 * opens the kick's pull-up in power-down, where release is pulled low
 xkick_enable kick_supply pd_h_p vdd vdd sg13_hv_pmos w=1u l=0.5u

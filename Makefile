@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function noise stability settle cmstep offset startup overdrive levelshift wake logic
 CORNER ?= tt
 JOBS ?= 2
-CELLS_DRAWN := jda_ota jda_cmfb
+CELLS_DRAWN := jda_ota jda_cmfb jda_bias
 GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
 
 .PHONY: all sim check test signoff headroom layout latchup crossings extraction datasheet logic flow gainstep

@@ -29,6 +29,10 @@ cln outn vss 5p
 * Running: the power-down holds off and the start-up enabled
 xbias vbf vbp vbpc vbn vbnc vss vss vss vdd vdd vss jda_bias
 xota ip in outp outn vcmc vcms vbf vbp vbpc vbnc vss vdd vss jda_ota
+* the bias lines' run to the OTA, estimated as in the top level
+cwire_vbf vbf vss 50f
+cwire_vbpc vbpc vss 50f
+cwire_vbnc vbnc vss 50f
 xcmfb outp outn vocm vcmc vcms vbp vdd vss jda_cmfb
 
 * WORKING POINT

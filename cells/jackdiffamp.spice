@@ -6,6 +6,13 @@ xshift rin2_on rin1_off rf8_on rf4_off pd sw_rin2 sw_rin1 sw_rf8 sw_rf4 pd_h pd_
 xfb inp inn ip in outp outn sw_rin1 sw_rin2 sw_rf4 sw_rf8 vss jda_fbnet
 xota ip in drvp drvn vcmc vcms vbf vbp vbpc vbnc pd_h_n vdd vss jda_ota
 xcmfb outp outn vocm vcmc vcms vbp vdd vss jda_cmfb
+
+* ESTIMATED WIRE LOADS
+* Until the top level is drawn: the bias lines without decoupling, from jda_bias to the OTA and
+* the CM amplifier, which no drawn cell holds
+cwire_vbf vbf vss 50f
+cwire_vbpc vbpc vss 50f
+cwire_vbnc vbnc vss 50f
 .ends jackdiffamp_loop
 
 .subckt jackdiffamp inp inn outp outn vocm rin2_on rin1_off rf8_on rf4_off pd vdd vss

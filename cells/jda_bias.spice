@@ -99,10 +99,4 @@ xrearm_diode2 rearm_mid rearm_mid vss vss sg13_hv_nmos w=1u l=0.6u
 xvbp_decouple vbp vdd cap_cmim w=50u l=50u
 xvbn_decouple vbn vss cap_cmim w=50u l=50u
 
-* ESTIMATED WIRE LOADS
-* Until the bias is drawn: the lines to the OTA and the CM amplifier that have no decoupling
-cwire_vbf vbf vss 50f
-cwire_vbpc vbpc vss 50f
-cwire_vbnc vbnc vss 50f
-
 .ends

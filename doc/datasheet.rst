@@ -1757,10 +1757,12 @@ vicm 1.4 V.
 Layout
 ------
 
-jda_ota (369.4 x 183.5 um) and jda_cmfb (195.3 x 31.5 um) are drawn from the kit's PCells by the
-scripts in ``layout/``, pass the kit's DRC and LVS, and are extracted for every bench. The input
-pair is a 2 x 4 common-centroid array in its own well, and the A and B nets of the OTA are routed
-as images of each other under a half turn, within 0.3% in extracted capacitance.
+jda_ota (369.4 x 183.5 um), jda_cmfb (195.3 x 31.5 um) and jda_bias (304.8 x 110.1 um) are
+drawn from the kit's PCells by the scripts in ``layout/`` and pass the kit's DRC and LVS. jda_ota
+and jda_cmfb are extracted for every bench. jda_bias is signed off on its own and still simulated
+as its schematic. jda_fbnet and jda_levelshift are not drawn. The input pair is a 2 x 4
+common-centroid array in its own well, and the A and B nets of the OTA are routed as images of
+each other under a half turn, within 0.3% in extracted capacitance.
 
 .. figure:: jda_ota.png
 
@@ -1770,13 +1772,19 @@ as images of each other under a half turn, within 0.3% in extracted capacitance.
 
    jda_cmfb
 
+.. figure:: jda_bias.png
+
+   jda_bias
+
 Not covered
 -----------
 
 - Mismatch runs only at tt (offset, 40 samples, the gain's spread at each gain and the output
   common-mode error, 40 samples each).
 - Extraction is capacitance only. No RC extraction was run.
-- jda_bias, jda_fbnet and jda_levelshift are simulated as schematics with estimated wire loads.
+- jda_bias, jda_fbnet and jda_levelshift are simulated as schematics, jda_fbnet and
+  jda_levelshift with estimated wire loads. The bias lines to the OTA carry estimated loads,
+  since the top level is not drawn.
 - The wake bench runs at gains 4 and 8 and not at gain 2, and not under mismatch. The gain-step
   bench wakes the amplifier once, at gain 8, after a power-down of 1 us.
 - The gate-voltage check covers the wake bench's run only. The power-on ramp of the start-up

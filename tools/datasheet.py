@@ -821,7 +821,7 @@ def worst_run(by_corner, judging, corners, bench):
     return f"``{bench}/{by_corner[corner][1]}`` ({row_names(judging)})"
 
 
-def mode_table(setting, mode, corners, sources):
+def mode_table(setting, mode, corners, sources, network_view):
     names = ("gain", "noise", "dm", "cm", "settle")
     figures = {name: {corner: value for corner, (value, _) in mode[name][0].items()} for name in names}
     judging = {name: mode[name][1] for name in names}
@@ -837,7 +837,7 @@ def mode_table(setting, mode, corners, sources):
                    judging["gain"], corners,
                    f"function bench ({row_names(judging['gain'])}), {sources['function']}"),
         mode_cells(f"Input resistance of each pin, {units} k nominal, string and switch", resistance,
-                   ("min", "max"), "ohm", [], corners, "model bench, jda_fbnet (schematic)"),
+                   ("min", "max"), "ohm", [], corners, f"model bench, jda_fbnet ({network_view})"),
         mode_cells("Input-referred noise at 100 kHz", figures["noise"], ("max",), "nV/rtHz", judging["noise"],
                    corners, worst("noise", "noise")),
         mode_cells("DM phase margin", figures["dm"], ("min",), "deg", judging["dm"], corners,
@@ -907,10 +907,11 @@ def modes_block(facts, figure_folder):
             "figure in parentheses. The "
             "bench figures come from the extracted core"
             + (f" ({words(extracted)} extracted, {words(schematic)} as schematics)" if extracted and schematic else "")
-            + ". The input resistance is the model bench's, from an operating point of the jda_fbnet "
-            "schematic: the branch's rppd string with its switch in series.", ""]
+            + ". The input resistance is the model bench's, from an operating point of jda_fbnet "
+            f"({views.get('jda_fbnet', 'schematic')}): the branch's rppd string with its switch in series.", ""]
     for setting in GAIN_SETTINGS:
-        text += mode_table(setting, modes[setting], corners, facts["sources"]) + [""]
+        text += mode_table(setting, modes[setting], corners, facts["sources"],
+                           views.get("jda_fbnet", "schematic")) + [""]
     text += noise_notes(modes, corners)
 
     shares = [(mode["network"][corner][f"{role} share"], corner)

@@ -26,6 +26,11 @@ NETS = {
     "drvn": (["jda_ota"], ["drvn"], 50),
     "ip": (["jda_ota"], ["ip"], None),
     "in": (["jda_ota"], ["in"], None),
+    "vbp": (["jda_bias"], ["vbp"], None),
+    "vbn": (["jda_bias"], ["vbn"], None),
+    "vbf": (["jda_bias"], ["vbf"], 50),
+    "vbpc": (["jda_bias"], ["vbpc"], 50),
+    "vbnc": (["jda_bias"], ["vbnc"], 50),
     "cm": (["jda_cmfb"], ["cm"], None),
     "vcmc": (["jda_ota", "jda_cmfb"], ["vcmc"], None),
     "vcms": (["jda_ota", "jda_cmfb"], ["vcms"], None),
@@ -143,6 +148,10 @@ def main():
               "kit's model computes for the schematic, so the junctions are not the cause."]
     if unmatched:
         lines += ["", f"Outside {MATCH_PCT:.0f}%: {', '.join(unmatched)}."]
+
+    lines += ["", "jda_bias is drawn and extracted here, but the benches of the amplifier still simulate",
+              "its schematic, with vbf, vbpc and vbnc loaded by the estimates in cells/jackdiffamp.spice,",
+              "so its nets do not enter the margins above."]
     lines.append("")
     (ROOT / "doc" / "extraction.rst").write_text("\n".join(lines))
     return 1 if unmatched else 0

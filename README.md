@@ -255,21 +255,27 @@ with Icarus.
 
 ## Layout
 
-jda_ota and jda_cmfb are drawn by the KLayout scripts in `layout/`, which place the kit's own
-PCells and wire them with plain rectangles. `make layout` writes `build/gds/CELL.gds`, which is
-never committed. Each cell has a configuration of kind analog (`signoff/jda_ota.toml`,
-`signoff/jda_cmfb.toml`) for the kit's DRC, LVS against the schematic, and capacitance
-extraction, and every bench of `signoff/jackdiffamp.toml` simulates both cells extracted.
-jda_bias, jda_fbnet and jda_levelshift stay schematics.
+jda_ota, jda_cmfb and jda_bias are drawn by the KLayout scripts in `layout/`, which place the
+kit's own PCells and wire them with plain rectangles. `make layout` writes `build/gds/CELL.gds`,
+which is never committed. Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`)
+for the kit's DRC, LVS against the schematic, capacitance extraction and one row on that cell
+alone. Every bench of `signoff/jackdiffamp.toml` simulates jda_ota and jda_cmfb extracted. jda_bias
+is signed off on its own but still simulated as its schematic in the amplifier's benches, because
+the wake bench reads its inner nets by their schematic names. Its lines to the OTA keep estimated
+loads in `cells/jackdiffamp.spice`, since the top level is not drawn. jda_fbnet and jda_levelshift
+stay schematics with estimated wire loads.
 
 | Cell | Size (um) | Floorplan |
 |---|---|---|
 | jda_ota | 369.4 x 183.5 | PMOS sources, pair as a 2 x 4 common-centroid array in its own well on s, folding row A B B A A B B A with the CM devices at the centre, output stage and Miller capacitors with a power-down hold outside each driver; A and B nets routed as half-turn images |
 | jda_cmfb | 195.3 x 31.5 | fast and slow pairs each A B B A in a well on their own tail, sense resistors and capacitors side by side |
+| jda_bias | 304.8 x 110.1 | one row of devices over tie rows on their body nets, the core's sink and mirror interdigitated, the wide core PMOS in its own well on core_source, R_B with a dummy poly stripe beside it on each side, decoupling capacitors below the rails |
 
 ![jda_ota](doc/jda_ota.png)
 
 ![jda_cmfb](doc/jda_cmfb.png)
+
+![jda_bias](doc/jda_bias.png)
 
 The pictures are made by `$PYTHON_EXE tools/layout_png.py build/gds/CELL.gds doc/CELL.png`.
 `make latchup` checks that every part of every N+ area lies within 20 um of a substrate tie,
@@ -284,7 +290,7 @@ remakes `doc/extraction.rst`, the extracted capacitance of the nets that set the
 | rtl/ | jda_gain_control, the gain control logic (SystemVerilog) |
 | flow/ | the logic's OpenROAD configuration, constraints and the script that runs the kit's stock flow and OpenSTA at the slow and fast libraries (the flow bench) |
 | benches/ | plain ngspice testbenches, the gain controls and pd that every bench of the amplifier includes (`gain_controls.inc`, set by `.param gain_setting` and the node pd_request), the block decks of the model bench, the logic's testbench and reset test, and the d_cosim wrapper of the gain-step bench |
-| layout/ | KLayout scripts that draw jda_ota and jda_cmfb |
+| layout/ | KLayout scripts that draw jda_ota, jda_cmfb and jda_bias |
 | jackdiffamp/loopgain.py | return ratio from the two injections, phase margin, gain margin and gain-reduction margin over the whole sweep, crossover |
 | jackdiffamp/settle.py, cmstep.py, overdrive.py, gainstep.py, wake.py, waveform.py | the post scripts of the settling, CM step, overdrive, gain-step and wake-up benches, and their waveform reader |
 | jackdiffamp/logic.py | the logic bench: the testbench and the reset test in Icarus, with the gate-level netlist synthesised by yosys |

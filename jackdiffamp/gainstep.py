@@ -137,8 +137,7 @@ def analyse(data):
     entered = settled_at(time, data["vod"], fall, end, final)
     vcm = [(p + n) / 2 for p, n in zip(data["outp"], data["outn"])]
     final_cm = final_level(time, vcm, end)
-    if any(abs(vcm[index] - final_cm) > CM_BAND for index in waveform.between(time, fall, end - FINAL_WINDOW)):
-        entered = max(entered, waveform.settled(time, vcm, fall, end - FINAL_WINDOW, final_cm, CM_BAND))
+    entered = max(entered, waveform.entered(time, vcm, fall, end - FINAL_WINDOW, final_cm, CM_BAND))
     ready = first_after(ready_rises, fall, end)
     if ready is None:
         raise waveform.WaveformError(f"ready does not rise after the wake-up at {fall:.4g} s")

@@ -46,15 +46,14 @@ def input_steps(time, vid):
     return [edge[0] for edge in waveform.find_edges(time, vid, MIN_INPUT_STEP)]
 
 
-def wake_time(data, fall, end):
-    """From pd's fall to the differential output within DM_TOLERANCE and the common mode within
+def wake_time(data, vcm, fall, end):
+    """From pd's fall to the differential output within DM_TOLERANCE and the common mode vcm within
     CM_BAND of their levels over the final window before end, and whether that happened at all.
     An output that never reaches the gain's level, or never settles, counts the whole window."""
     time = data["time"]
     stop = end - FINAL_WINDOW
     if stop - fall < MIN_WINDOW:
         raise waveform.WaveformError(f"the wake-up at {fall:.4g} s has a window shorter than {MIN_WINDOW:.3g} s")
-    vcm = [(p + n) / 2 for p, n in zip(data["outp"], data["outn"])]
     final_dm = waveform.window_mean(time, data["vod"], stop, end)
     final_cm = waveform.window_mean(time, vcm, stop, end)
     expected = waveform.window_mean(time, data["gain"], stop, end) * waveform.window_mean(time, data["vid_pins"], stop, end)
@@ -62,11 +61,7 @@ def wake_time(data, fall, end):
         return stop - fall, False
     try:
         dm = waveform.settled(time, data["vod"], fall, stop, final_dm, DM_TOLERANCE * abs(final_dm))
-        inside = waveform.between(time, fall, stop)
-        if all(abs(vcm[index] - final_cm) <= CM_BAND for index in inside):
-            cm = fall
-        else:
-            cm = waveform.settled(time, vcm, fall, stop, final_cm, CM_BAND)
+        cm = waveform.entered(time, vcm, fall, stop, final_cm, CM_BAND)
     except waveform.WaveformError:
         return stop - fall, False
     return max(dm, cm) - fall, True
@@ -78,21 +73,10 @@ def analyse(data):
     if len(downs) != 2 or downs[0][0] is not None or downs[1][0] is None:
         raise waveform.WaveformError("expected a power-down from the start and one entered later")
     steps = input_steps(time, data["vid"])
+    vcm = [(p + n) / 2 for p, n in zip(data["outp"], data["outn"])]
 
     figures = {"wake_us": 0.0, "wake_bound": 0, "pd_ua": 0.0, "pd_input_ua": 0.0}
     cases = {}
-
-    # Power-down input resistance, from the differential input ahead of the second wake-up
-    rise, fall = downs[1]
-    lead = [step for step in steps if rise < step < fall]
-    if not lead:
-        raise waveform.WaveformError(f"no differential input ahead of the wake-up at {fall:.4g} s")
-    window = (fall - FINAL_WINDOW, fall)
-    current = (waveform.window_mean(time, data["iinp"], *window) - waveform.window_mean(time, data["iinn"], *window)) / 2
-    source = waveform.window_mean(time, data["vid"], *window)
-    if abs(current) < 1e-12:
-        raise waveform.WaveformError("no differential current into the pins in power-down")
-    figures["pd_input_kohm"] = 1e-3 * (source - 2 * SOURCE_OHMS * current) / current
     for name, (rise, fall) in zip(("long power-down", "after a run"), downs):
         # Pins at vicm from INPUT_DELAY after the rise to the differential step ahead of the wake-up
         lead = [step for step in steps if (rise or time[0]) < step < fall]
@@ -105,9 +89,19 @@ def analyse(data):
         supply = waveform.window_mean(time, data["idd"], max(start, lead[0] - 1e-6), lead[0])
         pins = max(abs(data[pin][index]) for pin in ("iinp", "iinn") for index in quiet)
 
+        # Power-down input resistance, from the differential input ahead of the second wake-up
+        if rise is not None:
+            window = (fall - FINAL_WINDOW, fall)
+            current = (waveform.window_mean(time, data["iinp"], *window)
+                       - waveform.window_mean(time, data["iinn"], *window)) / 2
+            if abs(current) < 1e-12:
+                raise waveform.WaveformError("no differential current into the pins in power-down")
+            source = waveform.window_mean(time, data["vid"], *window)
+            figures["pd_input_kohm"] = 1e-3 * (source - 2 * SOURCE_OHMS * current) / current
+
         after = [step for step in steps if step > fall]
         end = after[0] if after else time[-1]
-        wake, settled = wake_time(data, fall, end)
+        wake, settled = wake_time(data, vcm, fall, end)
         cases[name] = (1e6 * wake, settled, 1e6 * supply, 1e6 * pins)
         if not settled:
             figures["wake_bound"] = 1

@@ -134,6 +134,13 @@ def settled(time, values, start, stop, final, band):
     return crossing(time, values, boundary, last, last + 1)
 
 
+def entered(time, values, start, stop, final, band):
+    """As settled, but start itself when values never leaves the band between start and stop."""
+    if all(abs(values[index] - final) <= band for index in between(time, start, stop)):
+        return start
+    return settled(time, values, start, stop, final, band)
+
+
 def intervals(time, edges, window):
     """Start and end of the interval that follows each edge, checked for room.
 

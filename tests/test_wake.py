@@ -117,7 +117,7 @@ def test_an_output_short_of_the_gain_counts_its_window():
 def test_a_short_window_fails():
     data = run()
     with pytest.raises(waveform.WaveformError, match="window shorter"):
-        wake.wake_time(data, WAKE1, WAKE1 + 5 * US)
+        wake.wake_time(data, [(p + n) / 2 for p, n in zip(data["outp"], data["outn"])], WAKE1, WAKE1 + 5 * US)
 
 
 def test_a_run_without_the_second_power_down_fails():

@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function noise stability settle cmstep offset startup overdrive levelshift wake logic
 CORNER ?= tt
 JOBS ?= 2
-CELLS_DRAWN := jda_ota jda_cmfb jda_bias
+CELLS_DRAWN := jda_ota jda_cmfb jda_bias jda_fbnet jda_levelshift
 GDS := $(CELLS_DRAWN:%=build/gds/%.gds)
 
 .PHONY: all sim check test signoff headroom layout latchup crossings extraction datasheet logic flow gainstep
@@ -30,7 +30,8 @@ gainstep: $(GDS)
 
 check: test layout latchup signoff
 
-test:
+# The gradient test reads the drawn network, so the layouts come first.
+test: $(GDS)
 	$(PYTHON) -m pytest -q tests
 
 # The kit's PCells load in the Python that ships with KLayout's module, $(PYTHON_EXE).

@@ -38,6 +38,16 @@ xshift rin2_on rin1_off rf8_on rf4_off pd sw_rin2 sw_rin1 sw_rf8 sw_rf4 pd_h pd_
 + vdd_shift vss jda_levelshift
 vpd pd 0 0
 
+* ESTIMATED WIRE LOADS
+* The wires between cells, as at the amplifier's top level
+cwire_rin1 sw_rin1 vss 15f
+cwire_rin2 sw_rin2 vss 15f
+cwire_rf4 sw_rf4 vss 15f
+cwire_rf8 sw_rf8 vss 15f
+cwire_run_p run_p vss 20f
+cwire_pd_h_n pd_h_n vss 30f
+cwire_pd_h_p pd_h_p vss 10f
+
 * SWITCH LOAD
 * The feedback network with its pins held where the running amplifier keeps them
 vinp inp 0 {vicm}

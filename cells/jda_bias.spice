@@ -72,8 +72,9 @@ xrelease_cascode release vdd release_bottom vss sg13_hv_nmos w=0.5u l=0.6u
 xrelease_pulldown release_bottom kick vss vss sg13_hv_nmos w=0.3u l=40u
 * long to keep the kick gentle
 xkick core_gate kick vss vss sg13_hv_nmos w=1u l=4u
-* holds release low while a fast ramp couples it upwards
-xrelease_hold release vss cap_cmim w=10u l=10u
+* holds release low while a fast ramp couples it upwards, and keeps pd_h's fall on a wake-up
+* from pulling it below the re-armed level, where the release cascode would see 3.3 V
+xrelease_hold release vss cap_cmim w=14u l=14u
 
 * POWER-DOWN
 * Every line at its off rail, so no current source of the OTA or the CM amplifier conducts,

@@ -68,14 +68,4 @@ xcf4n rf4n outp cap_cmim w=27.2u l=27.2u
 * 0.38 pF, for the 1-unit input branch, the only one used with it
 xcf8p rf8p outn cap_cmim w=15.9u l=15.9u
 xcf8n rf8n outp cap_cmim w=15.9u l=15.9u
-
-* ESTIMATED WIRE LOADS
-* Until the network is drawn: each summing node runs past four switches to the pair, and each
-* gate line from the level shifters to both sides' switches.
-cwire_ip ip vss 40f
-cwire_in in vss 40f
-cwire_rin1 sw_rin1 vss 30f
-cwire_rin2 sw_rin2 vss 30f
-cwire_rf4 sw_rf4 vss 30f
-cwire_rf8 sw_rf8 vss 30f
 .ends jda_fbnet

@@ -85,8 +85,8 @@ xrf4_out_n sw_rf4 rf4_off vss vss sg13_hv_nmos w=6u l=0.45u
 * fallen, so neither sees the whole supply across its oxide, and the diode keeps the
 * default's source below vdd while it conducts.
 xpd_diode pd_default pd_default vdd vdd sg13_hv_pmos w=0.5u l=2u
-* the default, 0.2 to 0.4 uA in power-down
-xpd_default run_p run_n pd_default vdd sg13_hv_pmos w=0.3u l=60u
+* the default, 0.15 to 0.4 uA in power-down, whose current alone lifts run_p on a wake-up
+xpd_default run_p run_n pd_default vdd sg13_hv_pmos w=0.3u l=30u
 * holds run_p a threshold above vss, so a PMOS hold never sees the whole supply
 xpd_cascode pd_sink_top run_n run_p vdd sg13_hv_pmos w=1u l=0.5u
 xpd_sink pd_sink_top pd vss vss sg13_hv_nmos w=1u l=0.45u
@@ -94,7 +94,8 @@ xpd_sink pd_sink_top pd vss vss sg13_hv_nmos w=1u l=0.45u
 xpd_latch run_p pd_h_p vdd vdd sg13_hv_pmos w=0.3u l=4u
 xpd_follower_n vdd pd_sink_top run_n vss sg13_hv_nmos w=1u l=0.6u
 xpd_sink_n run_n pd vss vss sg13_hv_nmos w=1u l=0.45u
-xpd_inverter_p pd_h run_p vdd vdd sg13_hv_pmos w=1u l=0.5u
+* weak, so pd_h falls on a wake-up before the default has lifted run_p near vdd
+xpd_inverter_p pd_h run_p vdd vdd sg13_hv_pmos w=0.3u l=2u
 xpd_inverter_n pd_h run_n vss vss sg13_hv_nmos w=1u l=0.6u
 * about vdd - Vtn in power-down, for the NMOS holds
 xpd_follower_h_n vdd pd_h pd_h_n vss sg13_hv_nmos w=2u l=0.6u
@@ -109,17 +110,11 @@ xrin2_hold rin2_inverse run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xrf8_hold rf8_inverse run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xrin1_hold rin1_inverse run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 xrf4_hold rf4_inverse run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
-
-* ESTIMATED WIRE LOADS
-* Until the cell is drawn: the slow nodes, whose edges the weak pull-ups set
-cwire_rin2 rin2_inverse vss 3f
-cwire_rf8 rf8_inverse vss 3f
-cwire_rin1 rin1_inverse vss 3f
-cwire_rf4 rf4_inverse vss 3f
-cwire_rin1_level rin1_level vss 3f
-cwire_rf4_level rf4_level vss 3f
-* the holds' gate lines, which run to jda_bias and jda_ota
-cwire_run_p run_p vss 20f
-cwire_pd_h_n pd_h_n vss 30f
-cwire_pd_h_p pd_h_p vss 10f
+* The P-domain copies have no other hold, since their pull-ups are off and their followers'
+* gates sit at vdd. Left floating, they drift by leakage to mid-rail and turn the output
+* devices partly on.
+xrin2_hold_p rin2_inverse_p run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xrf8_hold_p rf8_inverse_p run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xrin1_hold_p rin1_inverse_p run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
+xrf4_hold_p rf4_inverse_p run_p vdd vdd sg13_hv_pmos w=0.5u l=0.5u
 .ends jda_levelshift

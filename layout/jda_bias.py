@@ -74,7 +74,7 @@ RESISTOR = {"w": 2.0, "l": 68.0}  # xcore_rb, vdd to core_source, one stripe
 CAPS = {
     "xvbn_decouple": (50.0, "vbn", "vss"),
     "xvbp_decouple": (50.0, "vbp", "vdd"),
-    "xrelease_hold": (10.0, "release", "vss"),
+    "xrelease_hold": (14.0, "release", "vss"),
 }
 
 # LAYERS

@@ -19,7 +19,7 @@ sim: $(GDS)
 	@cat build/signoff/typical/spec/table.md
 
 # The gain control logic: its testbench and reset test in Icarus, the OpenROAD flow, and the
-# whole amplifier with the logic in d_cosim (about 6 minutes a corner)
+# whole amplifier with the logic in d_cosim (15 to 30 minutes a corner)
 logic flow:
 	signoff sim signoff/jackdiffamp.toml $@
 	@cat build/signoff/jackdiffamp.sim.$@/spec/table.md

@@ -70,15 +70,14 @@ Clcn lc_inj lc_outn 1
 * first-stage outputs set as well, and the switch gates at the gain in force.
 * Where Newton fails, ngspice's transient fallback leaves the second board's outputs near
 * vss, since no current builds in its 1 GH inductors, and its loop gain then reads positive
-* feedback. The bias core, the start-up latch and the power-down lines are therefore set too.
+* feedback. The start-up latch and the power-down lines are therefore set to their running
+* levels too. Guesses at analog levels here, such as the bias core's, made Newton fail at some
+* corners.
 .nodeset v(xmain.xdut.vbp)={vdd-1.1} v(xlc.xdut.vbp)={vdd-1.1}
-.nodeset v(xmain.xdut.xbias.core_gate)={vdd-0.72} v(xlc.xdut.xbias.core_gate)={vdd-0.72}
-.nodeset v(xmain.xdut.xbias.core_source)={vdd-0.09} v(xlc.xdut.xbias.core_source)={vdd-0.09}
 .nodeset v(xmain.xdut.xbias.release)={vdd} v(xlc.xdut.xbias.release)={vdd}
 .nodeset v(xmain.xdut.xbias.kick)=0 v(xlc.xdut.xbias.kick)=0
 .nodeset v(xmain.xdut.run_p)={vdd} v(xlc.xdut.run_p)={vdd}
 .nodeset v(xmain.xdut.pd_h)=0 v(xlc.xdut.pd_h)=0 v(xmain.xdut.pd_h_n)=0 v(xlc.xdut.pd_h_n)=0
-.nodeset v(xmain.xdut.pd_h_p)=1.1 v(xlc.xdut.pd_h_p)=1.1
 .nodeset v(xmain.xdut.vbn)=0.9 v(xlc.xdut.vbn)=0.9
 .nodeset v(xmain.xdut.vcmc)=0.9 v(xlc.xdut.vcmc)=0.9
 .nodeset v(xmain.xdut.vcms)=0.9 v(xlc.xdut.vcms)=0.9

@@ -1680,9 +1680,8 @@ Curves
 ------
 
 The plots are made by ``make datasheet`` from the same run as the tables above, at gain 4 unless
-a caption names other gains. Every curve is a simulation of the extracted core (jda_ota and
-jda_cmfb, capacitance only) with jda_bias, jda_fbnet and jda_levelshift as schematics, except the
-dashed curves of the first noise plot, which are the model's. The loop plots at gains 2 and 8 are
+a caption names other gains. Every curve is a simulation with every analog cell extracted
+(capacitance only), except the dashed curves of the first noise plot, which are the model's. The loop plots at gains 2 and 8 are
 in the gain modes section above, and the wake-up plot is in the power-down section.
 
 .. figure:: datasheet/dm_loop.png
@@ -1757,12 +1756,39 @@ vicm 1.4 V.
 Layout
 ------
 
-jda_ota (369.4 x 183.5 um), jda_cmfb (195.3 x 31.5 um) and jda_bias (304.8 x 110.1 um) are
-drawn from the kit's PCells by the scripts in ``layout/`` and pass the kit's DRC and LVS. jda_ota
-and jda_cmfb are extracted for every bench. jda_bias is signed off on its own and still simulated
-as its schematic. jda_fbnet and jda_levelshift are not drawn. The input pair is a 2 x 4
-common-centroid array in its own well, and the A and B nets of the OTA are routed as images of
-each other under a half turn, within 0.3% in extracted capacitance.
+Every analog cell is drawn from the kit's PCells by a script in ``layout/``, passes the kit's DRC
+and LVS on a configuration of its own, and is extracted (capacitance only) for every bench. The
+wires between cells keep estimated loads at the top level, which is not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+   * - jda_ota
+     - 369.4 x 183.5
+     - 67796
+   * - jda_cmfb
+     - 195.3 x 31.5
+     - 6151
+   * - jda_bias
+     - 304.8 x 110.1
+     - 33561
+   * - jda_fbnet
+     - 208.2 x 142.4
+     - 29645
+   * - jda_levelshift
+     - 234.8 x 32.4
+     - 7606
+
+The input pair is a 2 x 4 common-centroid array in its own well, and the A and B nets of the OTA
+are routed as images of each other under a half turn, within 0.3% in extracted capacitance. In
+jda_fbnet each side's 15 rppd units form one row with the 1-unit input resistor at its centre and
+every other branch placed symmetrically about it, so a linear gradient of sheet resistance leaves
+each gain unchanged: the gradient check of the drawn cell reads 0.0000% at every gain against
+0.05%. The two sides' rows and their switch fingers are images of each other under a half turn,
+and ip and in extract to the same 32.7 fF.
 
 .. figure:: jda_ota.png
 
@@ -1776,15 +1802,22 @@ each other under a half turn, within 0.3% in extracted capacitance.
 
    jda_bias
 
+.. figure:: jda_fbnet.png
+
+   jda_fbnet
+
+.. figure:: jda_levelshift.png
+
+   jda_levelshift
+
 Not covered
 -----------
 
 - Mismatch runs only at tt (offset, 40 samples, the gain's spread at each gain and the output
   common-mode error, 40 samples each).
 - Extraction is capacitance only. No RC extraction was run.
-- jda_bias, jda_fbnet and jda_levelshift are simulated as schematics, jda_fbnet and
-  jda_levelshift with estimated wire loads. The bias lines to the OTA carry estimated loads,
-  since the top level is not drawn.
+- The top level is not drawn. The wires between cells (summing nodes, switch gate lines,
+  power-down lines, outputs and the bias lines without decoupling) carry estimated loads.
 - The wake bench runs at gains 4 and 8 and not at gain 2, and not under mismatch. The gain-step
   bench wakes the amplifier once, at gain 8, after a power-down of 1 us.
 - The gate-voltage check covers the wake bench's run only. The power-on ramp of the start-up

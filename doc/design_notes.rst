@@ -412,3 +412,73 @@ worst corner is given in parentheses.
      - model, tt and slow_hot
      - -0.0050 (slow_hot)
      - -0.0041 (slow_hot)
+
+The notes below come from runs with the drawn cells extracted, each named with its bench and
+corner (``signoff sim signoff/jackdiffamp.toml BENCH --corner CORNER``).
+
+Level shifters' P-domain copies floating in power-down
+------------------------------------------------------
+
+With jda_levelshift extracted, the wake bench read 119.5 uA in the long power-down at tt and
+60 uA at slow_cold, against the 1 uA of pd_current. The four P-domain copies (rin2_inverse_p,
+rf8_inverse_p, rin1_inverse_p, rf4_inverse_p) have no hold in power-down: their pull-ups sit on
+vbp, which is at vdd, and their followers' gates are held at vdd as well. The DC solution fell
+back to ngspice's transient start, which left them at 1.7 to 2.1 V, and every shifter's output
+PMOS and NMOS were then both partly on. On silicon these nodes would drift by leakage alone, so
+the schematic's 3 fF estimates had only hidden the fault.
+
+Fix: a 0.5/0.5 um PMOS hold from vdd on each P-domain copy, gated by run_p like the first-stage
+holds. It sets the state that gain 4 has anyway and draws no current. The long power-down then
+reads 0.10 uA at slow_cold.
+
+Wake-up over 5 us with every cell extracted
+-------------------------------------------
+
+With all five cells extracted, the wake-up at slow_cold and gain 8 took 5.006 us against the 5 us
+of wake_time. On a wake-up, only the default pull-up lifts run_p until pd_h falls and the latch
+takes over, and at -40 C it carries about 0.1 uA. run_p now has 27 fF of wiring inside
+jda_levelshift on top of the 20 fF estimated between cells, where the schematic had carried
+20 fF in all. pd_h fell 1.09 us after pd, and the extracted bias added about 0.3 us to its own
+start.
+
+Fix, in two steps at slow_cold, gain 8:
+
+- pd_h's inverter PMOS went from 1/0.5 to 0.3/2 um, so pd_h falls while run_p is still near 1.8 V.
+  pd_h then fell 0.78 us after pd. A stronger inverter NMOS and a weaker pd_h_p pull-up as well
+  were tried and gained nothing (4.70 against 4.65 us, with jda_bias as its schematic), so they
+  were left out.
+- The default went from 0.3/60 to 0.3/30 um. The power-down current rises from 0.10 to 0.17 uA at
+  slow_cold and from 0.27 to 0.43 uA at fast_hot, within the 1 uA of pd_current.
+
+The wake-up now takes 4.77 us at slow_cold, gain 8. The margin is small, and the slow part is the
+bias itself, whose vbp line must discharge its 50 x 50 um decoupling capacitor by about 1.1 V.
+
+Release cascode at 3.31 V at fast_hot
+-------------------------------------
+
+With jda_bias extracted, pd_gate_voltage read 3.307 V at fast_hot against 3.3 V, on the release
+cascode, whose gate is at vdd. In power-down the re-arm diodes hold release at 0.38 V at 125 C,
+and as pd_h falls on a wake-up it pulled release down to 0.29 V. The schematic read 3.23 V. The
+extraction adds 2.1 fF of wire from pd_h to release and 2.4 fF from core_gate, which falls with
+the kick, against a hold capacitor of 10 x 10 um.
+
+Fix: the hold capacitor is 14 x 14 um, about twice the capacitance. The figure is now 3.273 V at
+fast_hot, a margin of 27 mV that rests on the re-arm diodes' level at 125 C.
+
+Stability bench in ngspice's transient fallback
+-----------------------------------------------
+
+The stability bench with every cell as its schematic (``--schematic`` at tt, as ``make
+extraction`` runs it) reported positive feedback at 1 Hz in the CM loop of the second board. Its
+operating point had failed Newton, gmin and source stepping, and the transient fallback cannot
+build current in the 1 GH inductors of the inductor-and-capacitor break, so that board's outputs
+ended at 8 mV with drvp at vdd. The two boards have the same DC equations, so the trouble was
+only in which start the solver took.
+
+Fix: nodesets on the start-up latch (release at vdd, kick at 0 V) and the power-down lines
+(run_p at vdd, pd_h and pd_h_n at 0 V) of both boards, on top of the bias lines and switch gates
+already set. With every cell extracted the operating point then converges without any stepping
+in all 15 runs of the bench (five corners, three gains), each in 14 to 27 s. Guesses at analog
+levels as well, the bias core's nodes at their tt values, made Newton fail at slow_cold and sent
+each of its runs past signoff's 30-minute limit, so they were left out. With every cell as its
+schematic the bench still falls back at tt and slow_cold, which ``make extraction`` records.

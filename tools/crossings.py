@@ -7,9 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "crossings/jackdiffamp_crossings.toml"
-BENCHES = "function noise stability settle cmstep offset startup overdrive levelshift"
+BENCHES = "function noise stability settle cmstep offset startup overdrive levelshift wake"
 COMMAND = f"signoff sim {CONFIG} {BENCHES} --corner {{corner}} --samples 0 -j 6"
-INTRO_LINES = 14  # title and the paragraph on how the record was made
+INTRO_LINES = 13  # title and the paragraph on how the record was made
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
 
 
@@ -58,9 +58,8 @@ def main():
         "with no mismatch samples. Made on " + today + " by ``python3 tools/crossings.py``",
         "(``make crossings``), which runs",
         f"``{COMMAND.format(corner='CORNER')}`` for each corner of ``{CONFIG}``.",
-        "The netlists are those of the main configuration, so jda_ota and jda_cmfb are simulated",
-        "extracted. signoff's status reads 'schematic' because jda_bias, jda_fbnet and",
-        "jda_levelshift stay schematics. Rows judged on mismatch samples have no figure here.",
+        "The netlists are those of the main configuration, so every analog cell is simulated",
+        "extracted (capacitance only). Rows judged on mismatch samples have no figure here.",
         "Rows at the gain-2 and gain-8 settings run at every crossing, so slow_cold_low also",
         "holds the gain-2 case with each output swinging to 0.7 and 1.7 V, and slow_hot_high is",
         "the corner where the gain switches' resistance is largest.",

@@ -962,7 +962,12 @@ def results_block(facts, figure_folder):
     extracted = [cell for cell, view in views.items() if view == "extracted"]
     schematic = [cell for cell, view in views.items() if view == "schematic"]
     alone = sorted(bench for bench, source in facts["sources"].items() if source == "schematic")
-    if extracted:
+    if extracted and not schematic:
+        text += [f"The benches of the whole amplifier simulate every analog cell ({words(extracted)}) from "
+                 "its extracted layout (capacitance only), and signoff's own netlist column reads "
+                 "'extracted'. The Source column below says 'extracted core' for a bench's figure and "
+                 "'model' for a figure of the Python model.", ""]
+    elif extracted:
         text += [f"The benches of the whole amplifier simulate {words(extracted)} from their extracted "
                  f"layout (capacitance only) and {words(schematic) if schematic else 'no cell'} as "
                  "schematics. signoff's own netlist column reads 'schematic' while any cell of a run is "
@@ -1029,8 +1034,7 @@ def gain_control_block(facts, figure_folder):
     period = runs["tt"]["period"]
     text = [GAIN_START, "",
             "The gain-step bench of the run named under Performance (folders ``gainstep/CORNER``) simulates the "
-            f"whole amplifier, with {words(extracted) if extracted else 'no cell'} extracted and "
-            f"{words(schematic) if schematic else 'no cell'} as schematics, and runs jda_gain_control as RTL "
+            f"whole amplifier, {cells_words(extracted, schematic)}, and runs jda_gain_control as RTL "
             f"in Icarus through ngspice's d_cosim, clocked at {1e-6 / period:.4g} MHz. Settling and ready are "
             "timed from the taking edge.", ""]
 
@@ -1203,6 +1207,13 @@ def collect(folder, config, pending_path):
         "gain_control": collect_gain_control(folder, corners, rows, values),
         "power_down": collect_power_down(folder, corners, rows, values),
     }
+
+
+def cells_words(extracted, schematic):
+    if not schematic:
+        return f"with every analog cell ({words(extracted)}) extracted"
+    return (f"with {words(extracted) if extracted else 'no cell'} extracted and {words(schematic)} "
+            "as schematics")
 
 
 def bench_sources(folder, rows, values):

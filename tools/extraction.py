@@ -11,6 +11,7 @@ LIMITS = ROOT / "signoff" / "jackdiffamp.limits.toml"
 CORNERS = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
 EXTRACT = "signoff extract signoff/{cell}.toml {cell}"
 STABILITY = "signoff sim signoff/jackdiffamp.toml stability --corner {corner} -j 1"
+GRADIENT_COMMAND = "python3 tools/fbnet_gradient.py build/gds/jda_fbnet.gds"
 
 # NETS
 # Net, the cells it is drawn in, and the wire load the schematic carried before the cell was
@@ -75,13 +76,25 @@ def net_capacitance(text):
     return total, between
 
 
+def gradient_table():
+    done = subprocess.run([sys.executable] + GRADIENT_COMMAND.split()[1:], cwd=ROOT, capture_output=True,
+                          text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        sys.exit(f"the gradient check failed:\n{done.stdout}{done.stderr}")
+    return done.stdout.strip().splitlines()
+
+
 def margins(corner, schematic):
+    """Both margins at gain 4, or None and the bench's own line where it gave none."""
     command = STABILITY.format(corner=corner) + (" --schematic" if schematic else "")
     done = subprocess.run(command.split(), cwd=ROOT, capture_output=True, text=True)
-    found = dict(re.findall(r"(dm_pm_deg|cm_pm_deg)=([-\d.eE+]+)", done.stdout))
-    if done.returncode != 0 or len(found) != 2:
-        sys.exit(f"stability bench failed at {corner}:\n{done.stdout}{done.stderr}")
-    return float(found["dm_pm_deg"]), float(found["cm_pm_deg"])
+    line = next((line for line in done.stdout.splitlines() if line.startswith(f"stability {corner}:")), None)
+    if line is None:
+        sys.exit(f"stability bench did not run at {corner}:\n{done.stdout}{done.stderr}")
+    found = dict(re.findall(r"(dm_pm_deg|cm_pm_deg)=([-\d.eE+]+)", line))
+    if len(found) == 2:
+        return (float(found["dm_pm_deg"]), float(found["cm_pm_deg"])), None
+    return None, line.split(":", 1)[1].strip()
 
 
 def main():
@@ -141,26 +154,48 @@ def main():
               "cells extracted (stability bench, degrees):", "", ".. list-table::", "   :header-rows: 1", "",
               "   * - Corner", "     - DM, schematic", "     - DM, extracted", "     - CM, schematic",
               "     - CM, extracted"]
-    gains = []
+    gains, failures = [], []
     for corner in CORNERS:
-        dm_before, cm_before = margins(corner, schematic=True)
-        dm_after, cm_after = margins(corner, schematic=False)
-        gains += [dm_after - dm_before, cm_after - cm_before]
-        lines += [f"   * - {corner}", f"     - {dm_before:.1f}", f"     - {dm_after:.1f}",
-                  f"     - {cm_before:.1f}", f"     - {cm_after:.1f}"]
+        before, why_before = margins(corner, schematic=True)
+        after, why_after = margins(corner, schematic=False)
+        if after is None:
+            sys.exit(f"stability bench failed at {corner} with the drawn cells extracted: {why_after}")
+        if before is None:
+            failures.append(f"{corner}: {why_before}")
+            before = (None, None)
+        else:
+            gains += [after[0] - before[0], after[1] - before[1]]
+        shown = ["no figure" if value is None else f"{value:.1f}" for value in (*before, *after)]
+        lines += [f"   * - {corner}", f"     - {shown[0]}", f"     - {shown[2]}", f"     - {shown[1]}",
+                  f"     - {shown[3]}"]
     source_to_input = coupling["jda_ota"][frozenset(("xfc_s", "ip"))]
     lines += ["", "Most of s, ip and in is capacitance that the extraction books between the input pair's",
               f"gates and its well on s ({source_to_input:.0f} fF from s to ip alone), not routing.",
               f"The extracted netlist reads {min(gains):+.1f} to {max(gains):+.1f} degrees of margin against",
-              "the schematic over both loops and every corner. Where it reads more, we have not traced",
+              "the schematic over both loops, at every corner where both runs gave a margin. Where it",
+              "reads more, we have not traced",
               "why: the junction areas and perimeters of the extracted pair devices equal those that the",
               "kit's model computes for the schematic, so the junctions are not the cause."]
+    if failures:
+        lines += ["", "The schematic run gave no margin at these corners (the bench's own line). The design",
+                  "notes trace such a line to ngspice's transient start of the operating point:", ""]
+        lines += [f"- {failure}" for failure in failures]
     if unmatched:
         lines += ["", f"Outside {MATCH_PCT:.0f}%: {', '.join(unmatched)}."]
 
-    lines += ["", "jda_bias is drawn and extracted here, but the benches of the amplifier still simulate",
-              "its schematic, with vbf, vbpc and vbnc loaded by the estimates in cells/jackdiffamp.spice,",
-              "so its nets do not enter the margins above."]
+    lines += ["", "The schematic estimates in the first table are those that each cell carried before it was",
+              "drawn. A drawn cell carries none, and the schematic runs above have none either. The wires",
+              "between cells keep their own estimates in cells/jackdiffamp.spice in both runs, since the top",
+              "level is not drawn: 15 fF on each summing node and switch gate line, 20, 30 and 10 fF on",
+              "run_p, pd_h_n and pd_h_p, 20 fF on each output and 50 fF on vbf, vbpc and vbnc.",
+              "The margins above are the whole cost of every difference together, since the extracted",
+              "run changes every net at once. The switch gate lines' excess over their estimates sets no",
+              "margin; it slows the switches' edges, which the levelshift bench judges."]
+
+    lines += ["", "Gain error of the drawn jda_fbnet under a linear sheet-resistance gradient, from",
+              "``" + GRADIENT_COMMAND + "``, which traces each rppd unit to its branch and side:", "",
+              "::", ""]
+    lines += ["   " + line for line in gradient_table()]
     lines.append("")
     (ROOT / "doc" / "extraction.rst").write_text("\n".join(lines))
     return 1 if unmatched else 0

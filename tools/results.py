@@ -42,7 +42,7 @@ def rows_table(rows, values, bench_source):
         bench = row["figure"].split(".")[0]
         if row["figure"].startswith("model."):
             source = "model"
-        elif row["figure"].startswith(SCHEMATIC_BENCHES):
+        elif bench_source == "extracted core" and row["figure"].startswith(SCHEMATIC_BENCHES):
             source = "schematic"
         elif bench in LOGIC_SOURCES:
             source = LOGIC_SOURCES[bench]
@@ -126,8 +126,12 @@ def main(argv=None):
 
     extracted = [cell for cell, view in views.items() if view == "extracted"]
     schematic = [cell for cell, view in views.items() if view == "schematic"]
-    where = (f"with {names(extracted)} extracted (capacitance only) and {names(schematic)} "
-             "as schematics" if extracted else "from the schematic netlists")
+    if extracted and schematic:
+        where = f"with {names(extracted)} extracted (capacitance only) and {names(schematic)} as schematics"
+    elif extracted:
+        where = f"with every analog cell ({names(extracted)}) extracted (capacitance only)"
+    else:
+        where = "from the schematic netlists"
     text = [START, "",
             f"Made by `signoff run signoff/jackdiffamp.toml` on {day}, {where}, at the five corners of "
             "the locked limits. Worst is the figure furthest from its limit over all corners and, for "
@@ -142,6 +146,13 @@ def main(argv=None):
                  f"RTL and a gate-level netlist, and the flow's figures come from the routed logic. "
                  f"signoff's own label for these runs is {' and '.join(netlists)}, because "
                  f"{names(schematic)} stay schematics.", ""]
+    elif extracted:
+        bench_source = "extracted"
+        text += [f"The Source column says 'extracted' for a bench figure, simulated with every analog cell "
+                 f"extracted, and 'model' for a figure of the Python model. signoff's own label for these "
+                 f"runs is {' and '.join(netlists)}. The gain-step bench runs the gain control logic's RTL in "
+                 "Icarus through d_cosim, the logic bench simulates the RTL and a gate-level netlist, and the "
+                 "flow's figures come from the routed logic.", ""]
     text += rows_table(rows, values, bench_source)
     text += ["", "Both loops at gain 4, from the stability bench of the same run (two injections at the "
              "output-stage drains, the same netlists). The datasheet gives them at gains 2 and 8 as well.", ""]

@@ -255,27 +255,38 @@ with Icarus.
 
 ## Layout
 
-jda_ota, jda_cmfb and jda_bias are drawn by the KLayout scripts in `layout/`, which place the
-kit's own PCells and wire them with plain rectangles. `make layout` writes `build/gds/CELL.gds`,
-which is never committed. Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`)
-for the kit's DRC, LVS against the schematic, capacitance extraction and one row on that cell
-alone. Every bench of `signoff/jackdiffamp.toml` simulates jda_ota and jda_cmfb extracted. jda_bias
-is signed off on its own but still simulated as its schematic in the amplifier's benches, because
-the wake bench reads its inner nets by their schematic names. Its lines to the OTA keep estimated
-loads in `cells/jackdiffamp.spice`, since the top level is not drawn. jda_fbnet and jda_levelshift
-stay schematics with estimated wire loads.
+Every analog cell is drawn by a KLayout script in `layout/`, which places the kit's own PCells
+and wires them with plain rectangles. `make layout` writes `build/gds/CELL.gds`, which is never
+committed. Each drawn cell has a configuration of kind analog (`signoff/CELL.toml`) for the kit's
+DRC, LVS against the schematic, capacitance extraction and one row on that cell alone. Every bench
+of `signoff/jackdiffamp.toml` simulates all five cells extracted. The wires between cells, which
+no drawn cell holds, keep estimated loads in `cells/jackdiffamp.spice`, since the top level is not
+drawn: the summing nodes, the switch gate lines, the power-down lines, the outputs and the bias
+lines.
 
-| Cell | Size (um) | Floorplan |
-|---|---|---|
-| jda_ota | 369.4 x 183.5 | PMOS sources, pair as a 2 x 4 common-centroid array in its own well on s, folding row A B B A A B B A with the CM devices at the centre, output stage and Miller capacitors with a power-down hold outside each driver; A and B nets routed as half-turn images |
-| jda_cmfb | 195.3 x 31.5 | fast and slow pairs each A B B A in a well on their own tail, sense resistors and capacitors side by side |
-| jda_bias | 304.8 x 110.1 | one row of devices over tie rows on their body nets, the core's sink and mirror interdigitated, the wide core PMOS in its own well on core_source, R_B with a dummy poly stripe beside it on each side, decoupling capacitors below the rails |
+| Cell | Size (um) | Area (um2) | Floorplan |
+|---|---|---|---|
+| jda_ota | 369.4 x 183.5 | 67796 | PMOS sources, pair as a 2 x 4 common-centroid array in its own well on s, folding row A B B A A B B A with the CM devices at the centre, output stage and Miller capacitors with a power-down hold outside each driver; A and B nets routed as half-turn images |
+| jda_cmfb | 195.3 x 31.5 | 6151 | fast and slow pairs each A B B A in a well on their own tail, sense resistors and capacitors side by side |
+| jda_bias | 304.8 x 110.1 | 33561 | one row of devices over tie rows on their body nets, the core's sink and mirror interdigitated, the wide core PMOS in its own well on core_source, R_B with a dummy poly stripe beside it on each side, decoupling capacitors below the rails |
+| jda_fbnet | 208.2 x 142.4 | 29645 | a row of 15 rppd units a side with the 1-unit input resistor at its centre and every other branch placed symmetrically about it, a dummy unit at each row end, the two rows as half-turn images; one row of 12 um switch fingers with the sides interleaved; the p and n Cf of each branch side by side |
+| jda_levelshift | 234.8 x 32.4 | 7606 | the five shifters in one row of devices over tie rows, the weak first-stage nodes on the shortest tracks |
 
 ![jda_ota](doc/jda_ota.png)
 
 ![jda_cmfb](doc/jda_cmfb.png)
 
 ![jda_bias](doc/jda_bias.png)
+
+![jda_fbnet](doc/jda_fbnet.png)
+
+![jda_levelshift](doc/jda_levelshift.png)
+
+The gain's accuracy rests on the drawn network's matching. `tools/fbnet_gradient.py` traces each
+rppd unit of the drawn jda_fbnet to its branch and side, and computes the gain error that a linear
+sheet-resistance gradient of 1% per 100 um in x or in y gives at each gain. The test
+`tests/test_fbnet_gradient.py` holds it under 0.05% at every gain. With every branch centred on
+its side's input resistor the drawn cell reads 0.0000% at every gain and side.
 
 The pictures are made by `$PYTHON_EXE tools/layout_png.py build/gds/CELL.gds doc/CELL.png`.
 `make latchup` checks that every part of every N+ area lies within 20 um of a substrate tie,
@@ -306,10 +317,10 @@ remakes `doc/extraction.rst`, the extracted capacitance of the nets that set the
 
 `make` builds the layouts, runs every bench at the typical corner with `signoff sim` and prints
 the results table (`make CORNER=slow_cold` for another corner). The gain-step bench takes about
-six minutes a corner and the flow about one, so they have targets of their own: `make
+15 to 30 minutes a corner and the flow about one, so they have targets of their own: `make
 gainstep`, `make flow`, and `make logic` for the logic bench alone. Every bench of the amplifier runs at gain 4 unless told
-otherwise (`signoff sim signoff/jackdiffamp.toml function --at gain_setting=2`). `make check` is the CI check: the Python tests, the
-layouts, the latch-up check, then `signoff run` on each configuration in `signoff/`. `make
+otherwise (`signoff sim signoff/jackdiffamp.toml function --at gain_setting=2`). `make check` is the CI check: the
+layouts, the Python tests, the latch-up check, then `signoff run` on each configuration in `signoff/`. `make
 headroom`, `make extraction` and `make crossings` remake their records in `doc/`, and
 `python3 tools/results.py --readme README.md` rewrites the results section above from the last
 `signoff run`. `make datasheet` remakes the plots and tables of the datasheet

@@ -71,8 +71,9 @@ Clcn lc_inj lc_outn 1
 * Where Newton fails, ngspice's transient fallback leaves the second board's outputs near
 * vss, since no current builds in its 1 GH inductors, and its loop gain then reads positive
 * feedback. The start-up latch and the power-down lines are therefore set to their running
-* levels too. Guesses at analog levels here, such as the bias core's, made Newton fail at some
-* corners.
+* levels too, and every node has a 1 Tohm shunt to ground, without which Newton failed at
+* some corners and gains with every cell extracted.
+.option rshunt=1e12
 .nodeset v(xmain.xdut.vbp)={vdd-1.1} v(xlc.xdut.vbp)={vdd-1.1}
 .nodeset v(xmain.xdut.xbias.release)={vdd} v(xlc.xdut.xbias.release)={vdd}
 .nodeset v(xmain.xdut.xbias.kick)=0 v(xlc.xdut.xbias.kick)=0

@@ -477,8 +477,11 @@ only in which start the solver took.
 
 Fix: nodesets on the start-up latch (release at vdd, kick at 0 V) and the power-down lines
 (run_p at vdd, pd_h and pd_h_n at 0 V) of both boards, on top of the bias lines and switch gates
-already set. With every cell extracted the operating point then converges without any stepping
-in all 15 runs of the bench (five corners, three gains), each in 14 to 27 s. Guesses at analog
-levels as well, the bias core's nodes at their tt values, made Newton fail at slow_cold and sent
-each of its runs past signoff's 30-minute limit, so they were left out. With every cell as its
-schematic the bench still falls back at tt and slow_cold, which ``make extraction`` records.
+already set, and a 1 Tohm shunt from every node to ground (``.option rshunt=1e12``), in this
+bench only. Nodesets alone were not enough: guesses at the bias core's levels made Newton fail at
+slow_cold and sent each of its runs past signoff's 30-minute limit, and without them it failed
+at tt and gain 2. With the shunt, the first AC analysis of all 15 runs (five corners, three
+gains) converged without the transient fallback, in 7 to 53 s, on the extracted netlists of the
+CI run. The shunt conducts 1 pA per volt, far below any current the bench measures. With every
+cell as its schematic the bench was not run again with the shunt, and ``make extraction``
+records what it gives.

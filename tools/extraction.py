@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "jackdiffamp.limits.toml"
 CORNERS = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
 EXTRACT = "signoff extract signoff/{cell}.toml {cell}"
-STABILITY = "signoff sim signoff/jackdiffamp.toml stability --corner {corner} -j 1"
+STABILITY = "signoff sim signoff/jackdiffamp.toml stability --corner {corner} --at gain_setting=4 -j 1"
 GRADIENT_COMMAND = "python3 tools/fbnet_gradient.py build/gds/jda_fbnet.gds"
 
 # NETS
@@ -88,7 +88,8 @@ def margins(corner, schematic):
     """Both margins at gain 4, or None and the bench's own line where it gave none."""
     command = STABILITY.format(corner=corner) + (" --schematic" if schematic else "")
     done = subprocess.run(command.split(), cwd=ROOT, capture_output=True, text=True)
-    line = next((line for line in done.stdout.splitlines() if line.startswith(f"stability {corner}:")), None)
+    line = next((line for line in done.stdout.splitlines()
+                 if re.match(rf"stability {corner}( gain_setting=4)?:", line)), None)
     if line is None:
         sys.exit(f"stability bench did not run at {corner}:\n{done.stdout}{done.stderr}")
     found = dict(re.findall(r"(dm_pm_deg|cm_pm_deg)=([-\d.eE+]+)", line))

@@ -37,9 +37,12 @@ test: $(GDS)
 # The kit's PCells load in the Python that ships with KLayout's module, $(PYTHON_EXE).
 layout: $(GDS)
 
+# The kit's PCell library writes a preprocessed module under a fixed name in the temporary
+# folder and deletes it, so two builds at once (signoff's faults run side by side) break each
+# other. Each build gets a temporary folder of its own.
 build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	$(PYTHON_EXE) $<
+	@scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) $<; status=$$?; rm -rf $$scratch; exit $$status
 
 # Every part of every N+ area within 20 um of a substrate tie, which the kit's LU.b checks
 # only for some part of each transistor

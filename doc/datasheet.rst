@@ -1363,7 +1363,8 @@ held for two cycles, so an enable pulse that spans a single rising edge is ignor
 - enable high drops pd at the taking edge (60 to 80 ns), where the change from gain 4 to the gain
   in force starts. ready rises WAKE_CYCLES = 256 cycles after that edge (5.12 us), or
   2 + SETTLE_CYCLES cycles after it if that is later. WAKE_CYCLES is sized on the wake bench's
-  slowest wake-up, with about 1 us of margin.
+  slowest wake-up. That was 4.15 us with three cells as schematics and is 4.77 us with every
+  cell extracted, so the margin is now 0.35 us.
 - An enable that rises before pd is high is held back and taken at the edge after pd rises, so
   the shortest power-down is one cycle.
 
@@ -1745,7 +1746,9 @@ Crossings
 
 The crossings that the ranges allow and CI does not run are simulated by ``make crossings`` with
 every bench once and no mismatch samples, and recorded in the crossings record
-(doc/crossings.rst), with the core extracted. Six crossings were run: ff at 3.6 V and -40 C, ff at
+(doc/crossings.rst). That record was made with jda_ota and jda_cmfb extracted and the other
+cells as schematics, before power-down was added, and has not been made again with every cell
+extracted, so it holds no wake-up figures. Six crossings were run: ff at 3.6 V and -40 C, ff at
 3.0 V and 125 C, ff with wcs passives at 27 C, ss at 3.0 V and -40 C with vicm 1.0 V (where the
 gain-2 function bench swings each output to 0.7 and 1.7 V), and ss at 3.0 V and 125 C with
 vicm 1.4 V (where the gain switches' resistance is largest). Every row that holds at these

@@ -42,11 +42,11 @@ amplifier running. When pd falls, the bias start-up fires again and the amplifie
 
 | Mode | pd | Gain controls | Supply current at tt |
 |---|---|---|---|
-| gain 2, 4 or 8 | 0 V | as in the table above | 1.58 mA |
-| power-down | vddl | all 0 V | 0.18 uA |
+| gain 2, 4 or 8 | 0 V | as in the table above | 1.61 mA |
+| power-down | vddl | all 0 V | 0.29 uA |
 
 The supply currents are the function and wake benches' figures at tt in the whole run of the
-results below, with jda_ota and jda_cmfb extracted.
+results below, with every analog cell extracted.
 
 The gain control logic, jda_gain_control (`rtl/jda_gain_control.sv`), drives the four controls
 and pd from the chip's 2-bit gain code and its enable in the 1.2 V core domain. When the gain
@@ -96,32 +96,32 @@ corner, both loops' margins and the main curves, for a designer who integrates t
 
 <!-- results: made by tools/results.py -->
 
-Made by `signoff run signoff/jackdiffamp.toml` on 2026-12-26, with jda_ota and jda_cmfb extracted (capacitance only) and jda_bias, jda_levelshift and jda_fbnet as schematics, at the five corners of the locked limits. Worst is the figure furthest from its limit over all corners and, for start-up, both supply ramps. Rows below the locked ones are the project's own.
+Made by `signoff run signoff/jackdiffamp.toml` on 2026-12-26, with every analog cell (jda_bias, jda_levelshift, jda_fbnet, jda_ota and jda_cmfb) extracted (capacitance only), at the five corners of the locked limits. Worst is the figure furthest from its limit over all corners and, for start-up, both supply ramps. Rows below the locked ones are the project's own.
 
-The Source column says 'extracted core' for a bench figure, simulated with jda_ota and jda_cmfb extracted, 'schematic' for the level shifters' own bench, and 'model' for a figure of the Python model. The gain-step bench runs the gain control logic's RTL in Icarus through d_cosim, the logic bench simulates the RTL and a gate-level netlist, and the flow's figures come from the routed logic. signoff's own label for these runs is schematic, because jda_bias, jda_levelshift and jda_fbnet stay schematics.
+The Source column says 'extracted' for a bench figure, simulated with every analog cell extracted, and 'model' for a figure of the Python model. signoff's own label for these runs is configured. The gain-step bench runs the gain control logic's RTL in Icarus through d_cosim, the logic bench simulates the RTL and a gate-level netlist, and the flow's figures come from the routed logic.
 
 | Row | Limit | Unit | tt | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|---|
-| gain_typical | at least 3.98, at most 4.02 | V/V | 3.9996 | 3.9996 | tt | extracted core | met |
-| gain | at least 3.96, at most 4.04 | V/V | 3.9996 | 3.9982 | slow_cold | extracted core | met |
-| supply_current | at most 2 | mA | 1.5774 | 1.5774 | tt | extracted core | met |
-| noise_100k | at most 15 | nV/rtHz | 10.042 | 12.619 | slow_hot | extracted core | met |
-| noise_10k | at most 25 | nV/rtHz | 15.487 | 19.827 | slow_hot | extracted core | met (stretch) |
-| dm_phase_margin | at least 60 | deg | 84.91 | 81.48 | fast_hot | extracted core | met |
-| cm_phase_margin | at least 55 | deg | 69.63 | 68.45 | fast_hot | extracted core | met |
-| cm_phase_margin_stretch | at least 65 | deg | 69.63 | 68.45 | fast_hot | extracted core | met (stretch) |
-| settling | at most 300 | ns | 134.63 | 182.03 | slow_cold | extracted core | met |
-| cm_step_error | at most 5 | mV | 1.0073 | 1.1723 | slow_cold | extracted core | met |
-| cm_step_rebound | at most 20 | % | 7.6524 | 8.0572 | skew_hot | extracted core | met |
-| startup | at most 10 | mV | 2.0468 | 4.3287 | fast_hot tramp=1e-05 | extracted core | met |
-| offset_sigma | at most 2 | mV | 0.42979 | 0.42979 | tt, sigma of 40 samples | extracted core | met |
-| model_noise | at least -1, at most 1 | dB | -0.002095 | -0.0040567 | slow_hot | model | met |
-| gain2_typical | at least 1.99, at most 2.01 | V/V | 1.9999 | 1.9999 | tt gain_setting=2 | extracted core | met |
-| gain2 | at least 1.98, at most 2.02 | V/V | 1.9999 | 1.9993 | slow_cold gain_setting=2 | extracted core | met |
-| gain8_typical | at least 7.96, at most 8.04 | V/V | 7.9983 | 7.9983 | tt gain_setting=8 | extracted core | met |
-| gain8 | at least 7.92, at most 8.08 | V/V | 7.9983 | 7.995 | slow_cold gain_setting=8 | extracted core | met |
-| dm_phase_margin_modes | at least 60 | deg | 72.57 | 67.35 | fast_hot gain_setting=2 | extracted core | met |
-| cm_phase_margin_modes | at least 55 | deg | 69.69 | 68.48 | skew_hot gain_setting=8 | extracted core | met |
+| gain_typical | at least 3.98, at most 4.02 | V/V | 3.9996 | 3.9996 | tt | extracted | met |
+| gain | at least 3.96, at most 4.04 | V/V | 3.9996 | 3.9982 | slow_cold | extracted | met |
+| supply_current | at most 2 | mA | 1.6088 | 1.6088 | tt | extracted | met |
+| noise_100k | at most 15 | nV/rtHz | 10.005 | 12.571 | slow_hot | extracted | met |
+| noise_10k | at most 25 | nV/rtHz | 15.463 | 19.799 | slow_hot | extracted | met (stretch) |
+| dm_phase_margin | at least 60 | deg | 84.8 | 81.33 | fast_hot | extracted | met |
+| cm_phase_margin | at least 55 | deg | 69.68 | 68.49 | fast_hot | extracted | met |
+| cm_phase_margin_stretch | at least 65 | deg | 69.68 | 68.49 | fast_hot | extracted | met (stretch) |
+| settling | at most 300 | ns | 132.34 | 179.03 | slow_cold | extracted | met |
+| cm_step_error | at most 5 | mV | 0.98039 | 1.1469 | slow_cold | extracted | met |
+| cm_step_rebound | at most 20 | % | 7.5998 | 8.0098 | skew_hot | extracted | met |
+| startup | at most 10 | mV | 2.1243 | 4.4281 | fast_hot tramp=0.001 | extracted | met |
+| offset_sigma | at most 2 | mV | 0.42683 | 0.42683 | tt, sigma of 40 samples | extracted | met |
+| model_noise | at least -1, at most 1 | dB | -0.0020765 | -0.004034 | slow_hot | model | met |
+| gain2_typical | at least 1.99, at most 2.01 | V/V | 1.9999 | 1.9999 | tt gain_setting=2 | extracted | met |
+| gain2 | at least 1.98, at most 2.02 | V/V | 1.9999 | 1.9993 | slow_cold gain_setting=2 | extracted | met |
+| gain8_typical | at least 7.96, at most 8.04 | V/V | 7.9983 | 7.9983 | tt gain_setting=8 | extracted | met |
+| gain8 | at least 7.92, at most 8.08 | V/V | 7.9983 | 7.995 | slow_cold gain_setting=8 | extracted | met |
+| dm_phase_margin_modes | at least 60 | deg | 72.27 | 67.03 | fast_hot gain_setting=2 | extracted | met |
+| cm_phase_margin_modes | at least 55 | deg | 69.74 | 68.51 | skew_hot gain_setting=8 | extracted | met |
 | logic_bench | at most 0 | count | 0 | 0 | no corner | RTL and gate-level netlist | met |
 | logic_reset | at most 0 | count | 0 | 0 | no corner | RTL and gate-level netlist | met |
 | flow_setup_slow | at least 0 | ns | 14.817 | 14.817 | no corner | routed logic | met |
@@ -129,73 +129,73 @@ The Source column says 'extracted core' for a bench figure, simulated with jda_o
 | flow_hold_slow | at least 0 | ns | 0.1591 | 0.1591 | no corner | routed logic | met |
 | flow_hold_fast | at least 0 | ns | 0.0998 | 0.0998 | no corner | routed logic | met |
 | flow_violations | at most 0 | count | 0 | 0 | no corner | routed logic | met |
-| overdrive_recovery | at most 1000 | ns | 317.17 | 598.13 | slow_cold | extracted core | met |
-| gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9924 to 4.0077 | 4.0077 | tt, 3sigma of 40 samples | extracted core | met |
-| gain2_mismatch | at least 1.99, at most 2.01 | V/V | 1.9962 to 2.0035 | 1.9962 | tt gain_setting=2, 3sigma of 40 samples | extracted core | met |
-| gain8_mismatch | at least 7.96, at most 8.04 | V/V | 7.9852 to 8.0136 | 7.9852 | tt gain_setting=8, 3sigma of 40 samples | extracted core | met |
-| ocm_error | at least -10, at most 10 | mV | 2.0471 | 4.3295 | fast_hot | extracted core | met |
-| ocm_error_mismatch | at least -10, at most 10 | mV | -5.7544 to 9.0239 | 9.0239 | tt, 3sigma of 40 samples | extracted core | met |
-| startup_logic_absent | at most 10 | mV | 2.0468 | 4.3287 | fast_hot tramp=1e-05 vddl=0 | extracted core | met |
-| noise_100k_modes | at most 15 | nV/rtHz | 13.826 | 17.265 | slow_hot gain_setting=2 | extracted core | missed (stretch) |
-| settling_modes | at most 300 | ns | 95.677 | 257.3 | slow_cold gain_setting=8 | extracted core | met (stretch) |
-| levelshift_current | at most 10 | uA | 4.2095 | 6.28 | skew_hot | schematic | met |
-| levelshift_current_gain4 | at most 0.1 | uA | 0.0012339 | 0.0088465 | fast_hot | schematic | met |
-| levelshift_on_delay | at most 20 | ns | 10.361 | 15.103 | slow_cold | schematic | met |
-| levelshift_off_delay | at most 40 | ns | 20.711 | 26.796 | slow_cold | schematic | met |
-| levelshift_reset_order | at least 0 | ns | 10.026 | 8.02 | skew_hot | schematic | met |
-| gainstep_settling | at most 1000 | ns | 218.85 | 269.96 | slow_hot | extracted core, logic as RTL | met |
-| gainstep_ready_margin | at least 0 | ns | 103.95 | 52.84 | slow_hot | extracted core, logic as RTL | met |
-| gainstep_reset_excursion | at most 300 | mV | 9.9041 | 11.019 | skew_hot | extracted core, logic as RTL | met |
-| pd_current | at most 1 | uA | 0.17508 | 0.26856 | fast_hot gain_setting=8 | extracted core | met |
-| pd_input_current | at most 1 | uA | 0.063261 | 0.10801 | slow_hot gain_setting=8 | extracted core | met |
-| wake_time | at most 5 | us | 2.8583 | 4.1467 | slow_cold gain_setting=8 | extracted core | met |
-| pd_gate_voltage | at most 3.3 | V | 2.992 | 3.2345 | fast_hot gain_setting=8 | extracted core | met |
+| overdrive_recovery | at most 1000 | ns | 315.21 | 595.62 | slow_cold | extracted | met |
+| gain_mismatch | at least 3.98, at most 4.02 | V/V | 3.9916 to 4.0066 | 3.9916 | tt, 3sigma of 40 samples | extracted | met |
+| gain2_mismatch | at least 1.99, at most 2.01 | V/V | 1.9968 to 2.0029 | 1.9968 | tt gain_setting=2, 3sigma of 40 samples | extracted | met |
+| gain8_mismatch | at least 7.96, at most 8.04 | V/V | 7.9826 to 8.0135 | 7.9826 | tt gain_setting=8, 3sigma of 40 samples | extracted | met |
+| ocm_error | at least -10, at most 10 | mV | 2.1246 | 4.4289 | fast_hot | extracted | met |
+| ocm_error_mismatch | at least -10, at most 10 | mV | -5.5829 to 8.7019 | 8.7019 | tt, 3sigma of 40 samples | extracted | met |
+| startup_logic_absent | at most 10 | mV | 2.1243 | 4.4281 | fast_hot tramp=0.001 vddl=0 | extracted | met |
+| noise_100k_modes | at most 15 | nV/rtHz | 13.785 | 17.212 | slow_hot gain_setting=2 | extracted | missed (stretch) |
+| settling_modes | at most 300 | ns | 94.732 | 253.18 | slow_cold gain_setting=8 | extracted | met (stretch) |
+| levelshift_current | at most 10 | uA | 4.2934 | 6.4071 | skew_hot | extracted | met |
+| levelshift_current_gain4 | at most 0.1 | uA | 0.001702 | 0.0091031 | fast_hot | extracted | met |
+| levelshift_on_delay | at most 20 | ns | 11.906 | 16.224 | slow_cold | extracted | met |
+| levelshift_off_delay | at most 40 | ns | 20.709 | 26.405 | slow_cold | extracted | met |
+| levelshift_reset_order | at least 0 | ns | 8.259 | 6.695 | skew_hot | extracted | met |
+| gainstep_settling | at most 1000 | ns | 216.49 | 267.35 | slow_hot | extracted, logic as RTL | met |
+| gainstep_ready_margin | at least 0 | ns | 106.31 | 55.45 | slow_hot | extracted, logic as RTL | met |
+| gainstep_reset_excursion | at most 300 | mV | 7.9025 | 9.6016 | skew_hot | extracted, logic as RTL | met |
+| pd_current | at most 1 | uA | 0.28998 | 0.43243 | fast_hot gain_setting=8 | extracted | met |
+| pd_input_current | at most 1 | uA | 0.063095 | 0.1035 | fast_hot gain_setting=8 | extracted | met |
+| wake_time | at most 5 | us | 3.0283 | 4.7664 | slow_cold gain_setting=8 | extracted | met |
+| pd_gate_voltage | at most 3.3 | V | 2.9973 | 3.2726 | fast_hot gain_setting=4 | extracted | met |
 | flow_clock_period | at most 20 | ns | 20 | 20 | no corner | routed logic | met |
-| model_noise_100k | at most 15 | nV/rtHz | 10.042 | 12.616 | slow_hot | model | met |
+| model_noise_100k | at most 15 | nV/rtHz | 10.004 | 12.568 | slow_hot | model | met |
 
 Both loops at gain 4, from the stability bench of the same run (two injections at the output-stage drains, the same netlists). The datasheet gives them at gains 2 and 8 as well.
 
 | Corner | DM margin (deg) | DM crossover (MHz) | DM gain margin (dB) | CM margin (deg) | CM crossover (MHz) | CM gain margin (dB) | CM margin, inductor and capacitor break (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 84.9 | 9.53 | 30.7 | 69.6 | 3.70 | 28.1 | 72.4 |
-| slow_hot | 86.0 | 7.55 | 31.0 | 69.5 | 3.00 | 28.7 | 72.2 |
-| slow_cold | 87.1 | 7.96 | 30.6 | 70.1 | 3.12 | 29.2 | 72.7 |
-| fast_hot | 81.5 | 11.37 | 29.7 | 68.5 | 4.32 | 26.4 | 71.5 |
-| skew_hot | 82.2 | 11.28 | 29.6 | 68.5 | 4.24 | 26.9 | 71.4 |
+| tt | 84.8 | 9.68 | 30.7 | 69.7 | 3.74 | 28.2 | 72.5 |
+| slow_hot | 85.9 | 7.67 | 31.1 | 69.6 | 3.04 | 28.9 | 72.4 |
+| slow_cold | 87.0 | 8.08 | 30.6 | 70.2 | 3.15 | 29.4 | 72.8 |
+| fast_hot | 81.3 | 11.54 | 29.8 | 68.5 | 4.38 | 26.6 | 71.5 |
+| skew_hot | 82.0 | 11.45 | 29.7 | 68.5 | 4.29 | 27.0 | 71.5 |
 
-The inductor-and-capacitor break reads the CM margin 2.6 to 3.0 degrees higher than the two injections, because it opens the drive side from the output-side load and ignores reverse transmission through the break.
+The inductor-and-capacitor break reads the CM margin 2.6 to 3.1 degrees higher than the two injections, because it opens the drive side from the output-side load and ignores reverse transmission through the break.
 
 The model against the transistors at each gain setting, from the model bench of the same run. The model's parameters come from block decks on the same netlists, so it sees the extracted core. The transistors' gain is the function bench's at 100 kHz and their noise is the noise bench's, each run at that gain setting. Noise is input-referred, in nV/rtHz.
 
 | Corner | Gain setting | Gain, model | Gain, transistors | 100 kHz, model | 100 kHz, transistors | Difference (dB) |
 |---|---|---|---|---|---|---|
-| tt | 2 | 1.9999 | 1.9999 | 13.82 | 13.83 | -0.001 |
-| tt | 4 | 3.9998 | 3.9996 | 10.04 | 10.04 | -0.001 |
-| tt | 8 | 7.9991 | 7.9983 | 9.191 | 9.192 | -0.001 |
-| slow_hot | 2 | 2.0004 | 2.0004 | 17.26 | 17.26 | -0.002 |
-| slow_hot | 4 | 4.0005 | 4.0002 | 12.62 | 12.62 | -0.002 |
-| slow_hot | 8 | 8.0004 | 7.999 | 11.54 | 11.55 | -0.002 |
-| slow_cold | 2 | 1.9993 | 1.9993 | 12.62 | 12.62 | -0.002 |
-| slow_cold | 4 | 3.9984 | 3.9982 | 9.16 | 9.161 | -0.001 |
-| slow_cold | 8 | 7.9963 | 7.995 | 8.394 | 8.396 | -0.001 |
-| fast_hot | 2 | 2 | 2 | 15.47 | 15.48 | -0.002 |
-| fast_hot | 4 | 3.9998 | 3.9997 | 11.26 | 11.26 | -0.002 |
-| fast_hot | 8 | 7.9989 | 7.9987 | 10.29 | 10.3 | -0.001 |
-| skew_hot | 2 | 1.9995 | 1.9995 | 15.7 | 15.7 | -0.002 |
-| skew_hot | 4 | 3.9988 | 3.9988 | 11.45 | 11.45 | -0.001 |
-| skew_hot | 8 | 7.997 | 7.9969 | 10.47 | 10.47 | -0.001 |
+| tt | 2 | 1.9999 | 1.9999 | 13.78 | 13.78 | -0.001 |
+| tt | 4 | 3.9998 | 3.9996 | 10 | 10 | -0.001 |
+| tt | 8 | 7.9992 | 7.9983 | 9.158 | 9.159 | -0.001 |
+| slow_hot | 2 | 2.0004 | 2.0004 | 17.21 | 17.21 | -0.003 |
+| slow_hot | 4 | 4.0005 | 4.0002 | 12.57 | 12.57 | -0.002 |
+| slow_hot | 8 | 8.0004 | 7.9991 | 11.5 | 11.5 | -0.002 |
+| slow_cold | 2 | 1.9993 | 1.9993 | 12.59 | 12.59 | -0.002 |
+| slow_cold | 4 | 3.9984 | 3.9982 | 9.126 | 9.128 | -0.001 |
+| slow_cold | 8 | 7.9963 | 7.995 | 8.365 | 8.366 | -0.001 |
+| fast_hot | 2 | 2 | 2 | 15.43 | 15.43 | -0.002 |
+| fast_hot | 4 | 3.9998 | 3.9997 | 11.22 | 11.22 | -0.002 |
+| fast_hot | 8 | 7.9989 | 7.9988 | 10.26 | 10.26 | -0.001 |
+| skew_hot | 2 | 1.9995 | 1.9995 | 15.65 | 15.66 | -0.002 |
+| skew_hot | 4 | 3.9989 | 3.9988 | 11.41 | 11.41 | -0.001 |
+| skew_hot | 8 | 7.997 | 7.9969 | 10.43 | 10.43 | -0.001 |
 
 At gain 4 the model bench runs the noise bench's deck itself, and the model_noise row judges the two over the band:
 
 | Corner | 10 kHz, model | 10 kHz, transistors | 100 kHz, model | 100 kHz, transistors | 1 kHz to 1 MHz, model (uV) | 1 kHz to 1 MHz, transistors (uV) | Difference (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 15.49 | 15.49 | 10.04 | 10.04 | 9.903 | 9.905 | -0.002 |
-| slow_hot | 19.82 | 19.83 | 12.62 | 12.62 | 12.43 | 12.44 | -0.004 |
-| slow_cold | 13.62 | 13.63 | 9.16 | 9.161 | 9.048 | 9.051 | -0.003 |
-| fast_hot | 18.2 | 18.21 | 11.26 | 11.26 | 11.08 | 11.09 | -0.003 |
-| skew_hot | 19.08 | 19.09 | 11.45 | 11.45 | 11.26 | 11.26 | -0.002 |
+| tt | 15.46 | 15.46 | 10 | 10 | 9.865 | 9.868 | -0.002 |
+| slow_hot | 19.79 | 19.8 | 12.57 | 12.57 | 12.38 | 12.39 | -0.004 |
+| slow_cold | 13.6 | 13.6 | 9.126 | 9.128 | 9.015 | 9.018 | -0.003 |
+| fast_hot | 18.18 | 18.19 | 11.22 | 11.22 | 11.04 | 11.05 | -0.003 |
+| skew_hot | 19.07 | 19.07 | 11.41 | 11.41 | 11.22 | 11.22 | -0.002 |
 
-The model's offset sigma is 0.391 to 0.401 mV over the corners, against 0.43 mV from the offset bench's mismatch run (tt, sigma of 40 samples). The model leaves out the cascodes, the output stage and the tail, and 40 samples fix a sigma only to about 11% (one standard error).
+The model's offset sigma is 0.391 to 0.401 mV over the corners, against 0.427 mV from the offset bench's mismatch run (tt, sigma of 40 samples). The model leaves out the cascodes, the output stage and the tail, and 40 samples fix a sigma only to about 11% (one standard error).
 
 <!-- end of results -->
 

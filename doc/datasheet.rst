@@ -201,11 +201,10 @@ Performance
 
 .. results: made by tools/datasheet.py
 
-The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict PASS), whose report.json is dated 2026-12-26. When this section was made, the project stood at commit 079bb52 with uncommitted changes.
-Of the 28 input files that the run read, 2 have changed since: ``build/gds/jda_cmfb.gds``, ``build/gds/jda_ota.gds``.
+The figures and plots come from ``signoff run signoff/jackdiffamp.toml`` (signoff 1.6c, verdict FAIL), whose report.json is dated 2026-12-26. When this section was made, the project stood at commit 448592d with uncommitted changes.
+Of the 31 input files that the run read, 5 have changed since: ``build/gds/jda_bias.gds``, ``build/gds/jda_cmfb.gds``, ``build/gds/jda_fbnet.gds``, ``build/gds/jda_levelshift.gds``, ``build/gds/jda_ota.gds``.
 
-The benches of the whole amplifier simulate jda_ota and jda_cmfb from their extracted layout (capacitance only) and jda_bias, jda_levelshift and jda_fbnet as schematics. signoff's own netlist column reads 'schematic' while any cell of a run is one, so the Source column below says 'extracted core' for such a bench's figure and 'model' for a figure of the Python model.
-The levelshift bench simulates schematics alone, so its rows say 'schematic'.
+The benches of the whole amplifier simulate every analog cell (jda_bias, jda_levelshift, jda_fbnet, jda_ota and jda_cmfb) from its extracted layout (capacitance only), and signoff's own netlist column reads 'configured'. The Source column below says 'extracted core' for a bench's figure and 'model' for a figure of the Python model.
 
 The logic bench simulates the RTL and the synthesised netlist in Icarus, so its rows say 'RTL and gate-level netlist'. The flow bench places and routes the logic and times it with OpenSTA, so its rows say 'routed logic'.
 
@@ -257,169 +256,169 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at most 2
      - mA
-     - 1.5774
+     - 1.6088
      -
      -
      -
      -
-     - 1.5774
-     - 1.5774
+     - 1.6088
+     - 1.6088
      - extracted core
      - met
    * - input-referred noise at 100 kHz, feedback network included (``noise_100k``)
      -
      - at most 15
      - nV/rtHz
-     - 10.042
-     - 12.619
-     - 9.161
-     - 11.262
-     - 11.453
-     - 9.161
-     - 12.619
+     - 10.005
+     - 12.571
+     - 9.1276
+     - 11.22
+     - 11.413
+     - 9.1276
+     - 12.571
      - extracted core
      - met
    * - input-referred noise at 10 kHz, feedback network included (``noise_10k``)
      -
      - at most 25
      - nV/rtHz
-     - 15.487
-     - 19.827
-     - 13.627
-     - 18.206
-     - 19.088
-     - 13.627
-     - 19.827
+     - 15.463
+     - 19.799
+     - 13.603
+     - 18.189
+     - 19.073
+     - 13.603
+     - 19.799
      - extracted core
      - met (stretch)
    * - differential loop phase margin, two-injection method (``dm_phase_margin``)
      -
      - at least 60
      - deg
-     - 84.91
-     - 85.98
-     - 87.08
-     - 81.48
-     - 82.17
-     - 81.48
-     - 87.08
+     - 84.8
+     - 85.89
+     - 87
+     - 81.33
+     - 81.99
+     - 81.33
+     - 87
      - extracted core
      - met
    * - common-mode loop phase margin, two-injection method (``cm_phase_margin``)
      -
      - at least 55
      - deg
-     - 69.63
-     - 69.52
-     - 70.09
-     - 68.45
-     - 68.53
-     - 68.45
-     - 70.09
+     - 69.68
+     - 69.58
+     - 70.15
+     - 68.49
+     - 68.55
+     - 68.49
+     - 70.15
      - extracted core
      - met
    * - common-mode loop phase margin, two-injection method (``cm_phase_margin_stretch``)
      -
      - at least 65
      - deg
-     - 69.63
-     - 69.52
-     - 70.09
-     - 68.45
-     - 68.53
-     - 68.45
-     - 70.09
+     - 69.68
+     - 69.58
+     - 70.15
+     - 68.49
+     - 68.55
+     - 68.49
+     - 70.15
      - extracted core
      - met (stretch)
    * - settling to 0.1% after a 0.5 V differential input step (``settling``)
      -
      - at most 300
      - ns
-     - 134.63
-     - 161.5
-     - 182.03
-     - 97.252
-     - 99
-     - 97.252
-     - 182.03
+     - 132.34
+     - 158.92
+     - 179.03
+     - 95.485
+     - 97.264
+     - 95.485
+     - 179.03
      - extracted core
      - met
    * - output common-mode error from 200 ns after a 200 mV input common-mode step (``cm_step_error``)
      -
      - at most 5
      - mV
-     - 1.0073
-     - 1.0165
-     - 1.1723
-     - 0.82645
-     - 0.89427
-     - 0.82645
-     - 1.1723
+     - 0.98039
+     - 0.99335
+     - 1.1469
+     - 0.80071
+     - 0.8673
+     - 0.80071
+     - 1.1469
      - extracted core
      - met
    * - opposite output common-mode excursion after a 200 mV input common-mode step, as a share of the first (``cm_step_rebound``)
      -
      - at most 20
      - \%
-     - 7.6524
-     - 7.2014
-     - 7.7966
-     - 7.5779
-     - 8.0572
-     - 7.2014
-     - 8.0572
+     - 7.5998
+     - 7.1669
+     - 7.7451
+     - 7.5131
+     - 8.0098
+     - 7.1669
+     - 8.0098
      - extracted core
      - met
    * - output error with 100 mV differential input, 20 us after a supply ramp of 10 us and of 1 ms (``startup``)
      - supply ramp 10 us
      - at most 10
      - mV
-     - 2.0468
-     - 0.96947
-     - 0.24213
-     - 4.3287
-     - 3.6888
-     - 0.24213
-     - 4.3287
+     - 2.1243
+     - 1.0465
+     - 0.30641
+     - 4.4281
+     - 3.7944
+     - 0.30641
+     - 4.4281
      - extracted core
      - met
    * - output error with 100 mV differential input, 20 us after a supply ramp of 10 us and of 1 ms (``startup``)
      - supply ramp 1 ms
      - at most 10
      - mV
-     - 2.0468
-     - 0.96947
-     - 0.24213
-     - 4.3287
-     - 3.6888
-     - 0.24213
-     - 4.3287
+     - 2.1243
+     - 1.0465
+     - 0.30641
+     - 4.4281
+     - 3.7944
+     - 0.30641
+     - 4.4281
      - extracted core
      - met
    * - input offset sigma, untrimmed (``offset_sigma``)
      -
      - at most 2
      - mV
-     - 0.42979 (sigma of 40 samples)
+     - 0.42683 (sigma of 40 samples)
      -
      -
      -
      -
-     - 0.42979
-     - 0.42979
+     - 0.42683
+     - 0.42683
      - extracted core
      - met
    * - model against transistors, noise integrated from 1 kHz to 1 MHz (``model_noise``)
      -
      - at least -1, at most 1
      - dB
-     - -0.002095
-     - -0.0040567
-     - -0.0030256
-     - -0.0025364
-     - -0.0022888
-     - -0.0040567
-     - -0.002095
+     - -0.0020765
+     - -0.004034
+     - -0.0030087
+     - -0.0025264
+     - -0.0022836
+     - -0.004034
+     - -0.0020765
      - model
      - met
    * - differential gain at the gain-2 setting, input pins to output pins, 100 kHz (``gain2_typical``)
@@ -466,64 +465,64 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - at least 7.92, at most 8.08
      - V/V
      - 7.9983
-     - 7.999
+     - 7.9991
      - 7.995
-     - 7.9987
+     - 7.9988
      - 7.9969
      - 7.995
-     - 7.999
+     - 7.9991
      - extracted core
      - met
    * - differential loop phase margin at the gain-2 and gain-8 settings, two-injection method (``dm_phase_margin_modes``)
      - gain 2
      - at least 60
      - deg
-     - 72.57
-     - 74.68
-     - 76.04
-     - 67.35
-     - 68.27
-     - 67.35
-     - 76.04
+     - 72.27
+     - 74.37
+     - 75.75
+     - 67.03
+     - 67.9
+     - 67.03
+     - 75.75
      - extracted core
      - met
    * - differential loop phase margin at the gain-2 and gain-8 settings, two-injection method (``dm_phase_margin_modes``)
      - gain 8
      - at least 60
      - deg
-     - 84.6
-     - 85.53
-     - 85.8
-     - 82.55
-     - 82.78
-     - 82.55
-     - 85.8
+     - 84.54
+     - 85.47
+     - 85.75
+     - 82.47
+     - 82.67
+     - 82.47
+     - 85.75
      - extracted core
      - met
    * - common-mode loop phase margin at the gain-2 and gain-8 settings, two-injection method (``cm_phase_margin_modes``)
      - gain 2
      - at least 55
      - deg
-     - 69.69
-     - 69.62
-     - 70.11
-     - 68.54
-     - 68.55
-     - 68.54
-     - 70.11
+     - 69.74
+     - 69.68
+     - 70.17
+     - 68.57
+     - 68.58
+     - 68.57
+     - 70.17
      - extracted core
      - met
    * - common-mode loop phase margin at the gain-2 and gain-8 settings, two-injection method (``cm_phase_margin_modes``)
      - gain 8
      - at least 55
      - deg
-     - 69.69
-     - 69.71
-     - 70.08
-     - 68.53
-     - 68.48
-     - 68.48
-     - 70.08
+     - 69.75
+     - 69.78
+     - 70.14
+     - 68.56
+     - 68.51
+     - 68.51
+     - 70.14
      - extracted core
      - met
    * - gain control logic, cycles that disagree with the testbench's reference model (``logic_bench``)
@@ -621,364 +620,364 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at most 1000
      - ns
-     - 317.17
-     - 383.3
-     - 598.13
-     - 235.29
-     - 262.92
-     - 235.29
-     - 598.13
+     - 315.21
+     - 382.79
+     - 595.62
+     - 233.32
+     - 267.32
+     - 233.32
+     - 595.62
      - extracted core
      - met
    * - differential gain under mismatch, 3 sigma about the mean (``gain_mismatch``)
      -
      - at least 3.98, at most 4.02
      - V/V
-     - 3.9924 to 4.0077 (3sigma of 40 samples)
+     - 3.9916 to 4.0066 (3sigma of 40 samples)
      -
      -
      -
      -
-     - 3.9924
-     - 4.0077
+     - 3.9916
+     - 4.0066
      - extracted core
      - met
    * - differential gain at the gain-2 setting under mismatch, 3 sigma about the mean (``gain2_mismatch``)
      - gain 2
      - at least 1.99, at most 2.01
      - V/V
-     - 1.9962 to 2.0035 (3sigma of 40 samples)
+     - 1.9968 to 2.0029 (3sigma of 40 samples)
      -
      -
      -
      -
-     - 1.9962
-     - 2.0035
+     - 1.9968
+     - 2.0029
      - extracted core
      - met
    * - differential gain at the gain-8 setting under mismatch, 3 sigma about the mean (``gain8_mismatch``)
      - gain 8
      - at least 7.96, at most 8.04
      - V/V
-     - 7.9852 to 8.0136 (3sigma of 40 samples)
+     - 7.9826 to 8.0135 (3sigma of 40 samples)
      -
      -
      -
      -
-     - 7.9852
-     - 8.0136
+     - 7.9826
+     - 8.0135
      - extracted core
      - met
    * - output common mode less vocm, idle (``ocm_error``)
      -
      - at least -10, at most 10
      - mV
-     - 2.0471
-     - 0.96999
-     - 0.24239
-     - 4.3295
-     - 3.6891
-     - 0.24239
-     - 4.3295
+     - 2.1246
+     - 1.047
+     - 0.30505
+     - 4.4289
+     - 3.7947
+     - 0.30505
+     - 4.4289
      - extracted core
      - met
    * - output common mode less vocm, idle, under mismatch, 3 sigma about the mean (``ocm_error_mismatch``)
      -
      - at least -10, at most 10
      - mV
-     - -5.7544 to 9.0239 (3sigma of 40 samples)
+     - -5.5829 to 8.7019 (3sigma of 40 samples)
      -
      -
      -
      -
-     - -5.7544
-     - 9.0239
+     - -5.5829
+     - 8.7019
      - extracted core
      - met
    * - error 20 us after the supply ramp, with vddl at 0 V and so every gain control at 0 V (``startup_logic_absent``)
      - supply ramp 10 us, vddl 0 V
      - at most 10
      - mV
-     - 2.0468
-     - 0.96947
-     - 0.24213
-     - 4.3287
-     - 3.6888
-     - 0.24213
-     - 4.3287
+     - 2.1243
+     - 1.0465
+     - 0.30641
+     - 4.4281
+     - 3.7944
+     - 0.30641
+     - 4.4281
      - extracted core
      - met
    * - error 20 us after the supply ramp, with vddl at 0 V and so every gain control at 0 V (``startup_logic_absent``)
      - supply ramp 1 ms, vddl 0 V
      - at most 10
      - mV
-     - 2.0468
-     - 0.96947
-     - 0.24213
-     - 4.3287
-     - 3.6888
-     - 0.24213
-     - 4.3287
+     - 2.1243
+     - 1.0465
+     - 0.30641
+     - 4.4281
+     - 3.7944
+     - 0.30641
+     - 4.4281
      - extracted core
      - met
    * - input-referred noise at 100 kHz at the gain-2 and gain-8 settings (``noise_100k_modes``)
      - gain 2
      - at most 15
      - nV/rtHz
-     - 13.826
-     - **17.265**
-     - 12.624
-     - **15.477**
-     - **15.7**
-     - 12.624
-     - **17.265**
+     - 13.785
+     - **17.212**
+     - 12.588
+     - **15.432**
+     - **15.656**
+     - 12.588
+     - **17.212**
      - extracted core
      - **missed** (stretch)
    * - input-referred noise at 100 kHz at the gain-2 and gain-8 settings (``noise_100k_modes``)
      - gain 8
      - at most 15
      - nV/rtHz
-     - 9.1918
-     - 11.545
-     - 8.3956
-     - 10.295
-     - 10.468
-     - 8.3956
-     - 11.545
+     - 9.159
+     - 11.503
+     - 8.3662
+     - 10.259
+     - 10.433
+     - 8.3662
+     - 11.503
      - extracted core
      - met (stretch)
    * - settling to 0.1% after a step that moves the differential output by 2 V, gain-2 and gain-8 settings (``settling_modes``)
      - gain 2
      - at most 300
      - ns
-     - 95.677
-     - 82.69
-     - 116.43
-     - 70.353
-     - 69.523
-     - 69.523
-     - 116.43
+     - 94.732
+     - 91.727
+     - 113.42
+     - 69.348
+     - 68.611
+     - 68.611
+     - 113.42
      - extracted core
      - met (stretch)
    * - settling to 0.1% after a step that moves the differential output by 2 V, gain-2 and gain-8 settings (``settling_modes``)
      - gain 8
      - at most 300
      - ns
-     - 200.3
-     - 250.39
-     - 257.3
-     - 154.83
-     - 157.12
-     - 154.83
-     - 257.3
+     - 197.03
+     - 246.46
+     - 253.18
+     - 152.2
+     - 154.51
+     - 152.2
+     - 253.18
      - extracted core
      - met (stretch)
    * - level shifters' supply current in the worst static state of the controls (``levelshift_current``)
      -
      - at most 10
      - uA
-     - 4.2095
-     - 4.731
-     - 3.0678
-     - 6.1294
-     - 6.28
-     - 3.0678
-     - 6.28
-     - schematic
+     - 4.2934
+     - 4.825
+     - 3.1267
+     - 6.2558
+     - 6.4071
+     - 3.1267
+     - 6.4071
+     - extracted core
      - met
    * - level shifters' supply current at gain 4, every control at 0 V (``levelshift_current_gain4``)
      -
      - at most 0.1
      - uA
-     - 0.0012339
-     - 0.0021319
-     - 0.00094302
-     - 0.0088465
-     - 0.0022257
-     - 0.00094302
-     - 0.0088465
-     - schematic
+     - 0.001702
+     - 0.0027443
+     - 0.0013239
+     - 0.0091031
+     - 0.002814
+     - 0.0013239
+     - 0.0091031
+     - extracted core
      - met
    * - slowest switch turn-on after its control's edge (``levelshift_on_delay``)
      -
      - at most 20
      - ns
-     - 10.361
-     - 10.505
-     - 15.103
-     - 7.37
-     - 7.952
-     - 7.37
-     - 15.103
-     - schematic
+     - 11.906
+     - 11.823
+     - 16.224
+     - 8.75
+     - 9.275
+     - 8.75
+     - 16.224
+     - extracted core
      - met
    * - slowest switch turn-off after its control's edge (``levelshift_off_delay``)
      -
      - at most 40
      - ns
-     - 20.711
-     - 20.111
-     - 26.796
-     - 16.246
-     - 16.156
-     - 16.156
-     - 26.796
-     - schematic
+     - 20.709
+     - 20.082
+     - 26.405
+     - 16.623
+     - 16.278
+     - 16.278
+     - 26.405
+     - extracted core
      - met
    * - when both controls of gain 2 or gain 8 fall at once, time from the new branch on to the old one off (``levelshift_reset_order``)
      -
      - at least 0
      - ns
-     - 10.026
-     - 9.606
-     - 11.274
-     - 8.389
-     - 8.02
-     - 8.02
-     - 11.274
-     - schematic
+     - 8.259
+     - 8.182
+     - 9.969
+     - 6.969
+     - 6.695
+     - 6.695
+     - 9.969
+     - extracted core
      - met
    * - from the clock edge that takes a new code to the output within 0.1% of its new value, worst change (``gainstep_settling``)
      -
      - at most 1000
      - ns
-     - 218.85
-     - 269.96
-     - 260.38
-     - 182.63
-     - 186.23
-     - 182.63
-     - 269.96
+     - 216.49
+     - 267.35
+     - 257.67
+     - 180.6
+     - 184.51
+     - 180.6
+     - 267.35
      - extracted core, logic as RTL
      - met
    * - ready's rise less the output's settling, least over the start-up and every change (``gainstep_ready_margin``)
      -
      - at least 0
      - ns
-     - 103.95
-     - 52.84
-     - 62.42
-     - 140.17
-     - 136.57
-     - 52.84
-     - 140.17
+     - 106.31
+     - 55.45
+     - 65.13
+     - 142.2
+     - 138.28
+     - 55.45
+     - 142.2
      - extracted core, logic as RTL
      - met
    * - largest output excursion beyond its old and new levels when a reset at gain 2 or 8 turns both branches of a pair at once (``gainstep_reset_excursion``)
      -
      - at most 300
      - mV
-     - 9.9041
-     - 4.6182
-     - 8.6844
-     - 10.235
-     - 11.019
-     - 4.6182
-     - 11.019
+     - 7.9025
+     - 3.4829
+     - 8.0542
+     - 6.8471
+     - 9.6016
+     - 3.4829
+     - 9.6016
      - extracted core, logic as RTL
      - met
    * - supply current in power-down, level shifters included (``pd_current``)
      - gain 4
      - at most 1
      - uA
-     - 0.17508
-     - 0.11115
-     - 0.10014
-     - 0.26824
-     - 0.18555
-     - 0.10014
-     - 0.26824
+     - 0.28998
+     - 0.1796
+     - 0.17344
+     - 0.43173
+     - 0.30969
+     - 0.17344
+     - 0.43173
      - extracted core
      - met
    * - supply current in power-down, level shifters included (``pd_current``)
      - gain 8
      - at most 1
      - uA
-     - 0.17508
-     - 0.11159
-     - 0.10037
-     - 0.26856
-     - 0.18598
-     - 0.10037
-     - 0.26856
+     - 0.29049
+     - 0.18026
+     - 0.17373
+     - 0.43243
+     - 0.31032
+     - 0.17373
+     - 0.43243
      - extracted core
      - met
    * - largest current into either input pin in power-down, both pins at vicm, from 1 us after pd's rise (``pd_input_current``)
      - gain 4
      - at most 1
      - uA
-     - 0.063261
-     - 0.10684
-     - 0.040636
-     - 0.10022
-     - 0.0895
-     - 0.040636
-     - 0.10684
+     - 0.063095
+     - 0.097444
+     - 0.041062
+     - 0.10182
+     - 0.087351
+     - 0.041062
+     - 0.10182
      - extracted core
      - met
    * - largest current into either input pin in power-down, both pins at vicm, from 1 us after pd's rise (``pd_input_current``)
      - gain 8
      - at most 1
      - uA
-     - 0.063959
-     - 0.10801
-     - 0.040357
-     - 0.10041
-     - 0.089889
-     - 0.040357
-     - 0.10801
+     - 0.063995
+     - 0.097707
+     - 0.041263
+     - 0.1035
+     - 0.087148
+     - 0.041263
+     - 0.1035
      - extracted core
      - met
    * - from pd's fall to the differential output within 0.1% and the output common mode within 5 mV of their final values (``wake_time``)
      - gain 4
      - at most 5
      - us
-     - 2.8583
-     - 3.2403
-     - 4.1236
-     - 1.9574
-     - 2.2843
-     - 1.9574
-     - 4.1236
+     - 3.0283
+     - 3.5606
+     - 4.7051
+     - 2.0314
+     - 2.4341
+     - 2.0314
+     - 4.7051
      - extracted core
      - met
    * - from pd's fall to the differential output within 0.1% and the output common mode within 5 mV of their final values (``wake_time``)
      - gain 8
      - at most 5
      - us
-     - 2.8906
-     - 3.2786
-     - 4.1467
-     - 1.9985
-     - 2.3099
-     - 1.9985
-     - 4.1467
+     - 3.0812
+     - 3.6323
+     - 4.7664
+     - 2.0871
+     - 2.4896
+     - 2.0871
+     - 4.7664
      - extracted core
      - met
    * - largest gate-to-source voltage of any MOS in jda_bias and jda_levelshift and of the output-stage holds, running, in power-down and through both transitions (``pd_gate_voltage``)
      - gain 4
      - at most 3.3
      - V
-     - 2.992
-     - 2.5198
-     - 2.751
-     - 3.2344
-     - 3.1215
-     - 2.5198
-     - 3.2344
+     - 2.9973
+     - 2.5297
+     - 2.7264
+     - 3.2726
+     - 3.1366
+     - 2.5297
+     - 3.2726
      - extracted core
      - met
    * - largest gate-to-source voltage of any MOS in jda_bias and jda_levelshift and of the output-stage holds, running, in power-down and through both transitions (``pd_gate_voltage``)
      - gain 8
      - at most 3.3
      - V
-     - 2.992
-     - 2.5199
-     - 2.751
-     - 3.2345
-     - 3.1214
-     - 2.5199
-     - 3.2345
+     - 2.997
+     - 2.5297
+     - 2.7262
+     - 3.2725
+     - 3.1365
+     - 2.5297
+     - 3.2725
      - extracted core
      - met
    * - clock period of the flow's constraints (``flow_clock_period``)
@@ -998,13 +997,13 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      -
      - at most 15
      - nV/rtHz
-     - 10.042
-     - 12.616
-     - 9.1596
-     - 11.259
-     - 11.451
-     - 9.1596
-     - 12.616
+     - 10.004
+     - 12.568
+     - 9.1261
+     - 11.218
+     - 11.411
+     - 9.1261
+     - 12.568
      - model
      - met
 
@@ -1022,50 +1021,50 @@ Both loops are broken at the output-stage drains and measured by two injections,
      - CM gain margin (dB)
      - CM phase margin, inductor-and-capacitor break (deg)
    * - tt
-     - 84.91
-     - 9.532
-     - 30.68
-     - 69.63
-     - 3.701
-     - 28.06
-     - 72.4
+     - 84.8
+     - 9.68
+     - 30.72
+     - 69.68
+     - 3.744
+     - 28.23
+     - 72.51
    * - slow_hot
-     - 85.98
-     - 7.555
-     - 31.04
-     - 69.52
-     - 3.003
-     - 28.74
-     - 72.24
+     - 85.89
+     - 7.673
+     - 31.09
+     - 69.58
+     - 3.037
+     - 28.92
+     - 72.36
    * - slow_cold
-     - 87.08
-     - 7.961
-     - 30.62
-     - 70.09
-     - 3.12
-     - 29.21
-     - 72.66
+     - 87
+     - 8.082
+     - 30.63
+     - 70.15
+     - 3.155
+     - 29.38
+     - 72.77
    * - fast_hot
-     - 81.48
-     - 11.37
-     - 29.73
-     - 68.45
-     - 4.324
-     - 26.41
-     - 71.45
+     - 81.33
+     - 11.54
+     - 29.81
+     - 68.49
+     - 4.375
+     - 26.56
+     - 71.55
    * - skew_hot
-     - 82.17
-     - 11.28
-     - 29.64
-     - 68.53
-     - 4.237
-     - 26.85
-     - 71.44
+     - 81.99
+     - 11.45
+     - 29.7
+     - 68.55
+     - 4.285
+     - 26.99
+     - 71.53
 
 Gain modes
 ~~~~~~~~~~
 
-The four controls select the gain as the pin table gives. Gain 4 is every bench's own setting, and the function, noise, stability and settle benches run again at gains 2 and 8 (folders CORNER_gain_setting_G). Each table gives a setting's figures over the five corners, with the corner of the least and greatest figure in parentheses. The bench figures come from the extracted core (jda_ota and jda_cmfb extracted, jda_bias, jda_levelshift and jda_fbnet as schematics). The input resistance is the model bench's, from an operating point of the jda_fbnet schematic: the branch's rppd string with its switch in series.
+The four controls select the gain as the pin table gives. Gain 4 is every bench's own setting, and the function, noise, stability and settle benches run again at gains 2 and 8 (folders CORNER_gain_setting_G). Each table gives a setting's figures over the five corners, with the corner of the least and greatest figure in parentheses. The bench figures come from the extracted core. The input resistance is the model bench's, from an operating point of jda_fbnet (extracted): the branch's rppd string with its switch in series.
 
 .. list-table:: Gain 2
    :header-rows: 1
@@ -1090,39 +1089,39 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - 2321.8 (slow_hot)
      - ohm
      -
-     - model bench, jda_fbnet (schematic)
+     - model bench, jda_fbnet (extracted)
    * - Input-referred noise at 100 kHz
      -
-     - 13.826
-     - **17.265** (slow_hot)
+     - 13.785
+     - **17.212** (slow_hot)
      - nV/rtHz
      - at most 15 (stretch)
      - ``noise/slow_hot_gain_setting_2`` (``noise_100k_modes``), extracted core
    * - DM phase margin
-     - 67.35 (fast_hot)
-     - 72.57
+     - 67.03 (fast_hot)
+     - 72.27
      -
      - deg
      - at least 60
      - ``stability/fast_hot_gain_setting_2`` (``dm_phase_margin_modes``), extracted core
    * - DM crossover
-     - 11.86 (slow_hot)
-     - 14.7
-     - 17.16 (fast_hot)
+     - 12.01 (slow_hot)
+     - 14.88
+     - 17.35 (fast_hot)
      - MHz
      -
      - stability bench, post.log, extracted core
    * - CM phase margin
-     - 68.54 (fast_hot)
-     - 69.69
+     - 68.57 (fast_hot)
+     - 69.74
      -
      - deg
      - at least 55
      - ``stability/fast_hot_gain_setting_2`` (``cm_phase_margin_modes``), extracted core
    * - Settling to 0.1%, 2 V differential output step
      -
-     - 95.677
-     - 116.43 (slow_cold)
+     - 94.732
+     - 113.42 (slow_cold)
      - ns
      - at most 300 (stretch)
      - ``settle/slow_cold_gain_setting_2`` (``settling_modes``), extracted core
@@ -1150,39 +1149,39 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - 1159.8 (slow_hot)
      - ohm
      -
-     - model bench, jda_fbnet (schematic)
+     - model bench, jda_fbnet (extracted)
    * - Input-referred noise at 100 kHz
      -
-     - 10.042
-     - 12.619 (slow_hot)
+     - 10.005
+     - 12.571 (slow_hot)
      - nV/rtHz
      - at most 15
      - ``noise/slow_hot`` (``noise_100k``), extracted core
    * - DM phase margin
-     - 81.48 (fast_hot)
-     - 84.91
+     - 81.33 (fast_hot)
+     - 84.8
      -
      - deg
      - at least 60
      - ``stability/fast_hot`` (``dm_phase_margin``), extracted core
    * - DM crossover
-     - 7.555 (slow_hot)
-     - 9.532
-     - 11.37 (fast_hot)
+     - 7.673 (slow_hot)
+     - 9.68
+     - 11.54 (fast_hot)
      - MHz
      -
      - stability bench, post.log, extracted core
    * - CM phase margin
-     - 68.45 (fast_hot)
-     - 69.63
+     - 68.49 (fast_hot)
+     - 69.68
      -
      - deg
      - at least 55, at least 65 (stretch)
      - ``stability/fast_hot`` (``cm_phase_margin``, ``cm_phase_margin_stretch``), extracted core
    * - Settling to 0.1%, 2 V differential output step
      -
-     - 134.63
-     - 182.03 (slow_cold)
+     - 132.34
+     - 179.03 (slow_cold)
      - ns
      - at most 300
      - ``settle/slow_cold`` (``settling``), extracted core
@@ -1200,7 +1199,7 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
    * - Gain, input pins to output pins, 100 kHz
      - 7.995 (slow_cold)
      - 7.9983
-     - 7.999 (slow_hot)
+     - 7.9991 (slow_hot)
      - V/V
      - 7.92 to 8.08, 7.96 to 8.04 at tt
      - function bench (``gain8``, ``gain8_typical``), extracted core
@@ -1210,48 +1209,48 @@ The four controls select the gain as the pin table gives. Gain 4 is every bench'
      - 1159.2 (slow_hot)
      - ohm
      -
-     - model bench, jda_fbnet (schematic)
+     - model bench, jda_fbnet (extracted)
    * - Input-referred noise at 100 kHz
      -
-     - 9.1918
-     - 11.545 (slow_hot)
+     - 9.159
+     - 11.503 (slow_hot)
      - nV/rtHz
      - at most 15 (stretch)
      - ``noise/slow_hot_gain_setting_8`` (``noise_100k_modes``), extracted core
    * - DM phase margin
-     - 82.55 (fast_hot)
-     - 84.6
+     - 82.47 (fast_hot)
+     - 84.54
      -
      - deg
      - at least 60
      - ``stability/fast_hot_gain_setting_8`` (``dm_phase_margin_modes``), extracted core
    * - DM crossover
-     - 4.301 (slow_hot)
-     - 5.43
-     - 6.532 (fast_hot)
+     - 4.364 (slow_hot)
+     - 5.511
+     - 6.629 (fast_hot)
      - MHz
      -
      - stability bench, post.log, extracted core
    * - CM phase margin
-     - 68.48 (skew_hot)
-     - 69.69
+     - 68.51 (skew_hot)
+     - 69.75
      -
      - deg
      - at least 55
      - ``stability/skew_hot_gain_setting_8`` (``cm_phase_margin_modes``), extracted core
    * - Settling to 0.1%, 2 V differential output step
      -
-     - 200.3
-     - 257.3 (slow_cold)
+     - 197.03
+     - 253.18 (slow_cold)
      - ns
      - at most 300 (stretch)
      - ``settle/slow_cold_gain_setting_8`` (``settling_modes``), extracted core
 
-At gain 2 the noise at 100 kHz is over 15 nV/rtHz at slow_hot, fast_hot and skew_hot, up to 17.265 nV/rtHz at slow_hot. ``noise_100k_modes`` is a stretch row and gates nothing, so the miss does not hold back the sign-off. At slow_hot the model bench puts 12.2 nV/rtHz of its 17.26 on the OTA, 9.89 on the 2 k input branches and 7.14 on the 4 k feedback branches, each branch with its switch. The largest part is the OTA's, whose input noise reaches the pins 1.48 times at this gain against 1.21 times at gain 4.
+At gain 2 the noise at 100 kHz is over 15 nV/rtHz at slow_hot, fast_hot and skew_hot, up to 17.212 nV/rtHz at slow_hot. ``noise_100k_modes`` is a stretch row and gates nothing, so the miss does not hold back the sign-off. At slow_hot the model bench puts 12.1 nV/rtHz of its 17.21 on the OTA, 9.89 on the 2 k input branches and 7.14 on the 4 k feedback branches, each branch with its switch. The largest part is the OTA's, whose input noise reaches the pins 1.48 times at this gain against 1.21 times at gain 4.
 
 Over the corners and gains each branch's switch adds 2.39 to 3.84% to its rppd string (model bench). The 1-unit switch is at most 3.84% of its string, at skew_hot, within its budget of 5%.
 
-At tt the DM crossover is 1.54 times gain 4's at gain 2 and 0.57 times gain 4's at gain 8, where the feedback factors alone give 5/3 and 5/9. A lower crossover settles more slowly.
+At tt the DM crossover is 1.54 times gain 4's at gain 2 and 0.569 times gain 4's at gain 8, where the feedback factors alone give 5/3 and 5/9. A lower crossover settles more slowly.
 
 .. figure:: datasheet/dm_loop_gains.png
 
@@ -1377,7 +1376,7 @@ Measured
 
 .. gain control: made by tools/datasheet.py
 
-The gain-step bench of the run named under Performance (folders ``gainstep/CORNER``) simulates the whole amplifier, with jda_ota and jda_cmfb extracted and jda_bias, jda_levelshift and jda_fbnet as schematics, and runs jda_gain_control as RTL in Icarus through ngspice's d_cosim, clocked at 50 MHz. Settling and ready are timed from the taking edge.
+The gain-step bench of the run named under Performance (folders ``gainstep/CORNER``) simulates the whole amplifier, with every analog cell (jda_bias, jda_levelshift, jda_fbnet, jda_ota and jda_cmfb) extracted, and runs jda_gain_control as RTL in Icarus through ngspice's d_cosim, clocked at 50 MHz. Settling and ready are timed from the taking edge.
 
 .. list-table:: Gain steps
    :header-rows: 1
@@ -1394,32 +1393,32 @@ The gain-step bench of the run named under Performance (folders ``gainstep/CORNE
    * - Settling to 0.1% from the taking edge, slowest change
      - at most 1000
      - ns
-     - 218.85
-     - 269.96
-     - 260.38
-     - 182.63
-     - 186.23
+     - 216.49
+     - 267.35
+     - 257.67
+     - 180.6
+     - 184.51
      - ``gainstep_settling``
    * - ready's rise after the output has settled, least
      - at least 0
      - ns
-     - 103.95
-     - 52.84
-     - 62.42
-     - 140.17
-     - 136.57
+     - 106.31
+     - 55.45
+     - 65.13
+     - 142.2
+     - 138.28
      - ``gainstep_ready_margin``
    * - Excursion of either output at a reset at gain 2 or 8
      - at most 300
      - mV
-     - 9.9041
-     - 4.6182
-     - 8.6844
-     - 10.235
-     - 11.019
+     - 7.9025
+     - 3.4829
+     - 8.0542
+     - 6.8471
+     - 9.6016
      - ``gainstep_reset_excursion``
 
-The slowest change is change 4, from gain 4 to gain 8, which settles in 270 ns at slow_hot. ready rose 322.8 ns after every taking edge (16.14 clock cycles) at tt and slow_hot. The table gives each change at these corners (runs ``gainstep/tt`` and ``gainstep/slow_hot``), and its start-up line gives the time from the output's settling after the supply ramp to ready's first rise, its wake-up line that from the output's settling after pd's fall to ready's rise.
+The slowest change is change 4, from gain 4 to gain 8, which settles in 267.3 ns at slow_hot. ready rose 322.8 ns after every taking edge (16.14 clock cycles) at tt and slow_hot. The table gives each change at these corners (runs ``gainstep/tt`` and ``gainstep/slow_hot``), and its start-up line gives the time from the output's settling after the supply ramp to ready's first rise, its wake-up line that from the output's settling after pd's fall to ready's rise.
 
 .. list-table:: Gain changes
    :header-rows: 1
@@ -1438,80 +1437,80 @@ The slowest change is change 4, from gain 4 to gain 8, which settles in 270 ns a
      -
      -
      -
-     - 19329.8
-     - 19098.7
+     - 19493.5
+     - 19204.6
    * - 1
      - 4 to 2
      - 24.0705
      - 70.0
-     - 112.4
-     - 125.2
-     - 210.4
-     - 197.6
+     - 112.3
+     - 126.8
+     - 210.5
+     - 196.0
    * - 2
      - 2 to 8
      - 25.3705
      - 70.0
-     - 196.1
-     - 253.0
-     - 126.7
-     - 69.8
+     - 194.9
+     - 251.6
+     - 127.9
+     - 71.2
    * - 3
      - 8 to 4
      - 26.6705
      - 70.0
-     - 155.5
-     - 180.3
-     - 167.3
-     - 142.5
+     - 154.2
+     - 179.0
+     - 168.6
+     - 143.8
    * - 4
      - 4 to 8
      - 27.9705
      - 70.0
-     - 218.8
-     - 270.0
-     - 104.0
-     - 52.8
+     - 216.5
+     - 267.3
+     - 106.3
+     - 55.5
    * - 5
      - 8 to 2
      - 29.2705
      - 70.0
-     - 120.2
-     - 119.8
-     - 202.6
-     - 203.0
+     - 120.8
+     - 119.7
+     - 202.0
+     - 203.1
    * - 6
      - 2 to 4
      - 30.5705
      - 70.0
-     - 159.7
-     - 183.2
-     - 163.1
-     - 139.6
+     - 158.6
+     - 181.3
+     - 164.2
+     - 141.5
    * - 7
      - 4 to 2
      - 31.8705
      - 70.0
-     - 112.4
-     - 125.0
-     - 210.4
-     - 197.8
+     - 112.2
+     - 126.5
+     - 210.6
+     - 196.3
    * - 8
      - 2 to 8
      - 33.1705
      - 70.0
-     - 196.1
-     - 252.9
-     - 126.7
-     - 69.9
+     - 194.8
+     - 251.5
+     - 128.0
+     - 71.3
    * - wake-up
      -
      -
      -
      -
      -
-     - 2240.0
-     - 1825.3
+     - 2042.5
+     - 1451.2
 
 .. figure:: datasheet/gain_changes.png
 
@@ -1623,40 +1622,40 @@ run, running, in power-down and through both transitions.
      - Wake-up time at gain 8 (us)
      - Largest gate-to-source voltage (V)
    * - tt
-     - 0.17508
-     - 0.063959
-     - 106.91
-     - 2.8583
-     - 2.8906
-     - 2.992
+     - 0.29049
+     - 0.063995
+     - 106.54
+     - 3.0283
+     - 3.0812
+     - 2.9973
    * - slow_hot
-     - 0.11159
-     - 0.10801
-     - 114.36
-     - 3.2403
-     - 3.2786
-     - 2.5199
+     - 0.18026
+     - 0.097707
+     - 114.02
+     - 3.5606
+     - 3.6323
+     - 2.5297
    * - slow_cold
-     - 0.10037
-     - 0.040636
-     - 113.26
-     - 4.1236
-     - 4.1467
-     - 2.751
+     - 0.17373
+     - 0.041263
+     - 113.12
+     - 4.7051
+     - 4.7664
+     - 2.7264
    * - fast_hot
-     - 0.26856
-     - 0.10041
-     - 99.4
-     - 1.9574
-     - 1.9985
-     - 3.2345
+     - 0.43243
+     - 0.1035
+     - 99.214
+     - 2.0314
+     - 2.0871
+     - 3.2726
    * - skew_hot
-     - 0.18598
-     - 0.089889
-     - 99.156
-     - 2.2843
-     - 2.3099
-     - 3.1215
+     - 0.31032
+     - 0.087351
+     - 98.98
+     - 2.4341
+     - 2.4896
+     - 3.1366
    * - Limit
      - at most 1 (``pd_current``)
      - at most 1 (``pd_input_current``)
@@ -1815,6 +1814,13 @@ and ip and in extract to the same 32.7 fF.
 
 Not covered
 -----------
+
+- The run named in the results section ended FAIL on its faults check alone, while its spec
+  check met 46 of 46 rows. One planted fault's layout build ran beside another's, and the kit's
+  PCell library, which writes a temporary file under a fixed name, broke it. The layout builds
+  now run each in a temporary folder of their own. That fault (startup_not_rearmed) was then
+  planted by hand in a copy and run at tt, where wake_time reads 6.30 us at gains 4 and 8, so it
+  is caught. The whole run was not made again.
 
 - Mismatch runs only at tt (offset, 40 samples, the gain's spread at each gain and the output
   common-mode error, 40 samples each).

@@ -965,7 +965,7 @@ def results_block(facts, figure_folder):
     if extracted and not schematic:
         text += [f"The benches of the whole amplifier simulate every analog cell ({words(extracted)}) from "
                  "its extracted layout (capacitance only), and signoff's own netlist column reads "
-                 "'extracted'. The Source column below says 'extracted core' for a bench's figure and "
+                 "'configured'. The Source column below says 'extracted core' for a bench's figure and "
                  "'model' for a figure of the Python model.", ""]
     elif extracted:
         text += [f"The benches of the whole amplifier simulate {words(extracted)} from their extracted "

@@ -199,6 +199,12 @@ The model's offset sigma is 0.391 to 0.401 mV over the corners, against 0.427 mV
 
 <!-- end of results -->
 
+That run met all 46 rows, and its verdict was FAIL on the faults check alone: two planted
+faults' layout builds ran side by side, and the kit's PCell library, which uses one fixed
+temporary file, broke one of them. The builds now run in temporary folders of their own, and
+that fault (startup_not_rearmed) was planted by hand in a copy, where the wake bench at tt
+reads 6.30 us against 5. The whole run was not made again.
+
 ## Pins
 
 | Pin | Direction | Range | Notes |

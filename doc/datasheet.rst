@@ -1821,6 +1821,10 @@ Not covered
   now run each in a temporary folder of their own. That fault (startup_not_rearmed) was then
   planted by hand in a copy and run at tt, where wake_time reads 6.30 us at gains 4 and 8, so it
   is caught. The whole run was not made again.
+- ``make extraction`` was not run with every cell drawn, so the extraction record still holds
+  the capacitances and margins of the run with jda_ota and jda_cmfb extracted, and its last
+  paragraph on jda_bias no longer holds. The extracted capacitances of the new cells' nets are
+  in the design notes and the layout section above.
 
 - Mismatch runs only at tt (offset, 40 samples, the gain's spread at each gain and the output
   common-mode error, 40 samples each).

@@ -1823,8 +1823,12 @@ Not covered
   is caught. The whole run was not made again.
 - ``make extraction`` was not run with every cell drawn, so the extraction record still holds
   the capacitances and margins of the run with jda_ota and jda_cmfb extracted, and its last
-  paragraph on jda_bias no longer holds. The extracted capacitances of the new cells' nets are
-  in the design notes and the layout section above.
+  paragraph on jda_bias no longer holds. From ``signoff extract`` of each new cell (every
+  capacitor on the net summed, coupling included): ip and in 32.7 fF each in jda_fbnet against
+  the 40 fF that its schematic carried; the switch gate lines sw_rin1, sw_rin2, sw_rf4 and sw_rf8
+  51.4, 43.2, 33.5 and 18.9 fF in jda_fbnet plus 10.4, 7.6, 8.9 and 6.6 fF in jda_levelshift,
+  against 30 fF each; run_p 33.8 fF in jda_levelshift and 13.9 fF in jda_bias against 20 fF.
+  The margins that these cost were not separated from the whole run's.
 
 - Mismatch runs only at tt (offset, 40 samples, the gain's spread at each gain and the output
   common-mode error, 40 samples each).

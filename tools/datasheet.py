@@ -969,7 +969,7 @@ def results_block(facts, figure_folder):
                  "'model' for a figure of the Python model.", ""]
     elif extracted:
         text += [f"The benches of the whole amplifier simulate {words(extracted)} from their extracted "
-                 f"layout (capacitance only) and {words(schematic) if schematic else 'no cell'} as "
+                 f"layout (capacitance only) and {words(schematic)} as "
                  "schematics. signoff's own netlist column reads 'schematic' while any cell of a run is "
                  "one, so the Source column below says 'extracted core' for such a bench's figure and "
                  "'model' for a figure of the Python model."]

@@ -76,6 +76,15 @@ def net_capacitance(text):
     return total, between
 
 
+def top_level_estimates():
+    """The estimated wire loads between cells, as 'net value' from cells/jackdiffamp.spice."""
+    text = (ROOT / "cells" / "jackdiffamp.spice").read_text()
+    found = re.findall(r"(?m)^cwire_\S+\s+(\S+)\s+vss\s+(\S+)\s*$", text)
+    if not found:
+        sys.exit("cells/jackdiffamp.spice: no estimated wire load found")
+    return [f"{net} {value}" for net, value in found]
+
+
 def gradient_table():
     done = subprocess.run([sys.executable] + GRADIENT_COMMAND.split()[1:], cwd=ROOT, capture_output=True,
                           text=True)
@@ -187,8 +196,7 @@ def main():
     lines += ["", "The schematic estimates in the first table are those that each cell carried before it was",
               "drawn. A drawn cell carries none, and the schematic runs above have none either. The wires",
               "between cells keep their own estimates in cells/jackdiffamp.spice in both runs, since the top",
-              "level is not drawn: 15 fF on each summing node and switch gate line, 20, 30 and 10 fF on",
-              "run_p, pd_h_n and pd_h_p, 20 fF on each output and 50 fF on vbf, vbpc and vbnc.",
+              "level is not drawn: " + ", ".join(top_level_estimates()) + ".",
               "The margins above are the whole cost of every difference together, since the extracted",
               "run changes every net at once. The switch gate lines' excess over their estimates sets no",
               "margin; it slows the switches' edges, which the levelshift bench judges."]

@@ -89,8 +89,8 @@ Pins
    * - pd
      - input
      - 0 or vddl (1.08 to 1.32 V)
-     - power-down from the gain logic; 0 V is on; the four controls must be at 0 V while pd is
-       high
+     - power-down from the gain logic; 0 V is on; once high, pd must stay high for at least one
+       clock cycle at 50 MHz (20 ns), and the four controls must be at 0 V while it is high
    * - vdd
      - supply
      - 3.0 to 3.6 V
@@ -616,7 +616,7 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - 0
      - routed logic
      - met
-   * - after 20 us of 0.75 V differential at the pins, back within 1 mV differential and 5 mV common mode (``overdrive_recovery``)
+   * - after 20 us of 0.75 V differential at the pins, returning to 0.25 V, back within 1 mV differential and 5 mV common mode (``overdrive_recovery``)
      -
      - at most 1000
      - ns
@@ -1007,6 +1007,8 @@ The typical figure is the one at tt. A row run under more than one condition (a 
      - model
      - met
 
+The ``offset_sigma`` figure comes from the offset bench on the extracted netlists. The specification names schematic Monte Carlo, which reads higher, because the kit draws one channel-length error for each device instance. A schematic device carries all its fingers in one instance, while the extraction gives each finger an instance of its own, so the extracted netlist averages that error over the fingers.
+
 Both loops are broken at the output-stage drains and measured by two injections, here at gain 4. The last column is the CM phase margin with the usual inductor-and-capacitor break.
 
 .. list-table:: Loop margins at gain 4
@@ -1276,6 +1278,8 @@ Items that are not met or not built yet stand in ``signoff/pending``:
      - the specification asks for the wide-line spacing of Metal1 to Metal5 and TopMetal2 to be measured by a script of the project's own as well; signoff's DRC runs those rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) as the specification states them, so the project writes no second check of what signoff checks
    * - ``noise_100k_gain2``
      - stretch row noise_100k_modes, which gates nothing: at gain 2 the noise at 100 kHz reads 17.27 nV/rtHz at slow_hot, 15.71 at skew_hot and 15.49 at fast_hot against 15 (met at gain 8 and at every corner at tt and slow_cold). The model bench puts 12.2 of the 17.27 on the OTA, whose input noise reaches the pins 1.48 times at gain 2 against 1.21 at gain 4, and 9.9 on the 2 k input branches; the specification holds 15 nV/rtHz at gain 4 only
+   * - ``wake_after_one_cycle``
+     - row wake_time after the shortest power-down that jda_gain_control makes, one clock cycle at 50 MHz (20 ns): at slow_hot the wake-up exceeds 5 us in a simulation outside the benches, with every cell extracted, and ready still rises after the output has settled. The wake bench's power-downs are longer, and no bench runs one that short. A pd pulse under 20 ns can leave the bias core off with its start-up not armed, so the pd pin asks for 20 ns at least
 
 .. end of results
 
@@ -1362,8 +1366,9 @@ held for two cycles, so an enable pulse that spans a single rising edge is ignor
 - enable high drops pd at the taking edge (60 to 80 ns), where the change from gain 4 to the gain
   in force starts. ready rises WAKE_CYCLES = 256 cycles after that edge (5.12 us), or
   2 + SETTLE_CYCLES cycles after it if that is later. WAKE_CYCLES is sized on the wake bench's
-  slowest wake-up. That was 4.15 us with three cells as schematics and is 4.77 us with every
-  cell extracted, so the margin is now 0.35 us.
+  slowest wake-up, given under Power-down. The wake-up is slowest after the shortest power-down,
+  though, and after one cycle of power-down at slow_hot ready rises only just after the output
+  has settled.
 - An enable that rises before pd is high is held back and taken at the edge after pd rises, so
   the shortest power-down is one cycle.
 
@@ -1593,9 +1598,13 @@ drives a current through the input branch, the feedback branch and the two 50 k 
 of each side, so the pins present a differential resistance of about 100 k. With both pins at
 the same voltage no current flows into them but leakage, since no output is driven.
 
-When pd falls the start-up fires as at power-on, because the latch was armed again in
-power-down. The wake-up is set by the bias core's start, the charge of the bias lines and their
-decoupling capacitors, and the slow CM path, whose nodes sit at 0 V after a long power-down.
+When pd falls after a power-down of at least 20 ns, the start-up fires as at power-on, because
+the latch was armed again in power-down. pd stops the bias core at once, while the latch is
+armed again more slowly, by pulling release down through the re-arm device and its diodes. A
+shorter pd pulse can therefore leave the core off with the latch not armed, and the core then
+restarts on leakage alone. The wake-up is set by the bias core's start, the charge of the bias
+lines and their decoupling capacitors, and the slow CM path, whose nodes sit at 0 V after a long
+power-down.
 jda_gain_control holds ready low for WAKE_CYCLES = 256 cycles after pd's fall (5.12 us at
 50 MHz), which covers the slowest wake-up below. The output stages come up before the CM loop
 has taken hold, so for a few hundred nanoseconds of the wake-up both outputs are pulled towards
@@ -1718,7 +1727,8 @@ in the gain modes section above, and the wake-up plot is in the power-down secti
 
 .. figure:: datasheet/overdrive.png
 
-   Recovery after 20 us of 0.75 V differential input, which clips both outputs.
+   Recovery on returning to 0.25 V differential input (full scale) after 20 us of 0.75 V, which
+   clips both outputs.
 
 Model
 -----
@@ -1839,8 +1849,10 @@ Not covered
   bench wakes the amplifier once, at gain 8, after a power-down of 1 us.
 - The gate-voltage check covers the wake bench's run only. The power-on ramp of the start-up
   bench, where release is held at 0 V while vdd rises, is not part of it.
-- The shortest power-down the logic allows, one clock cycle, was run in the logic's testbench
-  but not in the analog benches.
+- After the shortest power-down that the logic allows, one clock cycle, the wake-up at slow_hot
+  exceeds the 5 us of the wake_time row, and ready still rises after the output has settled.
+  This was seen in a simulation outside the benches, with every cell extracted. No bench runs a
+  power-down that short, so no row judges it, and it stands in ``signoff/pending``.
 - The gain-step bench runs the gain control logic as RTL, with 1 ns edges through 1 k into each
   control. The synthesised netlist is simulated only by the logic bench, without the amplifier,
   and the routed logic is checked by static timing alone.

@@ -417,3 +417,9 @@ jda_cmfb extracted.
        margins and settling checked again (design notes).
      - Rows gain_mismatch, gain2_mismatch and gain8_mismatch (function bench, 40 samples at
        tt); noise, stability and settle rows at every corner.
+   * - 32
+     - minor
+     - pd high under 20 ns can stop the bias core with its start-up not armed. After one cycle
+       high at slow_hot the wake-up exceeds 5 us.
+     - The pin tables ask for 20 ns at least.
+     - No bench (signoff/pending).

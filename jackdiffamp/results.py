@@ -14,6 +14,13 @@ VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 LOGIC_SOURCES = {"logic": "RTL and gate-level netlist", "flow": "routed logic"}  # benches that simulate no cell
 LOGIC_RUNNING = ("gainstep",)  # benches of the amplifier with the logic in d_cosim
 
+# Beside the offset row wherever its figure comes from an extracted netlist
+OFFSET_NOTE = ("The {row} figure comes from the offset bench on the extracted netlists. The specification "
+               "names schematic Monte Carlo, which reads higher, because the kit draws one channel-length "
+               "error for each device instance. A schematic device carries all its fingers in one instance, "
+               "while the extraction gives each finger an instance of its own, so the extracted netlist "
+               "averages that error over the fingers.")
+
 
 class ResultsError(Exception):
     pass

@@ -24,9 +24,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from jackdiffamp import blocks, cmstep, gainstep, loopgain, model, overdrive, settle, waveform
-from jackdiffamp.results import (GAIN_SETTINGS, LOGIC_RUNNING, LOGIC_SOURCES, MAIN_GAIN, ResultsError,
-                                 cell_views, limit_text, read_figures, read_figures_from, read_loops, read_model,
-                                 read_specification, read_toml, read_values, within)
+from jackdiffamp.results import (GAIN_SETTINGS, LOGIC_RUNNING, LOGIC_SOURCES, MAIN_GAIN, OFFSET_NOTE,
+                                 ResultsError, cell_views, limit_text, read_figures, read_figures_from, read_loops,
+                                 read_model, read_specification, read_toml, read_values, within)
 
 CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
 PENDING = ROOT / "signoff" / "pending"
@@ -997,6 +997,8 @@ def results_block(facts, figure_folder):
     rows = [line for row in facts["rows"]
             for line in row_lines(row, facts["values"].get(row["name"], []), corners, facts["sources"], pending)]
     text += list_table("Specification", header, rows) + [""]
+    if facts["sources"].get("offset") == "extracted core":
+        text += [OFFSET_NOTE.format(row="``offset_sigma``"), ""]
 
     text += [f"Both loops are broken at the output-stage drains and measured by two injections, here at "
              f"gain {MAIN_GAIN}. The last column is the CM phase margin with the usual "

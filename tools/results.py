@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from jackdiffamp.results import (LOGIC_RUNNING, LOGIC_SOURCES, LOOP_FIGURES, ResultsError, cell_views,
-                                 figure_by_gain, limit_text, model_by_gain, read_loops, read_model,
+from jackdiffamp.results import (LOGIC_RUNNING, LOGIC_SOURCES, LOOP_FIGURES, OFFSET_NOTE, ResultsError,
+                                 cell_views, figure_by_gain, limit_text, model_by_gain, read_loops, read_model,
                                  read_specification, read_values, within)
 
 CONFIG = ROOT / "signoff" / "jackdiffamp.toml"
@@ -154,6 +154,8 @@ def main(argv=None):
                  "Icarus through d_cosim, the logic bench simulates the RTL and a gate-level netlist, and the "
                  "flow's figures come from the routed logic.", ""]
     text += rows_table(rows, values, bench_source)
+    if bench_source:
+        text += ["", OFFSET_NOTE.format(row="offset_sigma")]
     text += ["", "Both loops at gain 4, from the stability bench of the same run (two injections at the "
              "output-stage drains, the same netlists). The datasheet gives them at gains 2 and 8 as well.", ""]
     text += loops_table(loops)

@@ -37,8 +37,11 @@ the resistor string of the feedback network and the CM sense (about 107 k differ
 from the same run).
 A level shifter of its own, which needs no bias, takes pd from the core domain to the vdd domain.
 Its default is the amplifier on, so pd at 0 V, or the logic in reset or unpowered, leaves the
-amplifier running. When pd falls, the bias start-up fires again and the amplifier settles within
-5 us.
+amplifier running. When pd falls after a power-down of at least 20 ns, the bias start-up fires
+again and the amplifier wakes. After the wake bench's power-downs it settles within 5 us at every
+corner. The wake-up lengthens as the power-down shortens, and after a one-cycle power-down at
+slow_hot it takes slightly longer than 5 us. A shorter pd pulse can stop the bias core without
+arming its start-up again, and the core then restarts on leakage alone.
 
 | Mode | pd | Gain controls | Supply current at tt |
 |---|---|---|---|
@@ -153,6 +156,8 @@ The Source column says 'extracted' for a bench figure, simulated with every anal
 | flow_clock_period | at most 20 | ns | 20 | 20 | no corner | routed logic | met |
 | model_noise_100k | at most 15 | nV/rtHz | 10.004 | 12.568 | slow_hot | model | met |
 
+The offset_sigma figure comes from the offset bench on the extracted netlists. The specification names schematic Monte Carlo, which reads higher, because the kit draws one channel-length error for each device instance. A schematic device carries all its fingers in one instance, while the extraction gives each finger an instance of its own, so the extracted netlist averages that error over the fingers.
+
 Both loops at gain 4, from the stability bench of the same run (two injections at the output-stage drains, the same netlists). The datasheet gives them at gains 2 and 8 as well.
 
 | Corner | DM margin (deg) | DM crossover (MHz) | DM gain margin (dB) | CM margin (deg) | CM crossover (MHz) | CM gain margin (dB) | CM margin, inductor and capacitor break (deg) |
@@ -213,7 +218,7 @@ reads 6.30 us against 5. The whole run was not made again.
 | outp, outn | output | 0.7 to 1.7 V each, common mode = vocm | 5 pF each; vod = G (v(inp) - v(inn)), G = 2, 4 or 8 |
 | vocm | input | 1.2 V | output common-mode reference, a MOS gate |
 | rin2_on, rin1_off, rf8_on, rf4_off | input | 0 or vddl (1.08 to 1.32 V) | switch controls from the gain logic, in the table above; all at 0 V is gain 4 |
-| pd | input | 0 or vddl (1.08 to 1.32 V) | power-down from the gain logic; 0 V is on; the four controls must be at 0 V while it is high |
+| pd | input | 0 or vddl (1.08 to 1.32 V) | power-down from the gain logic; 0 V is on; once high it must stay high for at least one clock cycle at 50 MHz (20 ns), and the four controls must be at 0 V while it is high |
 | vdd | supply | 3.0 to 3.6 V | |
 | vss | ground | | |
 
@@ -353,3 +358,7 @@ drives the four controls and pd from 0/vddl sources rather than from the logic.
 One stretch row is not met and is listed as well: at gain 2 the noise at 100 kHz reads up to
 17.3 nV/rtHz (slow_hot) against 15. The specification holds 15 nV/rtHz at gain 4, where it is
 met at every corner, and the stretch row gates nothing.
+
+The wake-up after a one-cycle power-down, which takes slightly longer than the 5 us of wake_time
+at slow_hot (see the power-down paragraph above), is listed too. It was seen in a simulation
+outside the benches, and no bench runs a power-down that short.
